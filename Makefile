@@ -1,0 +1,44 @@
+CONFIG := signoff/ring_monitor.toml
+CORNER ?= tt
+PYTHON ?= python3
+BENCHES := span trim_steps matching startup_enable startup_supply counting trimmed \
+	disabled supply_sweep filter
+MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
+
+.PHONY: all rtl synth test signoff stage-delay $(BENCHES)
+
+all: rtl
+
+# LOGIC
+rtl: build/cosim/ring_monitor_cosim.vvp synth
+
+build/cosim/ring_monitor_cosim.vvp: benches/cosim/ring_monitor_cosim.sv $(wildcard rtl/*.sv)
+	mkdir -p build/cosim
+	iverilog -g2012 -Wall -o $@ benches/cosim/ring_monitor_cosim.sv rtl/*.sv
+
+synth: build/synth/ring_monitor_logic.json
+
+build/synth/ring_monitor_logic.json: $(wildcard rtl/*.sv)
+	mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -p "read_slang rtl/*.sv --top ring_monitor_logic; \
+		synth -top ring_monitor_logic; check -assert; write_json $@"
+
+# TESTS
+test:
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+# SIGN-OFF
+signoff: rtl
+	signoff run $(CONFIG)
+
+$(BENCHES): rtl
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# DESIGN RUNS
+stage-delay:
+	mkdir -p build/design
+	printf '%s\n' 'set num_threads=1' \
+		"setcs sourcepath = ( \$$sourcepath $(MODELS) )" \
+		"osdi '$(OSDI)/psp103.osdi'" "osdi '$(OSDI)/r3_cmc.osdi'" > build/design/.spiceinit
+	cd build/design && ngspice -b $(CURDIR)/benches/design/stage_delay.sp | tee stage_delay.log

@@ -1,0 +1,42 @@
+`timescale 1ps/1ps
+
+module ring_monitor_cosim (
+    input  logic [10:0] digital_in,   // win_long, fine[3:0], coarse[2:0], en, clk_div, ref_clk
+    output logic [17:0] status_out,   // window, done, code[15:0]
+    output logic [21:0] trim_out      // trim_fine[14:0], trim_coarse[6:0]
+);
+
+    // The ivlng shim carries at most 32 bits per port, so the outputs are
+    // split in two. d_cosim numbers bits across ports in declaration order,
+    // MSB first, so the instance still lists one flat output vector.
+
+    logic        win_long;
+    logic [3:0]  fine;
+    logic [2:0]  coarse;
+    logic        en;
+    logic        clk_div;
+    logic        ref_clk;
+    logic [15:0] code;
+    logic        done;
+    logic [14:0] trim_fine;
+    logic [6:0]  trim_coarse;
+
+    assign {win_long, fine, coarse, en, clk_div, ref_clk} = digital_in;
+
+    ring_monitor_logic dut (
+        .ref_clk     (ref_clk),
+        .clk_div     (clk_div),
+        .en          (en),
+        .win_long    (win_long),
+        .coarse      (coarse),
+        .fine        (fine),
+        .trim_coarse (trim_coarse),
+        .trim_fine   (trim_fine),
+        .code        (code),
+        .done        (done)
+    );
+
+    assign status_out = {dut.window, done, code};
+    assign trim_out   = {trim_fine, trim_coarse};
+
+endmodule

@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was broken by hand calculation and concrete cases before any circuit
+existed, and a second pass read the plan against the specification later. Each
+row below is a case that failed the plan as first written, with the fix that
+the design now carries and the run that shows it. A run marked *not yet run*
+has no result in the project yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With the kit's process spread, code 0 at ss fell below 210 MHz and code
+       127 at ff rose above 190 MHz, and code 0 at ff, 1.32 V and -40 C passed
+       the counter's 400 MHz limit.
+     - serious
+     - Trim ratio near 2.1 between code 0 and code 127. The ring-domain logic
+       is timed at 8 ns, so the ceiling is 500 MHz.
+     - ``span`` at every corner (rows ``trim_coverage_slow``,
+       ``trim_coverage_fast``), project row ``ceiling`` at each corner's own
+       supply and temperature. Flow slack at 8 ns is not yet run.
+   * - R2
+     - Matching-area devices with short channels gave R_eq near 8 kOhm, so
+       the ring ran fast and both coverage rows failed.
+     - serious
+     - Devices sized from the R_eq budget at 0.4 um2 or more, with no length
+       ceiling.
+     - ``make stage-delay`` (``benches/design/stage_delay.sp``), then ``span``.
+   * - R3
+     - The first code landed after the end of a 1.2 us ``counting`` run.
+     - serious
+     - The window opens three reference cycles after reset release, the run
+       lasts 1.7 us, and the bench fails unless done rose.
+     - ``counting`` at every corner.
+   * - R4
+     - At ss the code returned up to five reference edges after the window
+       closed, inside a four-cycle gap, so it changed in the next window.
+     - serious
+     - Eight-cycle gap. ``early_changes`` counts code changes while the
+       logic's own window net is high.
+     - ``counting`` at every corner (row ``code_stable``). The logic bench at
+       the slowest clk_div is not yet built.
+   * - R5
+     - ``startup_supply`` could not trigger at ss, where the ramp ends at
+       1.08 V, and at ff judged the swing against the final supply.
+     - serious
+     - The trigger is the ramp's own time, 1 us x 1.08/vdd, a deck parameter.
+       Swing thresholds are 10% and 90% of VDD at each instant.
+     - ``tests/test_startup.py`` (ramps to 1.08 and 1.32 V), then
+       ``startup_supply`` at every corner.
+   * - R6
+     - With en high through power-up the logic never resets, so done could
+       rise with a random code, and an equality compare could hold the first
+       window off for 8192 cycles.
+     - serious
+     - en low is the only reset and must be low while VDD ramps (datasheet).
+       Every terminal count compares with >=.
+     - Logic bench from a random state and Icarus reset test: not yet built.
+   * - R7
+     - The reference domain toggled about 35 flops with en low.
+     - serious
+     - ref_clk is gated by en with a plain AND at the logic's entry.
+     - Logic bench transition count with en low: not yet built.
+   * - R8
+     - A coarse unit on a single node made the 15 to 16 step nearly vanish,
+       and 1 fF more reversed it.
+     - serious
+     - Each coarse unit is sixteen sub-units dealt round all seven nodes.
+     - ``trim_steps`` at tt on the schematic. Extracted core and the NAND
+       NMOS at +/-20% are not yet run.
+   * - R9
+     - A tap on node 6 measured rising to rising took up to 23 ns to start at
+       ss and 125 C.
+     - minor
+     - Tap on node 1. t_start ends at the third transition of either polarity.
+     - ``startup_enable`` at every corner and temperature.
+   * - R10
+     - win_long was used unsynchronised.
+     - minor
+     - Two-flop synchroniser, sampled at each window start.
+     - Logic bench case that switches win_long mid-window: not yet built.
+   * - R11
+     - In a single row the feedback wire loads node 6 by about 11 fF.
+     - minor
+     - Folded slice order, no node wire over two slices.
+     - Extracted ``span`` at ss: not yet run (no layout).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A TSPC stage that races through divides by two, and a prediction taken
+       from clk_div follows it, so ``count_error`` stays at 0 with a code
+       twice too large.
+     - serious
+     - ``count_error`` predicts from the tap buffer's output (the undivided
+       ring) over the same window. ``span`` prints the divide ratio at codes
+       0 and 127, held to 3.98 to 4.02 at each corner's own supply and
+       temperature, which includes the fastest input (ff, 1.32 V, -40 C).
+     - Project rows ``divide_ratio_code0`` and ``divide_ratio_code127``, and
+       ``counting``. The planted fault ``tests/faults/divider_clock.patch``
+       feeds stage B with stage A's clock.
+   * - S2
+     - With win_long held high, a window opening two reference cycles after
+       reset samples the synchroniser's reset value, so the first window is
+       16 cycles long.
+     - serious
+     - The window opens three reference cycles after reset release, when the
+       synchronised win_long is valid.
+     - Logic bench case with win_long high at en's rise: not yet built.
+   * - S3
+     - Coverage and trim step are held on the extracted core, but the core is
+       only schematic. 5 fF a node more than budgeted would pull code 0 at ss
+       under 210 MHz unseen.
+     - serious
+     - ``ring_core`` gets a drawn layout and a configuration of kind analog
+       with DRC, LVS and extracted ``span`` and ``trim_steps``.
+     - Not yet built. Listed in ``signoff/pending``.

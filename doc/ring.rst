@@ -1,0 +1,74 @@
+Ring and trim array
+===================
+
+Ring
+----
+
+The ring has seven stages on VDD_RING. Stage 0 is a NAND2 of en and node 6,
+and stages 1 to 6 are inverters. With en low the NAND holds n0 high, so the
+ring rests with n0, n2, n4 and n6 high and the odd nodes low.
+
+Every inverter uses a 0.75/0.65 um NMOS and a 1.7/0.33 um PMOS. The gate areas
+(0.49 and 0.56 um2) are set by matching, and the lengths then set the drive.
+The NAND's signal NMOS is 10% wider than the inverter's to make up for the
+enable NMOS below it, which is 2 um wide at minimum length and adds about
+0.6 kOhm. The NAND's enable PMOS is small because it only holds n0 with en low.
+
+The one-stage run (``make stage-delay``, ``benches/design/stage_delay.sp``,
+tt) drives a stage with a copy of itself and loads it with the next stage and
+a MIM plate of 2.3 or 24.6 fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - tpHL with 2.3 fF
+     - 130 ps
+   * - tpLH with 2.3 fF
+     - 143 ps
+   * - R_eq falling (slope)
+     - 6.9 kOhm
+   * - R_eq rising (slope)
+     - 7.3 kOhm
+
+The two edges are balanced within 7%. In the closed ring the slower edges
+raise the effective resistance, and the ring runs at the frequency of an
+R_eq near 10 kOhm with about 30 fF a node at code 0.
+
+Trim array
+----------
+
+The fine unit is the smallest legal cap_cmim (1.14 um square, 2.1 fF). Its
+bottom plate goes to ground through a 0.3/0.13 um NMOS on its thermometer
+line. With the switch off the plate floats and the node sees the MIM in
+series with the switch's drain junction, so the step is near 1.8 fF.
+
+Each coarse unit is sixteen separate sub-units. Coarse unit k puts two on
+every node and one more on nodes k and k+1 (mod 7). The fine units go on node
+j mod 7 in thermometer order. At a coarse boundary the fifteen fine units
+that turn off and the coarse unit that turns on then differ by one unit on a
+single node, so every boundary step is one unit. At full code each node
+carries 18 or 19 sub-units.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - Run
+   * - Code 0 frequency
+     - 302.3 MHz
+     - ``make span`` (schematic)
+   * - Code 127 frequency
+     - 141.1 MHz
+     - ``make span`` (schematic)
+   * - Code nearest 200 MHz
+     - 57 (199.8 MHz)
+     - ``make trimmed`` (schematic)
+   * - Analog supply current at code 57
+     - 90.0 uA
+     - ``make trimmed`` (schematic)

@@ -1,0 +1,105 @@
+# Ring monitor
+
+The ring monitor is a trimmable ring-oscillator process, voltage and
+temperature monitor for an automotive microcontroller on IHP SG13G2. A
+seven-stage CMOS ring, loaded by a segmented array of switched MIM capacitors,
+is trimmed once at 1.2 V and 27 C to within 1% of 200 MHz. A tap buffer and a
+true-single-phase-clock divide-by-four feed a window counter, which turns the
+ring frequency into a 16-bit code over a window of 16 or 8192 cycles of a
+20 MHz reference. The ring sits behind an rppd and cap_cmim low-pass on its own
+supply branch. The analog blocks use sg13_lv MOS, rppd and cap_cmim only, and
+the logic is SystemVerilog for sg13g2_stdcell.
+
+```
+VDD --[supply_filter: rppd + cap_cmim]-- VDD_RING
+                                            |
+en --+--> ring: NAND + 6 INV <--> trim_array <-- trim_coarse[6:0], trim_fine[14:0]
+     |          | node 1                               ^
+     |          v                                      |
+     |     tap_buffer --> divider (TSPC /4) -- clk_div -+
+     |                                                  |
+     +-------------------------> ring_monitor_logic <---+--- ref_clk, win_long, coarse[2:0], fine[3:0]
+                                         +--> code[15:0], done
+```
+
+## Results
+
+All figures are from the schematic with estimated wire loads (7 fF a ring
+node), simulated by `signoff sim` on one bench at one corner, as the Makefile
+target in the last column runs it. ss is 1.08 V and 125 C with passives wcs,
+ff is 1.32 V and -40 C with passives bcs; a row marked 1.2 V, 27 C runs the
+corner's process there.
+
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Code 0 frequency, 1.2 V, 27 C | >= 210 MHz | 302.3 MHz | 267.5 MHz | 341.1 MHz | `make span CORNER=...` |
+| Code 127 frequency, 1.2 V, 27 C | <= 190 MHz | 141.1 MHz | 116.8 MHz | 170.5 MHz | `make span CORNER=...` |
+| Code 0 frequency, own supply and temperature | <= 500 MHz | 302.3 MHz | 183.2 MHz | 459.6 MHz | `make span CORNER=...` |
+| Divide ratio, codes 0 and 127 | 3.98 to 4.02 | 4.000 | 4.000 | 4.000 | `make span CORNER=...` |
+| Largest trim step, codes 0 to 16 and coarse boundaries | <= 1.5% (stretch 1.0%) | 0.89% | not run | not run | `make trim_steps` |
+| Trim reversals | 0 | 0 | not run | not run | `make trim_steps` |
+| Trimmed frequency (code 57) | 198 to 202 MHz | 199.8 MHz | not run | not run | `make trimmed` |
+| Analog current at the trimmed code | <= 600 uA | 90.0 uA | not run | not run | `make trimmed` |
+| Start-up after enable, code 127, -40/27/125 C | <= 20 ns | 7.0 / 8.2 / 10.1 ns | not run | not run | `make startup_enable` |
+| Count error, code 64, 16-cycle window | -1 to 1 | 0.63 | not run | not run | `make counting` |
+| Code changes inside a window | 0 | 0 | not run | not run | `make counting` |
+| Disabled current, 125 C | <= 1 uA (at ff) | 0.086 uA | not run | not run | `make disabled` |
+| Transitions after enable falls | 0 | 0 | not run | not run | `make disabled` |
+| Supply steps with falling frequency | 0 | 0 | not run | not run | `make supply_sweep` |
+| Filter drop | <= 20 mV | 3.8 mV | not run | not run | `make filter` |
+| Filter time constant | <= 1 ns | 0.27 ns | not run | not run | `make filter` |
+
+The model, the logic bench, the reset test, the OpenROAD flow and the drawn
+core are not built yet. `signoff/pending` lists them with every other open
+item.
+
+## Set-up
+
+The whole sign-off (every bench at every corner, then the planted faults):
+
+    make signoff
+
+The tests of the project's own measurement scripts:
+
+    make test
+
+`.ci/run` builds the logic, runs `make test` and then `signoff run` on every
+configuration in `signoff/`, and prints `signoff/pending`.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges every figure against the
+specification's limits in `signoff/ring_monitor.limits.toml`. Only a run that
+ends with SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is listed in `signoff/pending`, and is not a sign-off.
+
+Other tools used: ngspice 45 with its Icarus Verilog bridge (d_cosim, ivlng),
+Icarus Verilog, Yosys with read_slang, and the IHP SG13G2 kit under
+`$PDK_ROOT`.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, one supply for analog and logic |
+| en | in | High runs the ring and the counter. Low breaks the ring, resets the divider and the logic, and gates ref_clk. Must be low while VDD ramps |
+| ref_clk | in | 20 MHz reference, 100 ps edges |
+| coarse[2:0] | in | Coarse trim, static |
+| fine[3:0] | in | Fine trim, static |
+| win_long | in | Window length, low 16 and high 8192 reference cycles, sampled at the start of each window |
+| code[15:0] | out | Divided-ring edges counted over the last window, reference domain |
+| done | out | High from the end of the first window after en rises until en falls |
+
+The trim code is 16 x coarse + fine. With en held high while VDD ramps the ring
+starts, but code and done mean nothing until one window period has passed.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `analog/` | One SPICE subcircuit a block: `ring`, `trim_array`, `tap_buffer`, `divider`, `supply_filter`, and the levels `ring_core` and `ring_monitor_analog` |
+| `rtl/` | The window counter logic, one module a file |
+| `benches/` | One ngspice deck a bench, the measurement scripts, the d_cosim wrapper and the one-stage design run |
+| `signoff/` | The configuration, the copy of the locked limits and the pending list |
+| `tests/` | Tests of the measurement scripts, and the planted faults |
+| `doc/` | Design notes, the design review and a note on each design failure |
