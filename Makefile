@@ -15,7 +15,7 @@ rtl: build/cosim/ring_monitor_cosim.vvp synth
 
 build/cosim/ring_monitor_cosim.vvp: benches/cosim/ring_monitor_cosim.sv $(wildcard rtl/*.sv)
 	mkdir -p build/cosim
-	iverilog -g2012 -Wall -o $@ benches/cosim/ring_monitor_cosim.sv rtl/*.sv
+	iverilog -g2012 -Wall -Wno-timescale -o $@ benches/cosim/ring_monitor_cosim.sv rtl/*.sv
 
 synth: build/synth/ring_monitor_logic.json
 

@@ -1,18 +1,19 @@
 .subckt divider clk en clk_div vdd vss
 
-* While en is low the clock gate holds ck1 low, both stages sit with x and y precharged
-* high and q cleared, and every node is driven. The pmos that are off in this state
-* use l=0.2u to cut leakage at the fast corner and 125 C.
+* While en is low the clock gate holds ck1 low, and both stages sit with x and y
+* precharged high and q cleared, all driven, so nothing toggles even with clk running.
+* The pmos that are off in this state use l=0.2u to cut leakage at the fast corner
+* and 125 C.
 
 * ENABLE
 XPE enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ static, minimum drive is enough
 XNE enb en vss vss sg13_lv_nmos w=0.15u l=0.13u $ static, minimum width
 
 * CLOCK GATE
-XPG1 ckb clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ on while disabled, so minimum length
+XPG1 ckb clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ pulls up against the two-nmos stack, on while disabled
 XPG2 ckb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ static input
-XNG1 ckb clk gs vss sg13_lv_nmos w=0.4u l=0.13u $ two in series, each twice the inverter nmos
-XNG2 gs en vss vss sg13_lv_nmos w=0.4u l=0.13u $ two in series, each twice the inverter nmos
+XNG1 ckb clk gs vss sg13_lv_nmos w=0.4u l=0.13u $ two in series, the clock inverter restores the edge
+XNG2 gs en vss vss sg13_lv_nmos w=0.4u l=0.13u $ two in series, the clock inverter restores the edge
 XPC ck1 ckb vdd vdd sg13_lv_pmos w=0.8u l=0.2u $ drives the four clocked gates of stage A, off while disabled
 XNC ck1 ckb vss vss sg13_lv_nmos w=0.4u l=0.13u $ drives the four clocked gates of stage A
 

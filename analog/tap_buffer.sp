@@ -5,12 +5,12 @@
 * of the 0.13u device for the same drive.
 
 * FIRST STAGE, TAP ON N1
-XP11 m1 n1 vdd vdd sg13_lv_pmos w=0.4u l=0.2u $ threshold near mid-rail, about 1.6 fF input with the nmos
+XP11 m1 n1 vdd vdd sg13_lv_pmos w=0.4u l=0.2u $ threshold at mid-rail, about 1.5 fF input with the nmos
 XN11 m1 n1 vss vss sg13_lv_nmos w=0.2u l=0.13u $ small input load on the ring node
 
 * SECOND STAGE
-XP21 tap m1 vdd vdd sg13_lv_pmos w=0.6u l=0.2u $ tap edges under 70 ps at the slow corner
-XN21 tap m1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ tap edges under 70 ps at the slow corner
+XP21 tap m1 vdd vdd sg13_lv_pmos w=0.6u l=0.2u $ restores the slow ring edge for the clock gate
+XN21 tap m1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ restores the slow ring edge for the clock gate
 
 * DUMMY FIRST STAGES
 XP10 m0 n0 vdd vdd sg13_lv_pmos w=0.4u l=0.2u $ copy of XP11

@@ -1,4 +1,7 @@
-`timescale 1ps/1ps
+// The Icarus shim cannot step back when ngspice rejects a time step, and
+// reports an error whenever it is more than one tick ahead. A 100 ps tick is
+// longer than any step that the benches allow, and far shorter than a clock.
+`timescale 100ps/100ps
 
 module ring_monitor_cosim (
     input  logic [10:0] digital_in,   // win_long, fine[3:0], coarse[2:0], en, clk_div, ref_clk
