@@ -25,7 +25,7 @@ print drop_code0_mv
 
 alterparam code = 127
 reset
-tran 10p 90n
+tran 10p 160n
 meas tran ring_start when v(xdut.tap)=$&vdd_half rise=4
 meas tran ring_end when v(xdut.tap)=$&vdd_half rise=10
 let drop = v(vdd) - v(xdut.vdd_ring)

@@ -26,7 +26,7 @@ print f_code0_mhz div_ratio_code0
 * CODE 127
 alterparam code = 127
 reset
-tran 10p 220n
+tran 10p 260n
 meas tran ring_start when v(xdut.tap)=$&vdd_half rise=6
 meas tran ring_end when v(xdut.tap)=$&vdd_half rise=18
 meas tran div_start when v(clk_div)=$&vdd_half rise=2

@@ -16,7 +16,7 @@ foreach value 1.08 1.14 1.2 1.26 1.32
   setplot const
   alterparam supply = $value
   reset
-  tran 10p 80n
+  tran 10p 140n
   meas tran ring_start when v(xdut.tap)={$value/2} rise=4
   meas tran ring_end when v(xdut.tap)={$value/2} rise=10
   let f_supply_mhz = 6/(ring_end - ring_start)/1e6

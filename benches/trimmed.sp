@@ -42,7 +42,7 @@ setplot const
 if f_low = 0
   alterparam code = 0
   reset
-  tran 10p 80n
+  tran 10p 120n
   meas tran ring_start when v(xdut.tap)=$&vdd_half rise=4
   meas tran ring_end when v(xdut.tap)=$&vdd_half rise=10
   let f_search_mhz = 6/(ring_end - ring_start)/1e6
@@ -53,7 +53,7 @@ setplot const
 if f_high = 0
   alterparam code = 127
   reset
-  tran 10p 80n
+  tran 10p 120n
   meas tran ring_start when v(xdut.tap)=$&vdd_half rise=4
   meas tran ring_end when v(xdut.tap)=$&vdd_half rise=10
   let f_search_mhz = 6/(ring_end - ring_start)/1e6

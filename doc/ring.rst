@@ -54,21 +54,37 @@ carries 18 or 19 sub-units.
 Results
 -------
 
+From the whole sign-off run (``make signoff``), schematic with estimated wire
+loads:
+
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
-     - Run
-   * - Code 0 frequency
-     - 302.3 MHz
-     - ``make span`` (schematic)
-   * - Code 127 frequency
-     - 141.1 MHz
-     - ``make span`` (schematic)
+     - ss
+     - ff
+   * - Code 0 frequency, 1.2 V, 27 C
+     - 302.8 MHz
+     - 267.5 MHz
+     - 341.1 MHz
+   * - Code 127 frequency, 1.2 V, 27 C
+     - 141.2 MHz
+     - 116.8 MHz
+     - 170.5 MHz
    * - Code nearest 200 MHz
-     - 57 (199.8 MHz)
-     - ``make trimmed`` (schematic)
-   * - Analog supply current at code 57
-     - 90.0 uA
-     - ``make trimmed`` (schematic)
+     - 57
+     - 33
+     - 90
+   * - Largest step (codes 0 to 16, coarse boundaries)
+     - 0.89%
+     - not run
+     - not run
+   * - Frequency sigma/mean at code 64
+     - 0.34%
+     - not run
+     - not run
+
+The steps fall smoothly from 0.89% at code 0 to 0.45% at the 111 to 112
+boundary, and every coarse boundary step lies on the same curve as the fine
+steps around it.

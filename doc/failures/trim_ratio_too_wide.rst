@@ -23,4 +23,4 @@ Fix
 The fine unit is now the smallest legal plate, 1.14 um square (2.1 fF), and
 the inverters grew to 0.75/0.65 um and 1.7/0.33 um, so that code 0 moves up to
 near 300 MHz at tt. The same scratch transient then gave a ratio of 2.12, and
-``span`` at tt gives 302.3 and 141.1 MHz (``make span``, schematic).
+the sign-off run gives 302.8 and 141.2 MHz at tt (``span``, schematic).

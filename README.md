@@ -24,34 +24,37 @@ en --+--> ring: NAND + 6 INV <--> trim_array <-- trim_coarse[6:0], trim_fine[14:
 
 ## Results
 
-All figures are from the schematic with estimated wire loads (7 fF a ring
-node), simulated by `signoff sim` on one bench at one corner, as the Makefile
-target in the last column runs it. ss is 1.08 V and 125 C with passives wcs,
-ff is 1.32 V and -40 C with passives bcs; a row marked 1.2 V, 27 C runs the
-corner's process there.
+Every figure below comes from the whole sign-off run (`make signoff`, as CI
+runs it on a clean clone) on the schematic with estimated wire loads (7 fF a
+ring node). No layout is drawn yet, so nothing here is extracted. ss is
+1.08 V and 125 C with passives wcs, ff is 1.32 V and -40 C with passives bcs.
+A row marked 1.2 V, 27 C runs the corner's process there.
 
-| Figure | Limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| Code 0 frequency, 1.2 V, 27 C | >= 210 MHz | 302.3 MHz | 267.5 MHz | 341.1 MHz | `make span CORNER=...` |
-| Code 127 frequency, 1.2 V, 27 C | <= 190 MHz | 141.1 MHz | 116.8 MHz | 170.5 MHz | `make span CORNER=...` |
-| Code 0 frequency, own supply and temperature | <= 500 MHz | 302.3 MHz | 183.2 MHz | 459.6 MHz | `make span CORNER=...` |
-| Divide ratio, codes 0 and 127 | 3.98 to 4.02 | 4.000 | 4.000 | 4.000 | `make span CORNER=...` |
-| Largest trim step, codes 0 to 16 and coarse boundaries | <= 1.5% (stretch 1.0%) | 0.89% | not run | not run | `make trim_steps` |
-| Trim reversals | 0 | 0 | not run | not run | `make trim_steps` |
-| Trimmed frequency (code 57) | 198 to 202 MHz | 199.8 MHz | not run | not run | `make trimmed` |
-| Analog current at the trimmed code | <= 600 uA | 90.0 uA | not run | not run | `make trimmed` |
-| Start-up after enable, code 127, -40/27/125 C | <= 20 ns | 7.0 / 8.2 / 10.1 ns | not run | not run | `make startup_enable` |
-| Count error, code 64, 16-cycle window | -1 to 1 | 0.63 | not run | not run | `make counting` |
-| Code changes inside a window | 0 | 0 | not run | not run | `make counting` |
-| Disabled current, 125 C | <= 1 uA (at ff) | 0.086 uA | not run | not run | `make disabled` |
-| Transitions after enable falls | 0 | 0 | not run | not run | `make disabled` |
-| Supply steps with falling frequency | 0 | 0 | not run | not run | `make supply_sweep` |
-| Filter drop | <= 20 mV | 3.8 mV | not run | not run | `make filter` |
-| Filter time constant | <= 1 ns | 0.27 ns | not run | not run | `make filter` |
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Code 0 frequency, 1.2 V, 27 C | >= 210 MHz | 302.8 MHz | 267.5 MHz | 341.1 MHz |
+| Code 127 frequency, 1.2 V, 27 C | <= 190 MHz | 141.2 MHz | 116.8 MHz | 170.5 MHz |
+| Code 0 frequency, own supply and temperature (project row) | <= 500 MHz | 302.8 MHz | 183.2 MHz | 459.6 MHz |
+| Divide ratio, codes 0 and 127 (project rows) | 3.98 to 4.02 | 4.000 | 4.000 | 4.000 |
+| Trimmed frequency, 1.2 V, 27 C (code) | 198 to 202 MHz | 200.03 MHz (57) | 200.32 MHz (33) | 199.54 MHz (90) |
+| Analog current at the trimmed code | <= 600 uA (tt) | 88.1 uA | 76.7 uA | 102.0 uA |
+| Largest trim step, codes 0 to 16 and coarse boundaries | <= 1.5% (stretch 1.0%) | 0.89% | not run | not run |
+| Trim reversals | 0 | 0 | not run | not run |
+| Frequency sigma/mean, code 64, 30 samples | <= 1.0% (stretch 0.5%) | 0.34% | not run | not run |
+| Start-up after enable, code 127, -40 / 27 / 125 C | <= 20 ns | 7.0 / 8.2 / 10.1 ns | 10.4 / 12.1 / 14.4 ns | 5.1 / 6.0 / 7.5 ns |
+| Start-up after the supply ramp, code 127, -40 / 27 / 125 C | <= 20 ns | 8.5 / 12.5 / 12.5 ns | 11.2 / 13.1 / 16.8 ns | 6.0 / 7.8 / 11.9 ns |
+| Count error, code 64, 16-cycle window | -1 to 1 LSB | -0.41 | 0.75 | 0.77 |
+| Code changes inside a window | 0 | 0 | 0 | 0 |
+| Disabled current | <= 1 uA (ff, 125 C) | 0.003 uA | 0.014 uA | 0.004 uA (0.306 uA at 125 C) |
+| Transitions after enable falls | 0 | 0 | 0 | 0 |
+| Supply steps with falling frequency, 1.08 to 1.32 V | 0 | 0 | 0 | 0 |
+| Filter drop, larger of codes 0 and 127 | <= 20 mV | 3.8 mV | 2.1 mV | 6.3 mV |
+| Filter time constant | <= 1 ns | 0.27 ns | 0.30 ns | 0.23 ns |
 
+Trim step and matching run at tt only, as the specification holds them.
 The model, the logic bench, the reset test, the OpenROAD flow and the drawn
-core are not built yet. `signoff/pending` lists them with every other open
-item.
+core are not built yet, so their rows are not measured. `signoff/pending`
+lists them with every other open item.
 
 ## Set-up
 
