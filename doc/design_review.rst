@@ -4,8 +4,9 @@ Design review
 The plan was broken by hand calculation and concrete cases before any circuit
 existed, and a second pass read the plan against the specification later. Each
 row below is a case that failed the plan as first written, with the fix that
-the design now carries and the run that shows it. A run marked *not yet run*
-has no result in the project yet.
+the design now carries and the run that shows it. Quoted figures come from the
+whole sign-off run (``make signoff``) on the schematic. A run marked *not yet
+run* has no result in the project yet.
 
 First review
 ------------
@@ -28,28 +29,31 @@ First review
        is timed at 8 ns, so the ceiling is 500 MHz.
      - ``span`` at every corner (rows ``trim_coverage_slow``,
        ``trim_coverage_fast``), project row ``ceiling`` at each corner's own
-       supply and temperature. Flow slack at 8 ns is not yet run.
+       supply and temperature: met, worst 267.5 MHz at ss, 170.5 MHz and
+       459.6 MHz at ff. Flow slack at 8 ns is not yet run.
    * - R2
      - Matching-area devices with short channels gave R_eq near 8 kOhm, so
        the ring ran fast and both coverage rows failed.
      - serious
      - Devices sized from the R_eq budget at 0.4 um2 or more, with no length
        ceiling.
-     - ``make stage-delay`` (``benches/design/stage_delay.sp``), then ``span``.
+     - ``make stage-delay`` (``benches/design/stage_delay.sp``): R_eq 6.9 and
+       7.3 kOhm with sharp edges. Then ``span``, met as in R1.
    * - R3
      - The first code landed after the end of a 1.2 us ``counting`` run.
      - serious
      - The window opens three reference cycles after reset release, the run
        lasts 1.7 us, and the bench fails unless done rose.
-     - ``counting`` at every corner.
+     - ``counting`` at every corner: done rose and count_error printed at
+       tt, ss and ff (-0.41, 0.75, 0.77).
    * - R4
      - At ss the code returned up to five reference edges after the window
        closed, inside a four-cycle gap, so it changed in the next window.
      - serious
      - Eight-cycle gap. ``early_changes`` counts code changes while the
        logic's own window net is high.
-     - ``counting`` at every corner (row ``code_stable``). The logic bench at
-       the slowest clk_div is not yet built.
+     - ``counting`` at every corner (row ``code_stable``): 0 at tt, ss and
+       ff. The logic bench at the slowest clk_div is not yet built.
    * - R5
      - ``startup_supply`` could not trigger at ss, where the ramp ends at
        1.08 V, and at ff judged the swing against the final supply.
@@ -57,7 +61,8 @@ First review
      - The trigger is the ramp's own time, 1 us x 1.08/vdd, a deck parameter.
        Swing thresholds are 10% and 90% of VDD at each instant.
      - ``tests/test_startup.py`` (ramps to 1.08 and 1.32 V), then
-       ``startup_supply`` at every corner.
+       ``startup_supply`` at every corner and temperature: met, worst 16.8 ns
+       at ss and 125 C.
    * - R6
      - With en high through power-up the logic never resets, so done could
        rise with a random code, and an equality compare could hold the first
@@ -76,14 +81,15 @@ First review
        and 1 fF more reversed it.
      - serious
      - Each coarse unit is sixteen sub-units dealt round all seven nodes.
-     - ``trim_steps`` at tt on the schematic. Extracted core and the NAND
-       NMOS at +/-20% are not yet run.
+     - ``trim_steps`` at tt on the schematic: largest step 0.89%, no
+       reversal. Extracted core and the NAND NMOS at +/-20% are not yet run.
    * - R9
      - A tap on node 6 measured rising to rising took up to 23 ns to start at
        ss and 125 C.
      - minor
      - Tap on node 1. t_start ends at the third transition of either polarity.
-     - ``startup_enable`` at every corner and temperature.
+     - ``startup_enable`` at every corner and temperature: met, worst
+       14.4 ns at ss and 125 C.
    * - R10
      - win_long was used unsynchronised.
      - minor
@@ -116,9 +122,10 @@ Second review
        ring) over the same window. ``span`` prints the divide ratio at codes
        0 and 127, held to 3.98 to 4.02 at each corner's own supply and
        temperature, which includes the fastest input (ff, 1.32 V, -40 C).
-     - Project rows ``divide_ratio_code0`` and ``divide_ratio_code127``, and
-       ``counting``. The planted fault ``tests/faults/divider_clock.patch``
-       feeds stage B with stage A's clock.
+     - Project rows ``divide_ratio_code0`` and ``divide_ratio_code127``: 4.000
+       at every corner. The planted fault
+       ``tests/faults/divider_output_stage.patch`` takes clk_div from the first
+       stage, and the sign-off's fault check sees ``divide_ratio_code0`` fail.
    * - S2
      - With win_long held high, a window opening two reference cycles after
        reset samples the synchroniser's reset value, so the first window is
