@@ -1,12 +1,10 @@
 counting: whole circuit with the window counter at code 64
 
 .param code_coarse=4 code_fine=0
+.include benches/common/dut.inc
 .include benches/common/logic.inc
-.include analog/ring_core.sp
-.include analog/ring_monitor_analog.sp
 
 Vdd vdd 0 {vdd}
-Vlogic vdd_logic 0 {vdd}
 
 * PINS
 Vref ref_source 0 pulse(0 {vdd} 10n 100p 100p 24.9n 50n)
@@ -21,11 +19,6 @@ Vf0 fine0 0 {vdd*(code_fine - 2*floor(code_fine/2))}
 Vf1 fine1 0 {vdd*(floor(code_fine/2) - 2*floor(code_fine/4))}
 Vf2 fine2 0 {vdd*(floor(code_fine/4) - 2*floor(code_fine/8))}
 Vf3 fine3 0 {vdd*floor(code_fine/8)}
-
-* ANALOG
-Xdut en c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14
-+ clk_div vdd 0 ring_monitor_analog
-Xload clk_div_buffered clk_div vdd_logic 0 sg13g2_buf_1
 
 .control
 save v(xdut.tap) v(ref_clk) v(window) v(done) v(vdd)
