@@ -6,9 +6,11 @@ BENCHES := span trim_steps matching startup_enable startup_supply counting trimm
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
-.PHONY: all rtl synth test signoff stage-delay $(BENCHES)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-all: rtl
+.PHONY: all rtl synth layout test signoff stage-delay $(BENCHES)
+
+all: rtl layout
 
 # LOGIC
 rtl: build/cosim/ring_monitor_cosim.vvp synth
@@ -24,15 +26,27 @@ build/synth/ring_monitor_logic.json: $(wildcard rtl/*.sv)
 	yosys -q -l build/synth/yosys.log -p "read_slang rtl/*.sv --top ring_monitor_logic; \
 		synth -top ring_monitor_logic; check -assert; write_json $@"
 
+# LAYOUT
+# Magic writes its device cells as .mag files into the working folder, so the
+# script runs in a clean build folder.
+layout: build/layout/ring_core.gds
+
+build/layout/ring_core.gds: layout/ring_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ring_core.tcl < /dev/null > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	test -s $@
+
 # TESTS
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 # SIGN-OFF
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
-$(BENCHES): rtl
+$(BENCHES): rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # DESIGN RUNS

@@ -6,7 +6,7 @@
 
 * FIRST STAGE, TAP ON N1
 XP11 m1 n1 vdd vdd sg13_lv_pmos w=0.4u l=0.2u $ threshold at mid-rail, about 1.5 fF input with the nmos
-XN11 m1 n1 vss vss sg13_lv_nmos w=0.2u l=0.13u $ small input load on the ring node
+XN11 m1 n1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ small input load, narrowest contact width without a dogbone
 
 * SECOND STAGE
 XP21 tap m1 vdd vdd sg13_lv_pmos w=0.6u l=0.2u $ restores the slow ring edge for the clock gate
@@ -14,17 +14,17 @@ XN21 tap m1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ restores the slow ring edge fo
 
 * DUMMY FIRST STAGES
 XP10 m0 n0 vdd vdd sg13_lv_pmos w=0.4u l=0.2u $ copy of XP11
-XN10 m0 n0 vss vss sg13_lv_nmos w=0.2u l=0.13u $ copy of XN11
+XN10 m0 n0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ copy of XN11
 XP12 m2 n2 vdd vdd sg13_lv_pmos w=0.4u l=0.2u $ copy of XP11
-XN12 m2 n2 vss vss sg13_lv_nmos w=0.2u l=0.13u $ copy of XN11
+XN12 m2 n2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ copy of XN11
 XP13 m3 n3 vdd vdd sg13_lv_pmos w=0.4u l=0.2u $ copy of XP11
-XN13 m3 n3 vss vss sg13_lv_nmos w=0.2u l=0.13u $ copy of XN11
+XN13 m3 n3 vss vss sg13_lv_nmos w=0.3u l=0.13u $ copy of XN11
 XP14 m4 n4 vdd vdd sg13_lv_pmos w=0.4u l=0.2u $ copy of XP11
-XN14 m4 n4 vss vss sg13_lv_nmos w=0.2u l=0.13u $ copy of XN11
+XN14 m4 n4 vss vss sg13_lv_nmos w=0.3u l=0.13u $ copy of XN11
 XP15 m5 n5 vdd vdd sg13_lv_pmos w=0.4u l=0.2u $ copy of XP11
-XN15 m5 n5 vss vss sg13_lv_nmos w=0.2u l=0.13u $ copy of XN11
+XN15 m5 n5 vss vss sg13_lv_nmos w=0.3u l=0.13u $ copy of XN11
 XP16 m6 n6 vdd vdd sg13_lv_pmos w=0.4u l=0.2u $ copy of XP11
-XN16 m6 n6 vss vss sg13_lv_nmos w=0.2u l=0.13u $ copy of XN11
+XN16 m6 n6 vss vss sg13_lv_nmos w=0.3u l=0.13u $ copy of XN11
 
 * DUMMY SECOND STAGES
 * Outputs stay open. They give each dummy first stage the same load as m1, so the

@@ -151,6 +151,6 @@ Xf14 n0 f14 vss trim_unit
 * off the bottom plate floats and the node sees the MIM in series with the switch
 * junction, about 0.3 fF, so the effective step is near 1.8 fF.
 .subckt trim_unit node line vss
-XC node bottom cap_cmim w=1.14u l=1.14u                     $ smallest legal plate (Mim.a, Mim.f), 2.1 fF
+XC node bottom cap_cmim w=1.14u l=1.145u                    $ smallest legal plate (MIM.a, MIM.f), 2.1 fF
 XMS bottom line vss vss sg13_lv_nmos w=0.3u l=0.13u         $ 2.5 kOhm on, 5 ps with the plate; least junction
 .ends trim_unit
