@@ -8,8 +8,12 @@ The ring has seven stages on VDD_RING. Stage 0 is a NAND2 of en and node 6,
 and stages 1 to 6 are inverters. With en low the NAND holds n0 high, so the
 ring rests with n0, n2, n4 and n6 high and the odd nodes low.
 
-Every inverter uses a 0.75/0.65 um NMOS and a 1.7/0.33 um PMOS. The gate areas
-(0.49 and 0.56 um2) are set by matching, and the lengths then set the drive.
+Every inverter uses a 0.75/0.56 um NMOS and a 1.7/0.28 um PMOS. The widths
+come from the first cut, which used 0.65 and 0.33 um lengths with 7 fF of
+estimated wiring a node. The drawn core loads each node far more, so the
+lengths were cut until code 127 at ff sat 10% under its limit while start-up
+at ss kept its margin (``doc/failures/drawn_load_slowed_code0.rst``). The
+gate areas are 0.42 and 0.48 um2.
 The NAND's signal NMOS is 10% wider than the inverter's to make up for the
 enable NMOS below it, which is 2 um wide at minimum length and adds about
 0.6 kOhm. The NAND's enable PMOS is small because it only holds n0 with en low.
@@ -24,22 +28,22 @@ a MIM plate of 2.3 or 24.6 fF:
    * - Figure
      - Value
    * - tpHL with 2.3 fF
-     - 130 ps
+     - 104 ps
    * - tpLH with 2.3 fF
-     - 143 ps
+     - 112 ps
    * - R_eq falling (slope)
-     - 6.9 kOhm
+     - 6.1 kOhm
    * - R_eq rising (slope)
-     - 7.3 kOhm
+     - 6.3 kOhm
 
-The two edges are balanced within 7%. In the closed ring the slower edges
-raise the effective resistance, and the ring runs at the frequency of an
-R_eq near 10 kOhm with about 30 fF a node at code 0.
+The two edges are balanced within 8%. In the closed ring the slower edges
+raise the effective resistance, so every femtofarad of wiring costs more
+delay than this run suggests.
 
 Trim array
 ----------
 
-The fine unit is the smallest legal cap_cmim (1.14 um square, 2.1 fF). Its
+The fine unit is the smallest legal cap_cmim (1.14 x 1.145 um, 2.1 fF). Its
 bottom plate goes to ground through a 0.3/0.13 um NMOS on its thermometer
 line. With the switch off the plate floats and the node sees the MIM in
 series with the switch's drain junction, so the step is near 1.8 fF.

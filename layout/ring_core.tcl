@@ -4,7 +4,7 @@
 # DEVICE SIZES
 # Must equal analog/ring.sp, analog/tap_buffer.sp and analog/trim_array.sp.
 set ring_wp 1.7
-set ring_lp 0.29
+set ring_lp 0.28
 set ring_wn 0.75
 set ring_ln 0.56
 set nand_wn 0.83
@@ -29,13 +29,15 @@ set switch_l 0.13
 set order {0 6 1 5 2 4 3}
 set slice_pitch 8.6
 set slices 9
-set row_pitch 2.6
+# Plates of neighbouring rows sit 1 um apart, so that a sub-unit's worth hardly
+# depends on its neighbours' states or on the edge dummies (doc/layout.rst).
+set row_pitch 3.35
 set core_left -2.2
 set core_right [expr {$slices * $slice_pitch + 1.4}]
 
 # Stage rows, from the array down. Rows below the ring's PMOS follow the
 # device widths; gate contacts need 1 um between a PMOS and its NMOS.
-set exit_via_y -3.7
+set exit_via_y [expr {-$row_pitch - 1.0}]
 set track_y {-5.2 -5.9 -6.6 -7.3}
 set ring_rail {-8.3 -7.7}
 set ring_p_top -8.6
@@ -54,8 +56,10 @@ set tap_well [list [expr {$tap_p_low - 0.35}] $tap_well_top]
 set tap_n_bottom [expr {$tap_p_low - 0.95 - max($tap1_wn, $tap2_wn)}]
 set vss2_rail [list [expr {$tap_n_bottom - 0.95}] [expr {$tap_n_bottom - 0.35}]]
 set core_bottom [expr {[lindex $vss2_rail 0] - 0.5}]
-set top_rail {27.6 28.0}
-set bus_bottom 28.5
+set array_bottom [expr {-$row_pitch - 1.32}]
+set array_top [expr {9 * $row_pitch + 2.345 + 1.32}]
+set top_rail [list [expr {$array_top + 0.5}] [expr {$array_top + 0.9}]]
+set bus_bottom [expr {$array_top + 1.4}]
 set bus_pitch 0.6
 set lines {c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14}
 
@@ -427,11 +431,16 @@ lassign $tap_pad x y
 rect m2 [expr {$x - 0.15}] $core_bottom [expr {$x + 0.15}] $y
 
 # TRIM ARRAY
-# Rows 0 to 6 hold coarse line r in both columns. Row 7 holds the two extra
-# coarse sub-units of the node, row 8 its fine units, and row 9 node 0's last
-# fine unit. Rows -1 and 9 are otherwise edge dummies.
-set array_bottom [expr {-$row_pitch - 1.32}]
-set array_top [expr {9 * $row_pitch + 2.345 + 1.32}]
+# Row 0 holds the node's two extra coarse sub-units, row 1 its fine units, and
+# rows 2 to 8 coarse lines 0 to 6, two sub-units a row. Row 9 holds node 0's
+# last fine unit. Rows -1 and 9 are otherwise edge dummies.
+# An off sub-unit loads its node more when a neighbour's bottom plate is
+# grounded. Coarse line k turns on beside line k-1, which is already on; the
+# fine row sits beside line 0, which is on whenever the fine units turn off at
+# a coarse boundary, so the two effects cancel and no boundary step reverses.
+array set coarse_row {0 2 1 3 2 4 3 5 4 6 5 7 6 8}
+set fine_row 1
+set extra_row 0
 foreach k {0 1 2 3 4 5 6 7 8} {
     set x [expr {$k * $slice_pitch}]
 
@@ -473,8 +482,9 @@ foreach k {0 1 2 3 4 5 6 7 8} {
 
 # THERMOMETER LINES
 # The bus crosses every slice on Metal4 above the array. Coarse lines reach
-# rows 0 to 6 along Metal3 row tracks, fed on Metal2 beside the array; the
-# lines of rows 7 to 9 drop to their switches on Metal3 stubs between slices.
+# their rows along Metal3 row tracks, fed on Metal2 beside the array. The
+# lines of the fine and extra rows and of row 9 drop to their switches on
+# Metal2 stubs between slices, under the row tracks.
 set bus_right [expr {8 * $slice_pitch}]
 foreach line $lines {
     set index [lsearch $lines $line]
@@ -483,10 +493,10 @@ foreach line $lines {
 }
 
 set last_gate [expr {7 * $slice_pitch + [column_x 0 b 0.935]}]
-foreach row {0 1 2 3 4 5 6} {
-    set line c$row
-    set y [expr {$row * $row_pitch + 0.15}]
-    set feed [expr {2.3 + 0.55 * $row}]
+foreach coarse {0 1 2 3 4 5 6} {
+    set line c$coarse
+    set y [expr {$coarse_row($coarse) * $row_pitch + 0.15}]
+    set feed [expr {2.3 + 0.55 * $coarse}]
     rect m3 [expr {$feed - 0.15}] [expr {$y - 0.1}] $last_gate [expr {$y + 0.1}]
     via_stack $feed $y 2 3
     rect m2 [expr {$feed - 0.1}] $y [expr {$feed + 0.1}] $bus_y($line)
@@ -494,29 +504,30 @@ foreach row {0 1 2 3 4 5 6} {
 }
 
 # Stub columns in the gap left of slice k: column B of slice k-1 uses the
-# first two, column A of slice k the last three, nearest rows outermost.
+# first two, column A of slice k the last three. The higher a row, the nearer
+# its stub to the switch, so that no jog crosses a deeper stub.
 proc stub {k column row line} {
-    global stub_x slice_pitch gate_pad bus_y
+    global stub_x slice_pitch gate_pad bus_y fine_row
     if {$column eq "b"} {
-        set slot [expr {$row == 8 ? 0 : 1}]
+        set slot [expr {$row == $fine_row ? 0 : 1}]
         set x [expr {$k * $slice_pitch + [lindex $stub_x $slot]}]
     } else {
-        set slot [expr {$row == 7 ? 2 : ($row == 8 ? 3 : 4)}]
+        set slot [expr {$row == 9 ? 4 : ($row == $fine_row ? 3 : 2)}]
         set x [expr {($k - 1) * $slice_pitch + [lindex $stub_x $slot]}]
     }
     lassign $gate_pad($k,$column,$row) gate y
     set reach [expr {$x > $gate ? $x + 0.1 : $x - 0.1}]
-    rect m3 $gate [expr {$y - 0.1}] $reach [expr {$y + 0.1}]
-    rect m3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] $bus_y($line)
-    via_stack $x $bus_y($line) 3 4 {4}
+    rect m2 $gate [expr {$y - 0.1}] $reach [expr {$y + 0.1}]
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] $bus_y($line)
+    via_stack $x $bus_y($line) 2 4 {4}
 }
 
 foreach k {1 2 3 4 5 6 7} {
     set node [lindex $order [expr {$k - 1}]]
-    stub $k a 7 c[expr {($node + 6) % 7}]
-    stub $k b 7 c$node
-    stub $k a 8 f$node
-    stub $k b 8 f[expr {$node + 7}]
+    stub $k a $extra_row c[expr {($node + 6) % 7}]
+    stub $k b $extra_row c$node
+    stub $k a $fine_row f$node
+    stub $k b $fine_row f[expr {$node + 7}]
 }
 stub 1 a 9 f14
 

@@ -2,7 +2,7 @@ ring stage delay against load
 
 * Sizes under test equal the inverters of analog/ring.sp. The load is a MIM plate
 * swept from 1.2 to 4 um square (2.3 to 24.6 fF), on top of the next stage's input.
-.param wn=0.75u lnn=0.56u wp=1.7u lpp=0.29u side=1.2u
+.param wn=0.75u lnn=0.56u wp=1.7u lpp=0.28u side=1.2u
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2
