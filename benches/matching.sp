@@ -9,11 +9,7 @@ Ven en_drive 0 pwl(0 0 1n 0 1.1n {vdd})
 Ren en_drive en 2.5k
 
 .control
-save v(xdut.tap)
-tran 10p 70n
-meas tran ring_start when v(xdut.tap)=$&vdd_half rise=4
-meas tran ring_end when v(xdut.tap)=$&vdd_half rise=10
-let f_mhz = 6/(ring_end - ring_start)/1e6
-print f_mhz
+benches/common/run_to_rise xdut.tap $&vdd_half 10 10p 250n
+benches/common/frequency f_mhz xdut.tap $&vdd_half 4 10
 .endc
 .end

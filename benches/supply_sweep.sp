@@ -9,24 +9,29 @@ Ven en_drive 0 pwl(0 0 1n 0 1.1n {supply})
 Ren en_drive en 2.5k
 
 .control
-save v(xdut.tap)
 let previous = 0
 let falls = 0
+let missing = 0
 foreach value 1.08 1.14 1.2 1.26 1.32
   setplot const
   alterparam supply = $value
   reset
-  tran 10p 140n
-  meas tran ring_start when v(xdut.tap)={$value/2} rise=4
-  meas tran ring_end when v(xdut.tap)={$value/2} rise=10
-  let f_supply_mhz = 6/(ring_end - ring_start)/1e6
-  print f_supply_mhz
+  let half_supply = $value/2
+  benches/common/run_to_rise xdut.tap $&half_supply 10 10p 250n
+  benches/common/frequency f_supply_mhz xdut.tap $&half_supply 4 10
+  if f_supply_mhz = 0
+    let const.missing = const.missing + 1
+  end
   if f_supply_mhz <= const.previous
     let const.falls = const.falls + 1
   end
   let const.previous = f_supply_mhz
 end
 setplot const
-print falls
+if missing = 0
+  print falls
+else
+  echo "falls not measured: supply steps without a frequency"
+end
 .endc
 .end

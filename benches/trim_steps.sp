@@ -9,25 +9,24 @@ Ven en_drive 0 pwl(0 0 1n 0 1.1n {vdd})
 Ren en_drive en 2.5k
 
 .control
-save v(xdut.tap)
 let codes = vector(29)
 let freqs = vector(29)
 let index = 0
+let missing = 0
 
 * CODES
 * 0 to 16, then both sides of every later coarse boundary
 foreach value 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 31 32 47 48 63 64 79 80 95 96 111 112
   setplot const
-  let tstop = 45e-9 + 0.35e-9*$value
   alterparam code = $value
   reset
-  tran 10p $&tstop
-  meas tran ring_start when v(xdut.tap)=$&vdd_half rise=4
-  meas tran ring_end when v(xdut.tap)=$&vdd_half rise=10
+  benches/common/run_to_rise xdut.tap $&vdd_half 10 10p 250n
+  benches/common/frequency f_mhz xdut.tap $&vdd_half 4 10
   let const.codes[const.index] = $value
-  let f_mhz = 6/(ring_end - ring_start)/1e6
-  print f_mhz
   let const.freqs[const.index] = f_mhz
+  if f_mhz = 0
+    let const.missing = const.missing + 1
+  end
   let const.index = const.index + 1
 end
 setplot const
@@ -50,6 +49,10 @@ while index < 29
   end
   let index = index + 1
 end
-print max_step_pct reversals
+if missing = 0
+  print max_step_pct reversals
+else
+  echo "max_step_pct and reversals not measured: codes without a frequency"
+end
 .endc
 .end

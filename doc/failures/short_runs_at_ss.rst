@@ -15,3 +15,8 @@ The code 127 run of ``filter`` lasts 160 ns and each step of
 bisection in ``trimmed`` (120 ns) were lengthened for the same reason,
 though they had still finished in time. ``make filter CORNER=ss`` and
 ``make supply_sweep CORNER=ss`` then measured 2.1 mV and no falling step.
+
+Those fixed lengths still left only 11% to spare at code 127 at ss, and the
+drawn core will be slower. Every frequency run now stops at its last measured
+edge instead (``benches/common/run_to_rise``), so no run length depends on the
+corner, and a figure whose edge is missing is not printed at all.
