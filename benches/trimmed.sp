@@ -1,4 +1,4 @@
-trimmed: code nearest 200 MHz by bisection, its frequency and supply current
+trimmed: code nearest 200 MHz, its frequency and supply current
 
 .param code=64
 .include benches/common/dut.inc
@@ -9,75 +9,79 @@ Ven en_drive 0 pwl(0 0 1n 0 1.1n {vdd})
 Ren en_drive en 2.5k
 
 .control
-save v(xdut.tap) i(Vdd)
-
-* BISECTION
-* Frequency falls with code. The search keeps low above and high below 200 MHz.
-let low = 0
-let high = 127
-let f_low = 0
-let f_high = 0
-while high - low > 1
+* SEARCH
+* Frequency falls with code, and the period is close to linear in code. After
+* both ends, each run takes the code that a straight line through the period
+* at low and high gives for 200 MHz, so the search keeps low above and high at
+* or below 200 MHz as a bisection would, in fewer runs. Every run also
+* averages the supply current over its own ring periods.
+let freqs = vector(128)*0
+let currents = vector(128)*0
+let low = -1
+let high = -1
+let next = 0
+let trim_code = -1
+let failed = 0
+while trim_code < 0 and failed = 0
   setplot const
-  let middle = floor((low + high)/2)
-  alterparam code = $&middle
+  alterparam code = $&next
   reset
-  tran 10p 80n
-  meas tran ring_start when v(xdut.tap)=$&vdd_half rise=4
-  meas tran ring_end when v(xdut.tap)=$&vdd_half rise=10
-  let f_search_mhz = 6/(ring_end - ring_start)/1e6
-  print f_search_mhz
-  if f_search_mhz > 200
-    let const.low = const.middle
-    let const.f_low = f_search_mhz
+  benches/common/run_to_rise xdut.tap $&vdd_half 10 10p 250n i(Vdd)
+  benches/common/frequency f_search_mhz xdut.tap $&vdd_half 4 10
+  let supply_current = 0
+  if f_search_mhz > 0
+    meas tran supply_current avg i(Vdd) from=edge_first to=edge_last
+  end
+  let const.freqs[const.next] = f_search_mhz
+  let const.currents[const.next] = supply_current
+  setplot const
+
+  * NEXT CODE
+  if freqs[next] = 0 or currents[next] >= 0
+    let failed = 1
   else
-    let const.high = const.middle
-    let const.f_high = f_search_mhz
+    if freqs[next] > 200
+      let low = next
+    else
+      let high = next
+    end
+    if high = 0
+      let trim_code = 0
+    end
+    if low = 127
+      let trim_code = 127
+    end
+    if trim_code < 0
+      if high < 0
+        let next = 127
+      else
+        if high - low = 1
+          let trim_code = high
+          if abs(freqs[low] - 200) <= abs(freqs[high] - 200)
+            let trim_code = low
+          end
+        else
+          let guess = low + (high - low)*(1/200 - 1/freqs[low])/(1/freqs[high] - 1/freqs[low])
+          let next = floor(guess)
+          if next <= low
+            let next = low + 1
+          end
+          if next >= high
+            let next = high - 1
+          end
+        end
+      end
+    end
   end
 end
-setplot const
-
-* ENDS
-* An end that the search never measured is measured now.
-if f_low = 0
-  alterparam code = 0
-  reset
-  tran 10p 120n
-  meas tran ring_start when v(xdut.tap)=$&vdd_half rise=4
-  meas tran ring_end when v(xdut.tap)=$&vdd_half rise=10
-  let f_search_mhz = 6/(ring_end - ring_start)/1e6
-  print f_search_mhz
-  let const.f_low = f_search_mhz
-end
-setplot const
-if f_high = 0
-  alterparam code = 127
-  reset
-  tran 10p 120n
-  meas tran ring_start when v(xdut.tap)=$&vdd_half rise=4
-  meas tran ring_end when v(xdut.tap)=$&vdd_half rise=10
-  let f_search_mhz = 6/(ring_end - ring_start)/1e6
-  print f_search_mhz
-  let const.f_high = f_search_mhz
-end
-setplot const
 
 * TRIMMED CODE
-let trim_code = high
-if abs(f_low - 200) <= abs(f_high - 200)
-  let trim_code = low
+if failed = 0
+  let f_trimmed_mhz = freqs[trim_code]
+  let i_enabled_ua = -currents[trim_code]*1e6
+  print trim_code f_trimmed_mhz i_enabled_ua
+else
+  echo "trim_code not found: a run without a frequency or current"
 end
-print trim_code
-
-* Current is averaged over whole ring periods.
-alterparam code = $&trim_code
-reset
-tran 10p 80n
-meas tran ring_start when v(xdut.tap)=$&vdd_half rise=4
-meas tran ring_end when v(xdut.tap)=$&vdd_half rise=10
-meas tran supply_current avg i(Vdd) from=ring_start to=ring_end
-let f_trimmed_mhz = 6/(ring_end - ring_start)/1e6
-let i_enabled_ua = -supply_current*1e6
-print f_trimmed_mhz i_enabled_ua
 .endc
 .end
