@@ -38,8 +38,12 @@ def write_wrdata(path, columns):
             handle.write("".join(" {:.8e} ".format(value) for value in row) + "\n")
 
 
-def write_case(folder, time, tap, vdd, trigger):
-    write_wrdata(os.path.join(folder, "startup.txt"), {"time": time, "v(tap)": tap, "v(vdd)": vdd})
+# Ring node n1 repeats the tap on the same supply unless a case gives its own.
+def write_case(folder, time, tap, vdd, trigger, node=None, ring_supply=None):
+    columns = {"time": time, "v(tap)": tap, "v(vdd)": vdd,
+               "n1": tap if node is None else node,
+               "vdd_ring": vdd if ring_supply is None else ring_supply}
+    write_wrdata(os.path.join(folder, "startup.txt"), columns)
     with open(os.path.join(folder, "trigger.txt"), "w") as handle:
         handle.write("{:.6E}".format(trigger))
 
@@ -49,6 +53,13 @@ def sine_case(folder, shape, stop, trigger, supply=lambda instant: 1.2, seed=3):
     vdd = [supply(instant) for instant in time]
     tap = [level * shape(instant) for instant, level in zip(time, vdd)]
     write_case(folder, time, tap, vdd, trigger)
+
+
+def low_start(trigger, delay=0.0):
+    def shape(instant):
+        start = trigger + delay
+        return 0.5 - 0.5 * math.cos(OMEGA * (instant - start)) if instant > start else 0.0
+    return shape
 
 
 def bisect_root(function, low, high):
@@ -95,10 +106,13 @@ class Folder(unittest.TestCase):
         self.folder = tempfile.mkdtemp(prefix="startup_", dir=os.environ.get("TMPDIR"))
         self.addCleanup(shutil.rmtree, self.folder)
 
-    def start_ns(self):
+    def figures(self):
         figures = dict(startup.measure(self.folder))
-        self.assertEqual(list(figures), ["t_start_ns"])
-        return float(figures["t_start_ns"])
+        self.assertEqual(list(figures), ["t_start_tap_ns", "t_start_n1_ns", "t_start_ns"])
+        return {name: float(value) for name, value in figures.items()}
+
+    def start_ns(self):
+        return self.figures()["t_start_ns"]
 
 
 class MeasureTest(Folder):
@@ -133,12 +147,42 @@ class MeasureTest(Folder):
         # Low at the trigger sets the state at once, so the first rising
         # swing is the first transition.
         trigger = 4e-9
-        def shape(instant):
-            return 0.5 - 0.5 * math.cos(OMEGA * (instant - trigger)) if instant > trigger else 0.0
-        sine_case(self.folder, shape, 20e-9, trigger)
+        sine_case(self.folder, low_start(trigger), 20e-9, trigger)
         expected = (2 * math.pi + math.acos(-0.8)) / OMEGA * 1e9
         self.assertAlmostEqual(self.start_ns(), expected, delta=0.005)
         self.assertAlmostEqual(expected, 6.988, delta=0.001)
+
+    def test_later_of_tap_and_node(self):
+        # n1 swings on a 1.0 V ring supply, which its 90% threshold must
+        # follow, and starts 1.5 ns before or after the tap.
+        trigger = 4e-9
+        early = (2 * math.pi + math.acos(-0.8)) / OMEGA * 1e9
+        time = uneven_grid(25e-9, 20e-12, 7)
+        for tap_delay, node_delay in ((1.5e-9, 0.0), (0.0, 1.5e-9)):
+            tap_shape, node_shape = low_start(trigger, tap_delay), low_start(trigger, node_delay)
+            tap = [1.2 * tap_shape(instant) for instant in time]
+            node = [1.0 * node_shape(instant) for instant in time]
+            write_case(self.folder, time, tap, [1.2] * len(time), trigger, node, [1.0] * len(time))
+            with self.subTest(tap_delay=tap_delay, node_delay=node_delay):
+                figures = self.figures()
+                self.assertAlmostEqual(figures["t_start_tap_ns"], early + tap_delay * 1e9, delta=0.005)
+                self.assertAlmostEqual(figures["t_start_n1_ns"], early + node_delay * 1e9, delta=0.005)
+                self.assertAlmostEqual(figures["t_start_ns"], early + 1.5, delta=0.005)
+
+    def test_node_without_full_swing(self):
+        # n1 swings to its own 0.9 V ring supply, 75% of VDD. Held to a ring
+        # supply at VDD it never swings fully, and the measurement fails
+        # although the tap is good.
+        trigger = 4e-9
+        time = uneven_grid(20e-9, 20e-12, 9)
+        shape = low_start(trigger)
+        tap = [1.2 * shape(instant) for instant in time]
+        node = [0.9 * shape(instant) for instant in time]
+        write_case(self.folder, time, tap, [1.2] * len(time), trigger, node, [0.9] * len(time))
+        self.assertAlmostEqual(self.start_ns(), 6.988, delta=0.005)
+        write_case(self.folder, time, tap, [1.2] * len(time), trigger, node, [1.2] * len(time))
+        with self.assertRaises(waveform.MeasureError):
+            startup.measure(self.folder)
 
     def test_uneven_periods(self):
         # Swings with unequal spacing, widening and then narrowing, tell the
@@ -215,11 +259,10 @@ class CommandTest(Folder):
         expected = self.good_case()
         result = self.run_script(self.folder)
         self.assertEqual(result.returncode, 0, result.stderr)
-        lines = result.stdout.splitlines()
-        self.assertEqual(len(lines), 1)
-        name, value = [field.strip() for field in lines[0].split("=")]
-        self.assertEqual(name, "t_start_ns")
-        self.assertAlmostEqual(float(value), expected, delta=0.005)
+        lines = [[field.strip() for field in line.split("=")] for line in result.stdout.splitlines()]
+        self.assertEqual([name for name, _ in lines], ["t_start_tap_ns", "t_start_n1_ns", "t_start_ns"])
+        for _, value in lines:
+            self.assertAlmostEqual(float(value), expected, delta=0.005)
 
     def test_signoff_dir(self):
         expected = self.good_case()
@@ -227,7 +270,8 @@ class CommandTest(Folder):
                        "SIGNOFF_TEMP": "27", "SIGNOFF_CORNER": "tt"}
         result = self.run_script(environment=environment)
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertAlmostEqual(float(result.stdout.split("=")[1]), expected, delta=0.005)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertAlmostEqual(float(figures["t_start_ns"]), expected, delta=0.005)
 
     def test_no_folder(self):
         self.assert_fails()
@@ -266,6 +310,9 @@ class CommandTest(Folder):
             (0, lambda line: line.replace("v(vdd)", "v(vcc)")),
             (0, lambda line: line.replace("v(tap)", "v(vdd)")),
             (0, lambda line: " ".join(line.split()[:2])),
+            (0, lambda line: line.replace("n1", "n2")),
+            (0, lambda line: line.replace("vdd_ring", "vdd_rng")),
+            (0, lambda line: line.replace("vdd_ring", "tap")),
         ]
         for number, change in changes:
             self.good_case()
