@@ -1,6 +1,6 @@
 counting: whole circuit with the window counter at code 64
 
-.param code_coarse=4 code_fine=0
+.param code_coarse=4 code_fine=0 t_enable=50n
 .include benches/common/dut.inc
 .include benches/common/logic.inc
 
@@ -9,7 +9,7 @@ Vdd vdd 0 {vdd}
 * PINS
 Vref ref_source 0 pulse(0 {vdd} 10n 100p 100p 24.9n 50n)
 Rref ref_source ref_clk 1k
-Ven en_source 0 pwl(0 0 100n 0 100.1n {vdd})
+Ven en_source 0 pwl(0 0 {t_enable} 0 {t_enable + 100p} {vdd})
 Ren en_source en 1k
 Vwin win_long 0 0
 Vc0 coarse0 0 {vdd*(code_coarse - 2*floor(code_coarse/2))}
@@ -24,8 +24,18 @@ Vf3 fine3 0 {vdd*floor(code_fine/8)}
 save v(xdut.tap) v(ref_clk) v(window) v(done) v(vdd)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15)
-tran 20p 1.7u
-linearize
+
+* The run stops 60 ns after done rises, once the reference has sampled the
+* first code. Enable rises 10 ns before a reference edge, as it did at 100 ns.
+stop when v(done) > $&vdd_half
+tran 20p 2.5u
+if time[length(time) - 1] < 2.5u
+  let sample_end = time[length(time) - 1] + 60n
+  delete all
+  stop when time > $&sample_end
+  resume
+end
+delete all
 let tap = v(xdut.tap)
 set wr_singlescale
 set wr_vecnames
