@@ -16,7 +16,7 @@ let drop_code127_mv = 0
 
 alterparam code = 0
 reset
-benches/common/run_to_rise xdut.tap $&vdd_half 10 10p 250n v(vdd) v(xdut.vdd_ring)
+benches/common/run_to_rise xdut.tap $&vdd_half 10 20p 250n v(vdd) v(xdut.vdd_ring)
 benches/common/frequency f_code0_mhz xdut.tap $&vdd_half 4 10
 if f_code0_mhz > 0
   let drop = v(vdd) - v(xdut.vdd_ring)
@@ -28,7 +28,7 @@ end
 
 alterparam code = 127
 reset
-benches/common/run_to_rise xdut.tap $&vdd_half 10 10p 250n v(vdd) v(xdut.vdd_ring)
+benches/common/run_to_rise xdut.tap $&vdd_half 10 20p 250n v(vdd) v(xdut.vdd_ring)
 benches/common/frequency f_code127_mhz xdut.tap $&vdd_half 4 10
 if f_code127_mhz > 0
   let drop = v(vdd) - v(xdut.vdd_ring)

@@ -9,7 +9,7 @@ Ven en_drive 0 pwl(0 0 1n 0 1.1n {vdd})
 Ren en_drive en 2.5k
 
 .control
-benches/common/run_to_rise xdut.tap $&vdd_half 10 10p 250n
+benches/common/run_to_rise xdut.tap $&vdd_half 10 20p 250n
 benches/common/frequency f_mhz xdut.tap $&vdd_half 4 10
 .endc
 .end

@@ -41,3 +41,7 @@ Fix
 Benches that measure frequency run ``tran 10p``, within 0.03% of the 5 ps
 result at half its time. Start-up, disabled and counting runs, whose figures
 do not rest on the absolute frequency, use 20 ps or 50 ps.
+
+``matching``, ``supply_sweep`` and ``filter`` judge a ratio, a count of falls
+and a drop rather than the absolute frequency, and later moved to 20 ps. The
+note on the benches lists the step of every bench.
