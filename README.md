@@ -30,6 +30,13 @@ ring node). No layout is drawn yet, so nothing here is extracted. ss is
 1.08 V and 125 C with passives wcs, ff is 1.32 V and -40 C with passives bcs.
 A row marked 1.2 V, 27 C runs the corner's process there.
 
+The two start-up rows are later than that run. Start-up is now the later of
+the tap and ring node n1, and these figures come from `signoff sim
+signoff/ring_monitor.toml startup_enable --corner CORNER` and the same for
+startup_supply, at each corner. The other figures were checked again with
+`signoff sim` at tt and at the bench's slowest corner after the benches were
+made cheaper, and agree with the table to its last digit.
+
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Code 0 frequency, 1.2 V, 27 C | >= 210 MHz | 302.8 MHz | 267.5 MHz | 341.1 MHz |
@@ -41,8 +48,8 @@ A row marked 1.2 V, 27 C runs the corner's process there.
 | Largest trim step, codes 0 to 16 and coarse boundaries | <= 1.5% (stretch 1.0%) | 0.89% | not run | not run |
 | Trim reversals | 0 | 0 | not run | not run |
 | Frequency sigma/mean, code 64, 30 samples | <= 1.0% (stretch 0.5%) | 0.34% | not run | not run |
-| Start-up after enable, code 127, -40 / 27 / 125 C | <= 20 ns | 7.0 / 8.2 / 10.1 ns | 10.4 / 12.1 / 14.4 ns | 5.1 / 6.0 / 7.5 ns |
-| Start-up after the supply ramp, code 127, -40 / 27 / 125 C | <= 20 ns | 8.5 / 12.5 / 12.5 ns | 11.2 / 13.1 / 16.8 ns | 6.0 / 7.8 / 11.9 ns |
+| Start-up after enable, code 127, -40 / 27 / 125 C | <= 20 ns | 7.1 / 8.4 / 10.3 ns | 10.5 / 12.2 / 14.6 ns | 5.2 / 6.2 / 7.7 ns |
+| Start-up after the supply ramp, code 127, -40 / 27 / 125 C | <= 20 ns | 8.6 / 12.6 / 12.7 ns | 11.2 / 13.2 / 17.0 ns | 9.0 / 7.9 / 12.2 ns |
 | Count error, code 64, 16-cycle window | -1 to 1 LSB | -0.41 | 0.75 | 0.77 |
 | Code changes inside a window | 0 | 0 | 0 | 0 |
 | Disabled current | <= 1 uA (ff, 125 C) | 0.003 uA | 0.014 uA | 0.004 uA (0.306 uA at 125 C) |
@@ -102,7 +109,7 @@ starts, but code and done mean nothing until one window period has passed.
 |---|---|
 | `analog/` | One SPICE subcircuit a block: `ring`, `trim_array`, `tap_buffer`, `divider`, `supply_filter`, and the levels `ring_core` and `ring_monitor_analog` |
 | `rtl/` | The window counter logic, one module a file |
-| `benches/` | One ngspice deck a bench, the measurement scripts, the d_cosim wrapper and the one-stage design run |
+| `benches/` | One ngspice deck a bench, their shared control scripts in `common/`, the measurement scripts, the d_cosim wrapper and the one-stage design run |
 | `signoff/` | The configuration, the copy of the locked limits and the pending list |
 | `tests/` | Tests of the measurement scripts, and the planted faults |
 | `doc/` | Design notes, the design review and a note on each design failure |
