@@ -8,7 +8,7 @@ OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl synth layout test signoff stage-delay $(BENCHES)
+.PHONY: all rtl synth layout figures test signoff stage-delay $(BENCHES)
 
 all: rtl layout
 
@@ -37,6 +37,9 @@ build/layout/ring_core.gds: layout/ring_core.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ring_core.tcl < /dev/null > magic.log 2>&1 \
 		|| { tail -20 magic.log; exit 1; }
 	test -s $@
+
+figures: build/layout/ring_core.gds
+	$(PYTHON_EXE) layout/render.py build/layout/ring_core.gds doc/figures/ring_core.png
 
 # TESTS
 test:
