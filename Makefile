@@ -42,3 +42,56 @@ stage-delay:
 		"setcs sourcepath = ( \$$sourcepath $(MODELS) )" \
 		"osdi '$(OSDI)/psp103.osdi'" "osdi '$(OSDI)/r3_cmc.osdi'" > build/design/.spiceinit
 	cd build/design && ngspice -b $(CURDIR)/benches/design/stage_delay.sp | tee stage_delay.log
+
+# CROSSINGS
+# Outside CI. Every crossing is one signoff sim run in its own folder. A run that
+# misses a row does not stop the others, and the collected tables then fail the target.
+CROSSINGS := build/crossings
+CROSSINGS_CONFIG := benches/crossings/crossings.toml
+NAND_SKEW_CONFIG := benches/crossings/nand_skew.toml
+CROSSINGS_JOBS ?= 3
+CROSSINGS_NAMES := slow_cold fast_hot_low slow_bcs fast_wcs nand_narrow nand_wide \
+	slow_nominal fast_nominal typical_300
+SHORT_BENCHES := span startup_enable startup_supply disabled filter counting
+
+.PHONY: crossings crossings-test
+
+test: crossings-test
+
+crossings-test:
+	$(PYTHON) -m unittest discover -s benches/crossings -v
+
+define crossing
+	/usr/bin/time -f '%U %S' -o $(CROSSINGS)/$(1).cpu \
+		signoff sim $(2) -j $(CROSSINGS_JOBS) --out $(CROSSINGS)/$(1) \
+		> $(CROSSINGS)/$(1).log 2>&1; echo $$? > $(CROSSINGS)/$(1).status
+	echo 'signoff sim $(2) -j $(CROSSINGS_JOBS) --out $(CROSSINGS)/$(1)' > $(CROSSINGS)/$(1).command
+endef
+
+$(CROSSINGS)/ring_nand_narrow.sp: analog/ring.sp benches/crossings/skew.py
+	mkdir -p $(CROSSINGS)
+	$(PYTHON) benches/crossings/skew.py analog/ring.sp XMN0 0.8 $@
+
+$(CROSSINGS)/ring_nand_wide.sp: analog/ring.sp benches/crossings/skew.py
+	mkdir -p $(CROSSINGS)
+	$(PYTHON) benches/crossings/skew.py analog/ring.sp XMN0 1.2 $@
+
+crossings: build/cosim/ring_monitor_cosim.vvp $(CROSSINGS)/ring_nand_narrow.sp $(CROSSINGS)/ring_nand_wide.sp
+	rm -f $(CROSSINGS)/*.status $(CROSSINGS)/*.cpu $(CROSSINGS)/*.command $(CROSSINGS)/*.log
+	git describe --always --dirty --abbrev=12 > $(CROSSINGS)/commit
+
+	$(call crossing,slow_cold,$(CROSSINGS_CONFIG) $(SHORT_BENCHES) --corner slow_cold --at vdd=1.08 --at temp=-40)
+	$(call crossing,fast_hot_low,$(CROSSINGS_CONFIG) $(SHORT_BENCHES) --corner fast_hot_low --at vdd=1.08 --at temp=125)
+
+	$(call crossing,slow_bcs,$(CROSSINGS_CONFIG) span filter trimmed --corner slow_bcs)
+	$(call crossing,fast_wcs,$(CROSSINGS_CONFIG) span filter trimmed --corner fast_wcs)
+
+	$(call crossing,nand_narrow,$(NAND_SKEW_CONFIG) trim_steps --corner tt -D ring=$(CROSSINGS)/ring_nand_narrow.sp)
+	$(call crossing,nand_wide,$(NAND_SKEW_CONFIG) trim_steps --corner tt -D ring=$(CROSSINGS)/ring_nand_wide.sp)
+
+	$(call crossing,slow_nominal,$(CROSSINGS_CONFIG) trim_steps matching --corner ss --at vdd=1.2 --at temp=27)
+	$(call crossing,fast_nominal,$(CROSSINGS_CONFIG) trim_steps matching --corner ff --at vdd=1.2 --at temp=27)
+	$(call crossing,typical_300,$(CROSSINGS_CONFIG) matching --corner tt --samples 300)
+
+	$(PYTHON) benches/crossings/collect.py --config $(CROSSINGS_CONFIG) --folder $(CROSSINGS) \
+		--output $(CROSSINGS)/crossings.rst $(CROSSINGS_NAMES)
