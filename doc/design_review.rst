@@ -82,7 +82,9 @@ First review
      - serious
      - Each coarse unit is sixteen sub-units dealt round all seven nodes.
      - ``trim_steps`` at tt on the schematic: largest step 0.89%, no
-       reversal. Extracted core and the NAND NMOS at +/-20% are not yet run.
+       reversal. NAND NMOS at +/-20% (``make crossings``, first-cut
+       schematic): 0.96% and 0.89%, no reversal; not yet rerun on the
+       extracted core. Extracted core: see D2.
    * - R9
      - A tap on node 6 measured rising to rising took up to 23 ns to start at
        ss and 125 C.
@@ -99,7 +101,11 @@ First review
      - In a single row the feedback wire loads node 6 by about 11 fF.
      - minor
      - Folded slice order, no node wire over two slices.
-     - Extracted ``span`` at ss: not yet run (no layout).
+     - Extracted core (``signoff extract signoff/ring_core.toml``): 15.0 to
+       17.4 fF of wiring a node against the 7 fF estimate, of which 5.6 to
+       5.9 fF couples the node to its own bottom plates
+       (``doc/layout.rst``). Extracted ``span`` at ss is run by the whole
+       sign-off.
 
 Second review
 -------------
@@ -141,4 +147,70 @@ Second review
      - serious
      - ``ring_core`` gets a drawn layout and a configuration of kind analog
        with DRC, LVS and extracted ``span`` and ``trim_steps``.
-     - Not yet built. Listed in ``signoff/pending``.
+     - Built: ``signoff/ring_core.toml`` (DRC, LVS, ``core`` bench), and
+       every bench of ``signoff/ring_monitor.toml`` simulates the extracted
+       core. The planted fault ``tests/faults/trim_gate_neighbour_line.patch``
+       fails ring_core's lvs.
+
+Third review: drawn core, model and logic flow
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - A 1.14 um square fine unit is under the MIM minimum area, and Magic's
+       generator silently draws 2 um for it.
+     - serious
+     - Unit of 1.14 x 1.145 um in schematic and layout, painted by the
+       script (``doc/failures/fine_unit_not_legal.rst``).
+     - ``signoff run signoff/ring_core.toml --only drc,lvs``: DRC clean, LVS
+       match.
+   * - D2
+     - The drawn unit loads its node more than the schematic's, so code 0 at
+       ss falls towards 210 MHz and start-up at ss and 125 C towards 20 ns.
+     - serious
+     - The whole core was drawn and extracted in one pass, and the ring's
+       lengths were then set on the extracted load
+       (``doc/failures/drawn_load_slowed_code0.rst``). The drawn array also
+       reversed every coarse boundary; rows are now 1 um apart and reordered
+       (``doc/failures/coarse_boundary_reversal.rst``).
+     - Extracted netlist, scratch runs: code 0 at ss 233.0 MHz, code 127 at
+       ff 174.1 MHz, code 127 at ss, 1.08 V, 125 C 81.7 MHz; boundary steps
+       0.56% to 0.70% at tt. ``core`` at ss 240.4 MHz before the redraw.
+       The whole sign-off holds all of them at every corner.
+   * - D3
+     - The model fit has more parameters than fitting points.
+     - serious
+     - Planned: more fitting points than parameters, error as a magnitude,
+       and a project row at an interior point.
+     - Not yet built (model).
+   * - D4
+     - CI did not fit 30 minutes with the drawn core, the model and the flow.
+     - serious
+     - Runs stop at their last edge, searches interpolate, coarser steps
+       where the figure does not move, and both configurations run side by
+       side (``doc/benches.rst``).
+     - ``signoff sim`` at tt: 2836 s before, 1641 s after, on the schematic.
+       The whole .ci/run with the drawn core is timed by CI.
+   * - D5
+     - The logic bench cannot reach the slowest clk_div.
+     - minor
+     - Planned: the model's clock at 15 and 125 MHz.
+     - Not yet built (logic bench).
+   * - D6
+     - The random-start bound is one long window short.
+     - minor
+     - Planned: one long and two short windows.
+     - Not yet built (logic bench).
+   * - D7
+     - A 1 ps grid skews the long window.
+     - minor
+     - Planned: edges scheduled from absolute time.
+     - Not yet built (model).
