@@ -24,9 +24,23 @@ en --+--> ring: NAND + 6 INV <--> trim_array <-- trim_coarse[6:0], trim_fine[14:
 
 ## Results
 
-Every figure below comes from the whole sign-off run (`make signoff`, as CI
-runs it on a clean clone) on the schematic with estimated wire loads (7 fF a
-ring node). No layout is drawn yet, so nothing here is extracted. ss is
+The ring core (ring, trim array and tap buffer) is now drawn by
+`layout/ring_core.tcl`, passes the kit's DRC and the LVS match, and every
+bench simulates its extracted netlist; the divider and the supply filter stay
+schematic. The drawn core's figures so far come from the runs named below.
+The table after them is still the first cut's whole sign-off run (`make
+signoff`) on the schematic with estimated wire loads (7 fF a ring node), with
+the first cut's device sizes, and is not yet renewed for the drawn core.
+
+| Figure, extracted core, 1.2 V, 27 C | Limit | Value | Run |
+|---|---|---|---|
+| Code 0 frequency, ss | >= 210 MHz | 233.0 MHz | scratch run of the extracted netlist, `doc/failures/drawn_load_slowed_code0.rst` |
+| Code 127 frequency, ff | <= 190 MHz | 174.1 MHz | same |
+| Start-up after the supply ramp by phase alone (1.5 periods of code 127 at ss, 1.08 V, 125 C) | <= 20 ns | 18.4 ns | same |
+| Coarse boundary steps, tt | <= 1.5%, no reversal | 0.56% to 0.70% | same, `doc/failures/coarse_boundary_reversal.rst` |
+| Wiring a ring node | 7 fF estimate | 15.0 to 17.4 fF | `signoff extract signoff/ring_core.toml ring_core`, `doc/layout.rst` |
+
+In the first cut's table below, ss is
 1.08 V and 125 C with passives wcs, ff is 1.32 V and -40 C with passives bcs.
 A row marked 1.2 V, 27 C runs the corner's process there.
 
@@ -59,8 +73,8 @@ made cheaper, and agree with the table to its last digit.
 | Filter time constant | <= 1 ns | 0.27 ns | 0.30 ns | 0.23 ns |
 
 Trim step and matching run at tt only, as the specification holds them.
-The model, the logic bench, the reset test, the OpenROAD flow and the drawn
-core are not built yet, so their rows are not measured. `signoff/pending`
+The model, the logic bench, the reset test and the OpenROAD flow are not
+built yet, so their rows are not measured. `signoff/pending`
 lists them with every other open item.
 
 ## Set-up
@@ -73,7 +87,7 @@ The tests of the project's own measurement scripts:
 
     make test
 
-`.ci/run` builds the logic, runs `make test` and then `signoff run` on every
+`.ci/run` builds the logic and the layout (`make rtl layout`), runs `make test` and then `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Sign-off
@@ -112,4 +126,5 @@ starts, but code and done mean nothing until one window period has passed.
 | `benches/` | One ngspice deck a bench, their shared control scripts in `common/`, the measurement scripts, the d_cosim wrapper and the one-stage design run |
 | `signoff/` | The configuration, the copy of the locked limits and the pending list |
 | `tests/` | Tests of the measurement scripts, and the planted faults |
-| `doc/` | Design notes, the design review and a note on each design failure |
+| `layout/` | The Magic script that draws `ring_core`, and the script that renders its picture |
+| `doc/` | Design notes, the layout note, the crossing runs, the design review and a note on each design failure |
