@@ -38,7 +38,7 @@ the first cut's device sizes, and is not yet renewed for the drawn core.
 | Code 127 frequency, ff | <= 190 MHz | 174.1 MHz | same |
 | Start-up after the supply ramp by phase alone (1.5 periods of code 127 at ss, 1.08 V, 125 C) | <= 20 ns | 18.4 ns | same |
 | Coarse boundary steps, tt | <= 1.5%, no reversal | 0.56% to 0.70% | same, `doc/failures/coarse_boundary_reversal.rst` |
-| Wiring a ring node | 7 fF estimate | 15.0 to 17.4 fF | `signoff extract signoff/ring_core.toml ring_core`, `doc/layout.rst` |
+| Wiring a ring node | 7 fF estimate | 15.5 to 17.9 fF | `signoff extract signoff/ring_core.toml ring_core`, `doc/layout.rst` |
 
 In the first cut's table below, ss is
 1.08 V and 125 C with passives wcs, ff is 1.32 V and -40 C with passives bcs.
