@@ -101,9 +101,9 @@ First review
      - In a single row the feedback wire loads node 6 by about 11 fF.
      - minor
      - Folded slice order, no node wire over two slices.
-     - Extracted core (``signoff extract signoff/ring_core.toml``): 15.0 to
-       17.4 fF of wiring a node against the 7 fF estimate, of which 5.6 to
-       5.9 fF couples the node to its own bottom plates
+     - Extracted core (``signoff extract signoff/ring_core.toml``): 15.5 to
+       17.9 fF of wiring a node against the 7 fF estimate, of which 5.1 to
+       5.7 fF couples the node to its own bottom plates
        (``doc/layout.rst``). Extracted ``span`` at ss is run by the whole
        sign-off.
 
