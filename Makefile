@@ -85,15 +85,23 @@ define crossing
 	echo 'signoff sim $(2) -j $(CROSSINGS_JOBS) --out $(CROSSINGS)/$(1)' > $(CROSSINGS)/$(1).command
 endef
 
-$(CROSSINGS)/ring_nand_narrow.sp: analog/ring.sp benches/crossings/skew.py
-	mkdir -p $(CROSSINGS)
-	$(PYTHON) benches/crossings/skew.py analog/ring.sp XMN0 0.8 $@
+# The NAND skew resizes the drawn core's signal NMOS in its extracted netlist,
+# where devices are renumbered, so it is found by its nets.
+NAND_NETS := n0 n6 xring_stack vss
 
-$(CROSSINGS)/ring_nand_wide.sp: analog/ring.sp benches/crossings/skew.py
-	mkdir -p $(CROSSINGS)
-	$(PYTHON) benches/crossings/skew.py analog/ring.sp XMN0 1.2 $@
+build/extracted/ring_core.spice: build/layout/ring_core.gds
+	signoff extract signoff/ring_core.toml ring_core
 
-crossings: build/cosim/ring_monitor_cosim.vvp $(CROSSINGS)/ring_nand_narrow.sp $(CROSSINGS)/ring_nand_wide.sp
+$(CROSSINGS)/ring_core_nand_narrow.spice: build/extracted/ring_core.spice benches/crossings/skew.py
+	mkdir -p $(CROSSINGS)
+	$(PYTHON) benches/crossings/skew.py $< "$(NAND_NETS)" 0.8 $@
+
+$(CROSSINGS)/ring_core_nand_wide.spice: build/extracted/ring_core.spice benches/crossings/skew.py
+	mkdir -p $(CROSSINGS)
+	$(PYTHON) benches/crossings/skew.py $< "$(NAND_NETS)" 1.2 $@
+
+crossings: build/cosim/ring_monitor_cosim.vvp $(CROSSINGS)/ring_core_nand_narrow.spice \
+		$(CROSSINGS)/ring_core_nand_wide.spice
 	rm -f $(CROSSINGS)/*.status $(CROSSINGS)/*.cpu $(CROSSINGS)/*.command $(CROSSINGS)/*.log
 	git describe --always --dirty --abbrev=12 > $(CROSSINGS)/commit
 
@@ -103,8 +111,8 @@ crossings: build/cosim/ring_monitor_cosim.vvp $(CROSSINGS)/ring_nand_narrow.sp $
 	$(call crossing,slow_bcs,$(CROSSINGS_CONFIG) span filter trimmed --corner slow_bcs)
 	$(call crossing,fast_wcs,$(CROSSINGS_CONFIG) span filter trimmed --corner fast_wcs)
 
-	$(call crossing,nand_narrow,$(NAND_SKEW_CONFIG) trim_steps --corner tt -D ring=$(CROSSINGS)/ring_nand_narrow.sp)
-	$(call crossing,nand_wide,$(NAND_SKEW_CONFIG) trim_steps --corner tt -D ring=$(CROSSINGS)/ring_nand_wide.sp)
+	$(call crossing,nand_narrow,$(NAND_SKEW_CONFIG) trim_steps --corner tt -D core=$(CROSSINGS)/ring_core_nand_narrow.spice)
+	$(call crossing,nand_wide,$(NAND_SKEW_CONFIG) trim_steps --corner tt -D core=$(CROSSINGS)/ring_core_nand_wide.spice)
 
 	$(call crossing,slow_nominal,$(CROSSINGS_CONFIG) trim_steps matching --corner ss --at vdd=1.2 --at temp=27)
 	$(call crossing,fast_nominal,$(CROSSINGS_CONFIG) trim_steps matching --corner ff --at vdd=1.2 --at temp=27)
