@@ -120,3 +120,26 @@ crossings: build/cosim/ring_monitor_cosim.vvp $(CROSSINGS)/ring_core_nand_narrow
 
 	$(PYTHON) benches/crossings/collect.py --config $(CROSSINGS_CONFIG) --folder $(CROSSINGS) \
 		--output $(CROSSINGS)/crossings.rst $(CROSSINGS_NAMES)
+
+# DATASHEET RUNS
+# Outside CI, like the crossings: the skewed process corners sf and fs, and the
+# start-up after a 10 ns supply ramp at each sign-off corner.
+DATASHEET_RUNS := build/datasheet_runs
+DATASHEET_NAMES := skewed_sf skewed_fs ramp_10ns_tt ramp_10ns_ss ramp_10ns_ff
+
+.PHONY: datasheet-runs
+
+datasheet-runs: build/cosim/ring_monitor_cosim.vvp
+	rm -rf $(DATASHEET_RUNS)
+	mkdir -p $(DATASHEET_RUNS)
+	git describe --always --dirty --abbrev=12 > $(DATASHEET_RUNS)/commit
+	$(MAKE) --no-print-directory CROSSINGS=$(DATASHEET_RUNS) $(addprefix $(DATASHEET_RUNS)/,$(addsuffix .status,$(DATASHEET_NAMES)))
+	$(PYTHON) benches/crossings/collect.py --config $(CROSSINGS_CONFIG) --folder $(DATASHEET_RUNS) \
+		--output $(DATASHEET_RUNS)/datasheet_runs.rst $(DATASHEET_NAMES)
+
+$(DATASHEET_RUNS)/skewed_%.status:
+	$(call crossing,skewed_$*,$(CROSSINGS_CONFIG) span trimmed counting --corner skew_$*)
+
+$(DATASHEET_RUNS)/ramp_10ns_%.status:
+	$(call crossing,ramp_10ns_$*,$(CROSSINGS_CONFIG) startup_ramp_10ns --corner $*)
+

@@ -5,6 +5,7 @@ core: drawn ring core alone at the lowest-load code
 .param code=0
 .csparam vdd_half={vdd/2}
 .include analog/supply_filter.sp
+.include benches/common/conditioning.inc
 .include analog/divider.sp
 .include analog/ring_core.sp
 .include benches/common/trim_lines.inc

@@ -2,6 +2,7 @@ counting: whole circuit with the window counter at code 64
 
 .param code_coarse=4 code_fine=0 t_enable=50n
 .include benches/common/dut.inc
+.include benches/common/conditioning.inc
 .include benches/common/logic.inc
 
 Vdd vdd 0 {vdd}

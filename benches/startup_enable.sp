@@ -6,6 +6,7 @@ startup_enable: oscillation after enable rises from the disabled state
 .csparam trigger_time={t_enable}
 .csparam stop_time={t_enable + 40n}
 .include benches/common/dut.inc
+.include benches/common/conditioning.inc
 .include benches/common/trim_lines.inc
 
 Vdd vdd 0 {vdd}

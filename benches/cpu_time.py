@@ -1,0 +1,84 @@
+import argparse
+import os
+import sys
+from collections import defaultdict
+
+STARTS = ["run.sp", "run.log.cmd"]
+
+
+class TimeError(Exception):
+    pass
+
+
+def run_seconds(folder):
+    # Each run is one thread, so the time from its deck or command file to the
+    # last write of its log is its CPU time, as long as it had a core to itself.
+    starts = [os.path.join(folder, name) for name in STARTS if os.path.exists(os.path.join(folder, name))]
+    log = os.path.join(folder, "run.log")
+    if not starts or not os.path.exists(log):
+        raise TimeError("{} has no start file or no run.log".format(folder))
+    return max(0.0, os.path.getmtime(log) - min(os.path.getmtime(path) for path in starts))
+
+
+def bench_runs(spec):
+    times = defaultdict(dict)
+    if not os.path.isdir(spec):
+        raise TimeError("{} is not a folder".format(spec))
+    for bench in sorted(os.listdir(spec)):
+        bench_folder = os.path.join(spec, bench)
+        if not os.path.isdir(bench_folder):
+            continue
+        for where in sorted(os.listdir(bench_folder)):
+            folder = os.path.join(bench_folder, where)
+            if os.path.isdir(folder):
+                times[bench][where] = run_seconds(folder)
+    if not times:
+        raise TimeError("{} holds no runs".format(spec))
+    return times
+
+
+def corner_of(where):
+    return where.split("_")[0]
+
+
+def table(times, corners):
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Bench"] + ["     - {} (s)".format(corner) for corner in corners] + ["     - Runs", "     - Total (s)"]
+    total = 0.0
+    for bench in sorted(times):
+        by_corner = defaultdict(float)
+        for where, seconds in times[bench].items():
+            by_corner[corner_of(where)] += seconds
+        bench_total = sum(by_corner.values())
+        total += bench_total
+        lines.append("   * - {}".format(bench))
+        lines += ["     - {:.0f}".format(by_corner[corner]) if corner in by_corner else "     - " for corner in corners]
+        lines += ["     - {}".format(len(times[bench])), "     - {:.0f}".format(bench_total)]
+    lines += ["", "Total {:.0f} s ({:.1f} CPU-minutes).".format(total, total / 60)]
+    return "\n".join(lines)
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description="Time of every run in a sign-off run folder, as rst tables")
+    parser.add_argument("folder", help="a sign-off run folder, such as build/signoff/ring_monitor")
+    parser.add_argument("--corners", default="tt,ss,ff")
+    options = parser.parse_args(arguments)
+    corners = options.corners.split(",")
+    try:
+        print("Benches")
+        print()
+        print(table(bench_runs(os.path.join(options.folder, "spec")), corners))
+        faults = os.path.join(options.folder, "faults")
+        for fault in sorted(os.listdir(faults)) if os.path.isdir(faults) else []:
+            print()
+            print("Fault {}".format(fault))
+            print()
+            print(table(bench_runs(os.path.join(faults, fault, "run", "spec")), corners))
+    except TimeError as error:
+        print("cpu_time: {}".format(error), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
