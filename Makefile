@@ -112,3 +112,17 @@ crossings: build/cosim/ring_monitor_cosim.vvp $(CROSSINGS)/ring_nand_narrow.sp $
 
 	$(PYTHON) benches/crossings/collect.py --config $(CROSSINGS_CONFIG) --folder $(CROSSINGS) \
 		--output $(CROSSINGS)/crossings.rst $(CROSSINGS_NAMES)
+
+# OPENROAD FLOW
+.PHONY: flow flow-figure
+
+flow:
+	flow/run.sh
+
+FLOW_GDS := build/flow/results/ihp-sg13g2/ring_monitor_logic/base/6_final.gds
+
+$(FLOW_GDS):
+	flow/run.sh
+
+flow-figure: $(FLOW_GDS)
+	$(PYTHON_EXE) layout/render.py $(FLOW_GDS) doc/figures/ring_monitor_logic.png
