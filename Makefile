@@ -143,3 +143,16 @@ $(DATASHEET_RUNS)/skewed_%.status:
 $(DATASHEET_RUNS)/ramp_10ns_%.status:
 	$(call crossing,ramp_10ns_$*,$(CROSSINGS_CONFIG) startup_ramp_10ns --corner $*)
 
+# OPENROAD FLOW
+.PHONY: flow flow-figure
+
+flow:
+	flow/run.sh
+
+FLOW_GDS := build/flow/results/ihp-sg13g2/ring_monitor_logic/base/6_final.gds
+
+$(FLOW_GDS):
+	flow/run.sh
+
+flow-figure: $(FLOW_GDS)
+	$(PYTHON_EXE) layout/render.py $(FLOW_GDS) doc/figures/ring_monitor_logic.png
