@@ -112,3 +112,10 @@ crossings: build/cosim/ring_monitor_cosim.vvp $(CROSSINGS)/ring_nand_narrow.sp $
 
 	$(PYTHON) benches/crossings/collect.py --config $(CROSSINGS_CONFIG) --folder $(CROSSINGS) \
 		--output $(CROSSINGS)/crossings.rst $(CROSSINGS_NAMES)
+
+# LOGIC BENCHES
+# Command benches without a corner, whose rows sit at tt.
+.PHONY: logic logic_reset
+
+logic logic_reset:
+	signoff sim $(CONFIG) $@ --corner tt

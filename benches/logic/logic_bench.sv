@@ -1,0 +1,577 @@
+// Self-checking testbench of the window counter logic, clocked by the ring model.
+`timescale 1ns / 1fs
+
+module logic_bench;
+
+    localparam real REF_PERIOD_NS = 50.0;
+    localparam int  SHORT_CYCLES  = 16;
+    localparam int  LONG_CYCLES   = 8192;
+    localparam int  GAP_CYCLES    = 8;
+    localparam real SLOW_HZ       = 15.0e6;
+    localparam real FAST_HZ       = 125.0e6;
+    localparam int  QUIET_CYCLES  = 64;
+    localparam int  BENCH_LIMIT   = 600000;     // reference cycles for the whole bench
+    localparam int  SEED          = 20240611;
+
+    // A random state must give right codes within one long window and two
+    // short ones, each window with its gap.
+    localparam int RANDOM_BOUND = LONG_CYCLES + GAP_CYCLES + 2 * (SHORT_CYCLES + GAP_CYCLES);
+
+    logic        ref_clk = 1'b0;
+    logic        en;                // unknown until the bench drives it low
+    logic        win_long = 1'b0;
+    logic [2:0]  coarse = 3'd5;
+    logic [3:0]  fine = 4'd9;
+    real         frequency_hz = SLOW_HZ;
+    logic        clk_div;
+    logic [6:0]  trim_coarse;
+    logic [14:0] trim_fine;
+    logic [15:0] code;
+    logic        done;
+
+    ring_clock ring (
+        .en           (en),
+        .frequency_hz (frequency_hz),
+        .clk_div      (clk_div)
+    );
+
+    ring_monitor_logic dut (
+        .ref_clk     (ref_clk),
+        .clk_div     (clk_div),
+        .en          (en),
+        .win_long    (win_long),
+        .coarse      (coarse),
+        .fine        (fine),
+        .trim_coarse (trim_coarse),
+        .trim_fine   (trim_fine),
+        .code        (code),
+        .done        (done)
+    );
+
+    always #(REF_PERIOD_NS / 2.0) ref_clk = ~ref_clk;
+
+    int bench_cycles = 0;
+
+    always @(posedge ref_clk) begin
+        bench_cycles++;
+        if (bench_cycles > BENCH_LIMIT)
+            $fatal(1, "logic bench stopped after %0d reference cycles", BENCH_LIMIT);
+    end
+
+    // SAMPLER
+    // Every reference-domain net changes on a rising ref_clk, so a sample at
+    // the falling edge sees each cycle settled. A change of code or done
+    // between two samples happened on the rising edge between them.
+    int          sample_cycle = 0;
+    logic        window_before = 1'b0;
+    logic [15:0] code_before = '0;
+    logic        done_before = 1'b0;
+    int          window_cycles = 0;
+    int          gap_cycles = 0;
+    realtime     window_open_ns = 0.0;
+
+    bit          check_codes = 1'b0;
+    bit          code_pending = 1'b0;
+    real         pending_expected = 0.0;
+    int          codes_checked = 0;
+    int          code_misses = 0;
+    string       codes_seen = "";
+
+    bit          watch_changes = 1'b0;
+    int          changes_in_gap = 0;
+    int          changes_in_window = 0;
+    int          latest_landing = 0;
+
+    bit          record_windows = 1'b0;
+    realtime     window_starts [$];
+    int          window_lengths [$];
+    int          gap_lengths [$];
+    int          windows_closed = 0;
+    int          long_windows_closed = 0;
+
+    bit          track_right = 1'b0;
+    real         right_expected = 0.0;
+    int          last_wrong_cycle = 0;
+    int          overlong_samples = 0;
+
+    bit          alternate = 1'b0;
+    real         alternate_hz [2];
+    int          alternate_index = 0;
+
+    function automatic bit within_one(input logic [15:0] value, input real expected);
+        if ($isunknown(value))
+            return 1'b0;
+        return (value >= expected - 1.0) && (value <= expected + 1.0);
+    endfunction
+
+    always @(negedge ref_clk) begin
+        sample_cycle++;
+
+        // WINDOW EDGES
+        if (dut.window === 1'b1 && window_before !== 1'b1) begin
+            if (record_windows && window_starts.size() > 0)
+                gap_lengths.push_back(gap_cycles);
+            window_open_ns = $realtime - REF_PERIOD_NS / 2.0;
+            window_cycles = 0;
+            if (check_codes && code_pending) begin
+                codes_checked++;
+                codes_seen = {codes_seen, $sformatf(" %0d", code)};
+                if (done !== 1'b1 || !within_one(code, pending_expected))
+                    code_misses++;
+            end
+            code_pending = 1'b0;
+            if (alternate) begin
+                alternate_index = 1 - alternate_index;
+                frequency_hz = alternate_hz[alternate_index];
+            end
+        end
+        if (dut.window === 1'b1)
+            window_cycles++;
+        if (dut.window !== 1'b1 && window_before === 1'b1) begin
+            pending_expected = frequency_hz * window_cycles * REF_PERIOD_NS * 1.0e-9;
+            code_pending = 1'b1;
+            gap_cycles = 0;
+            windows_closed++;
+            if (window_cycles >= LONG_CYCLES)
+                long_windows_closed++;
+            if (record_windows) begin
+                window_starts.push_back(window_open_ns);
+                window_lengths.push_back(window_cycles);
+            end
+        end
+        if (dut.window !== 1'b1)
+            gap_cycles++;
+
+        // OUTPUT CHANGES
+        if (watch_changes && (code !== code_before || done !== done_before)) begin
+            if (dut.window === 1'b1 || window_before === 1'b1)
+                changes_in_window++;
+            else
+                changes_in_gap++;
+            if (dut.window !== 1'b1 && gap_cycles > latest_landing)
+                latest_landing = gap_cycles;
+        end
+
+        // From any state no window outlasts the length that it latched, and
+        // no gap outlasts eight cycles, because every terminal count is a
+        // lower bound.
+        if (track_right) begin
+            if (done !== 1'b1 || !within_one(code, right_expected))
+                last_wrong_cycle = sample_cycle;
+            if (dut.window === 1'b1 && window_cycles > (dut.generator.long_window ? LONG_CYCLES : SHORT_CYCLES))
+                overlong_samples++;
+            if (dut.window !== 1'b1 && gap_cycles > GAP_CYCLES)
+                overlong_samples++;
+        end
+
+        window_before = dut.window;
+        code_before = code;
+        done_before = done;
+    end
+
+    task automatic clear_records;
+        check_codes = 1'b0;
+        code_pending = 1'b0;
+        codes_checked = 0;
+        code_misses = 0;
+        codes_seen = "";
+        watch_changes = 1'b0;
+        changes_in_gap = 0;
+        changes_in_window = 0;
+        latest_landing = 0;
+        record_windows = 1'b0;
+        window_starts.delete();
+        window_lengths.delete();
+        gap_lengths.delete();
+        windows_closed = 0;
+        long_windows_closed = 0;
+        track_right = 1'b0;
+        overlong_samples = 0;
+        alternate = 1'b0;
+    endtask
+
+    task automatic report(input string name, input int misses, input int checks, input string detail);
+        $display("case %s: %0d misses of %0d checks,%s", name, misses, checks, detail);
+    endtask
+
+    // STIMULUS HELPERS
+    task automatic disable_logic;
+        en = 1'b0;
+        repeat (4) @(posedge ref_clk);
+    endtask
+
+    // en rises 18.5 ns after a reference edge, so that no clk_div edge of
+    // the bench frequencies ever lands exactly on a reference edge.
+    task automatic enable_logic(input real hz, input logic long_window);
+        frequency_hz = hz;
+        win_long = long_window;
+        @(posedge ref_clk);
+        #18.5;
+        en = 1'b1;
+    endtask
+
+    // Records are cleared once en is low, because the reset closes any open
+    // window early.
+    task automatic restart(input real hz, input logic long_window);
+        disable_logic();
+        clear_records();
+        enable_logic(hz, long_window);
+    endtask
+
+    task automatic wait_codes(input int wanted, input int limit);
+        int cycles;
+        cycles = 0;
+        while (codes_checked < wanted && cycles < limit) begin
+            @(posedge ref_clk);
+            cycles++;
+        end
+    endtask
+
+    task automatic wait_windows(input int wanted, input int limit);
+        int cycles;
+        cycles = 0;
+        while (windows_closed < wanted && cycles < limit) begin
+            @(posedge ref_clk);
+            cycles++;
+        end
+    endtask
+
+    // Returns just after the sample that saw the window fall, so the next
+    // rising ref_clk is the first edge of the gap.
+    task automatic wait_window_fall(input int limit, output bit seen);
+        int closed;
+        int cycles;
+        closed = windows_closed;
+        cycles = 0;
+        while (windows_closed == closed && cycles < limit) begin
+            @(negedge ref_clk);
+            #1;
+            cycles++;
+        end
+        seen = (windows_closed != closed);
+    endtask
+
+    // CASE TRIM DECODE
+    task automatic case_trim_decode;
+        int misses;
+        misses = 0;
+        for (int value = 0; value < 8; value++) begin
+            coarse = value;
+            #1;
+            if (trim_coarse !== 7'((1 << value) - 1))
+                misses++;
+        end
+        for (int value = 0; value < 16; value++) begin
+            fine = value;
+            #1;
+            if (trim_fine !== 15'((1 << value) - 1))
+                misses++;
+        end
+        coarse = 3'd5;
+        fine = 4'd9;
+        report("trim_decode", misses, 24, " thermometer lines for every coarse and fine value");
+    endtask
+
+    // CASE CODES
+    // Every code lands in the gap after its window and is read when the next
+    // window opens, against f_div times the window length.
+    task automatic case_codes(input string name, input real hz, input logic long_window, input int wanted);
+        int cycles_each;
+        restart(hz, long_window);
+        check_codes = 1'b1;
+        cycles_each = (long_window ? LONG_CYCLES : SHORT_CYCLES) + GAP_CYCLES;
+        wait_codes(wanted, (wanted + 2) * cycles_each + 16);
+        report(name, code_misses + (wanted - codes_checked), wanted,
+               $sformatf(" codes%s, expected %.1f", codes_seen,
+                         hz * (cycles_each - GAP_CYCLES) * REF_PERIOD_NS * 1.0e-9));
+    endtask
+
+    // CASE CODE IN GAP
+    // The frequency alternates at every window opening, so each code differs
+    // from the one before and every landing is seen.
+    task automatic case_code_in_gap(input string name, input real hz, input real other_hz, input int wanted);
+        restart(hz, 1'b0);
+        alternate_hz[0] = hz;
+        alternate_hz[1] = other_hz;
+        alternate_index = 0;
+        alternate = 1'b1;
+        watch_changes = 1'b1;
+        wait_windows(wanted + 1, (wanted + 3) * (SHORT_CYCLES + GAP_CYCLES));
+        @(posedge ref_clk);
+        alternate = 1'b0;
+        watch_changes = 1'b0;
+        report(name, changes_in_window
+                     + (changes_in_gap + changes_in_window < wanted ? wanted - changes_in_gap - changes_in_window : 0),
+               wanted,
+               $sformatf(" %0d changes in the gap and %0d in a window, latest landing %0d of %0d gap cycles",
+                         changes_in_gap, changes_in_window, latest_landing, GAP_CYCLES));
+    endtask
+
+    // CASE FIRST LONG WINDOW
+    task automatic case_first_long_window;
+        int misses;
+        int first_length;
+        restart(FAST_HZ, 1'b1);
+        record_windows = 1'b1;
+        check_codes = 1'b1;
+        watch_changes = 1'b1;
+        wait_codes(1, LONG_CYCLES + 2 * (SHORT_CYCLES + GAP_CYCLES));
+        misses = 0;
+        first_length = window_lengths.size() > 0 ? window_lengths[0] : 0;
+        if (first_length != LONG_CYCLES)
+            misses++;
+        if (codes_checked != 1 || code_misses != 0)
+            misses++;
+        if (changes_in_gap != 1 || changes_in_window != 0)
+            misses++;
+        report("win_long_first_window", misses, 3,
+               $sformatf(" first window %0d cycles, first code%s, expected %.1f, %0d output changes in the gap and %0d in a window",
+                         first_length, codes_seen, FAST_HZ * LONG_CYCLES * REF_PERIOD_NS * 1.0e-9,
+                         changes_in_gap, changes_in_window));
+    endtask
+
+    // CASE WIN_LONG SWITCH
+    // Every window must last 16 or 8192 cycles. Through the two-flop
+    // synchroniser, a window that opens at least three reference periods
+    // after a switch takes the new length, and one that opens at most one
+    // period after it keeps the old length. Switches fall in mid-cycle, and
+    // two fall exactly on a reference edge.
+    realtime switch_times [$];
+    logic    switch_values [$];
+
+    task automatic switch_win_long(input int edges, input real offset_ns);
+        repeat (edges) @(posedge ref_clk);
+        if (offset_ns > 0.0)
+            #(offset_ns);
+        win_long = ~win_long;
+        switch_times.push_back($realtime);
+        switch_values.push_back(win_long);
+    endtask
+
+    // Waits for a closed window of the length that win_long now selects.
+    task automatic wait_selected_window(inout int misses);
+        bit seen;
+        int target;
+        target = win_long ? LONG_CYCLES : SHORT_CYCLES;
+        for (int attempt = 0; attempt < 3; attempt++) begin
+            wait_window_fall(LONG_CYCLES + 2 * GAP_CYCLES, seen);
+            if (!seen)
+                break;
+            if (window_lengths.size() > 0 && window_lengths[window_lengths.size() - 1] == target)
+                return;
+        end
+        misses++;
+    endtask
+
+    task automatic case_win_long_switch;
+        bit          seen;
+        int          misses;
+        int          checks;
+        int          wrong_length;
+        int          wrong_gap;
+        int          wrong_choice;
+        int          gap_edges [6];
+        real         gap_offsets [6];
+        int          latest;
+        logic        expected;
+        bit          known;
+        realtime     since;
+
+        gap_edges   = '{7, 6, 5, 4, 7, 5};           // 1 to 4 edges before the window opens
+        gap_offsets = '{20.0, 20.0, 20.0, 20.0, 0.0, 0.0};
+
+        restart(SLOW_HZ, 1'b0);
+        switch_times.delete();
+        switch_values.delete();
+        record_windows = 1'b1;
+        misses = 0;
+
+        // MID-WINDOW SWITCHES
+        wait_window_fall(3 * (SHORT_CYCLES + GAP_CYCLES), seen);
+        wait_window_fall(SHORT_CYCLES + 2 * GAP_CYCLES, seen);
+        switch_win_long(GAP_CYCLES + 6, 20.0);
+        wait_selected_window(misses);
+        switch_win_long(GAP_CYCLES + 4000, 20.0);
+        wait_selected_window(misses);
+
+        // SWITCHES IN THE GAP
+        // After each wait the bench stands on the edge where a window fell.
+        for (int index = 0; index < 6; index++) begin
+            switch_win_long(gap_edges[index], gap_offsets[index]);
+            wait_selected_window(misses);
+            switch_win_long(gap_edges[index], gap_offsets[index]);
+            wait_selected_window(misses);
+        end
+        record_windows = 1'b0;
+
+        // JUDGEMENT
+        checks = 14;
+        wrong_length = 0;
+        wrong_gap = 0;
+        wrong_choice = 0;
+        for (int index = 0; index < window_lengths.size(); index++) begin
+            checks++;
+            if (window_lengths[index] != SHORT_CYCLES && window_lengths[index] != LONG_CYCLES)
+                wrong_length++;
+
+            latest = -1;
+            foreach (switch_times[switch_index])
+                if (switch_times[switch_index] <= window_starts[index])
+                    latest = switch_index;
+            known = 1'b1;
+            expected = 1'b0;
+            if (latest >= 0) begin
+                since = window_starts[index] - switch_times[latest];
+                if (since >= 3.0 * REF_PERIOD_NS - 0.001)
+                    expected = switch_values[latest];
+                else if (since <= REF_PERIOD_NS + 0.001)
+                    expected = latest > 0 ? switch_values[latest - 1] : 1'b0;
+                else
+                    known = 1'b0;
+            end
+            if (known) begin
+                checks++;
+                if (window_lengths[index] != (expected ? LONG_CYCLES : SHORT_CYCLES))
+                    wrong_choice++;
+            end
+        end
+        foreach (gap_lengths[index]) begin
+            checks++;
+            if (gap_lengths[index] != GAP_CYCLES)
+                wrong_gap++;
+        end
+        report("win_long_switch", misses + wrong_length + wrong_choice + wrong_gap, checks,
+               $sformatf(" %0d windows, %0d long, %0d of another length, %0d with the wrong length for win_long, %0d gaps not %0d cycles, %0d switches not followed",
+                         window_lengths.size(), long_windows_closed, wrong_length, wrong_choice,
+                         wrong_gap, GAP_CYCLES, misses));
+    endtask
+
+    // CASE RANDOM START
+    // en is high with every flop of the design at a random value, as after
+    // a power-up with en tied high.
+    int random_seed = SEED;
+
+    // The low bits of $random repeat in short cycles, so each field takes
+    // its bits from the top half.
+    function automatic logic [15:0] random_bits;
+        return 16'($random(random_seed) >>> 16);
+    endfunction
+
+    task automatic randomize_flops;
+        dut.ref_reset_synchronizer.stages = random_bits();
+        dut.ring_reset_synchronizer.stages = random_bits();
+        dut.long_synchronizer.stages = random_bits();
+        dut.generator.window = random_bits();
+        dut.generator.count = random_bits();
+        dut.generator.long_window = random_bits();
+        dut.counter.window_synchronizer.stages = random_bits();
+        dut.counter.window_last = random_bits();
+        dut.counter.count = random_bits();
+        dut.counter.hold_count = random_bits();
+        dut.counter.ready_toggle = random_bits();
+        dut.capture.toggle_synchronizer.stages = random_bits();
+        dut.capture.toggle_last = random_bits();
+        dut.capture.code = random_bits();
+        dut.capture.done = random_bits();
+    endtask
+
+    task automatic case_random_start(input int trials);
+        int  misses;
+        int  latest_right;
+        int  long_first;
+        int  overlong_trials;
+        int  starts [4];               // in reset, in a gap, in a short window, in a long window
+        int  start_cycle;
+        real hz;
+
+        misses = 0;
+        latest_right = 0;
+        long_first = 0;
+        overlong_trials = 0;
+        starts = '{0, 0, 0, 0};
+        for (int trial = 0; trial < trials; trial++) begin
+            hz = (trial % 2 == 0) ? SLOW_HZ : FAST_HZ;
+            disable_logic();
+            clear_records();
+            record_windows = 1'b1;
+            frequency_hz = hz;
+            win_long = 1'b0;
+            @(posedge ref_clk);
+            #18.5;
+            en = 1'b1;
+            randomize_flops();
+            if (dut.ref_reset_synchronizer.stages[1] !== 1'b1)
+                starts[0]++;
+            else if (dut.generator.window !== 1'b1)
+                starts[1]++;
+            else
+                starts[dut.generator.long_window ? 3 : 2]++;
+            start_cycle = sample_cycle;
+            gap_cycles = 0;
+            window_cycles = 0;
+            right_expected = hz * SHORT_CYCLES * REF_PERIOD_NS * 1.0e-9;
+            last_wrong_cycle = sample_cycle;
+            track_right = 1'b1;
+            repeat (RANDOM_BOUND + 2 * (SHORT_CYCLES + GAP_CYCLES)) @(posedge ref_clk);
+            @(negedge ref_clk);
+            #1;
+            track_right = 1'b0;
+            if (last_wrong_cycle - start_cycle >= RANDOM_BOUND)
+                misses++;
+            if (last_wrong_cycle - start_cycle > latest_right)
+                latest_right = last_wrong_cycle - start_cycle;
+            if (window_lengths.size() > 0 && window_lengths[0] > SHORT_CYCLES)
+                long_first++;
+            if (overlong_samples > 0)
+                overlong_trials++;
+        end
+        report("random_start", misses + overlong_trials, 2 * trials,
+               $sformatf(" right codes from cycle %0d at the latest against a bound of %0d, starts in reset %0d, in a gap %0d, in a short window %0d, in a long window %0d, %0d trials with a long first window, %0d with a window or gap over its length",
+                         latest_right + 1, RANDOM_BOUND, starts[0], starts[1], starts[2], starts[3],
+                         long_first, overlong_trials));
+    endtask
+
+    // CASE QUIET WHEN DISABLED
+    // en falls while a long window counts at the fastest clk_div. The dump
+    // of every net in the design starts two reference cycles later, and the
+    // bench script counts the changes in it.
+    string dump_path;
+
+    task automatic case_quiet_disabled;
+        restart(FAST_HZ, 1'b1);
+        repeat (300) @(posedge ref_clk);
+        #18.5;
+        en = 1'b0;
+        repeat (2) @(posedge ref_clk);
+        #1;
+        $dumpfile(dump_path);
+        $dumpvars(0, dut);
+        repeat (QUIET_CYCLES) @(posedge ref_clk);
+        #1;
+        $display("quiet dump of %0d reference cycles with en low", QUIET_CYCLES);
+    endtask
+
+    // The flops reset on a falling en, so en starts unknown and falls once
+    // every process is waiting, as a supply ramp with en low would leave it.
+    initial begin
+        if (!$value$plusargs("dump=%s", dump_path))
+            $fatal(1, "logic bench needs +dump=PATH");
+        #1 en = 1'b0;
+
+        case_trim_decode();
+        case_codes("short_codes_15mhz", SLOW_HZ, 1'b0, 6);
+        case_codes("long_codes_15mhz", SLOW_HZ, 1'b1, 2);
+        case_codes("short_codes_125mhz", FAST_HZ, 1'b0, 6);
+        case_codes("long_codes_125mhz", FAST_HZ, 1'b1, 2);
+        case_code_in_gap("code_in_gap_15mhz", SLOW_HZ, 17.0e6, 12);
+        case_code_in_gap("code_in_gap_125mhz", FAST_HZ, 110.0e6, 12);
+        case_first_long_window();
+        case_win_long_switch();
+        case_random_start(24);
+        case_quiet_disabled();
+
+        $display("logic bench finished after %0d reference cycles", bench_cycles);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,26 @@
+// Reset test case: code[1:0] come from flops without a reset that hold their own value.
+module ring_monitor_logic (ref_clk, clk_div, en, win_long, coarse, fine, trim_coarse, trim_fine, code, done);
+  input ref_clk;
+  input clk_div;
+  input en;
+  input win_long;
+  input [2:0] coarse;
+  input [3:0] fine;
+  output [6:0] trim_coarse;
+  output [14:0] trim_fine;
+  output [15:0] code;
+  output done;
+  wire zero;
+  wire one;
+  wire [1:0] held;
+
+  sg13g2_tielo low (.L_LO(zero));
+  sg13g2_tiehi high (.L_HI(one));
+  sg13g2_dfrbpq_1 hold0 (.CLK(ref_clk), .D(held[0]), .RESET_B(one), .Q(held[0]));
+  sg13g2_dfrbpq_1 hold1 (.CLK(clk_div), .D(held[1]), .RESET_B(one), .Q(held[1]));
+
+  assign trim_coarse = {7{zero}};
+  assign trim_fine = {15{zero}};
+  assign code = {{14{zero}}, held};
+  assign done = one;
+endmodule
