@@ -53,7 +53,10 @@ def rtl_sources(root=ROOT):
 
 def run_tool(command, log_path, cwd=ROOT):
     with open(log_path, "w") as log:
-        status = subprocess.run(command, cwd=cwd, stdout=log, stderr=subprocess.STDOUT).returncode
+        try:
+            status = subprocess.run(command, cwd=cwd, stdout=log, stderr=subprocess.STDOUT).returncode
+        except OSError as error:
+            raise BenchError("cannot run {}: {}".format(command[0], error))
     if status != 0:
         tail = pathlib.Path(log_path).read_text(errors="replace").splitlines()[-15:]
         raise BenchError("{} ended with status {} ({})\n{}".format(
