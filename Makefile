@@ -156,3 +156,10 @@ $(FLOW_GDS):
 
 flow-figure: $(FLOW_GDS)
 	$(PYTHON_EXE) layout/render.py $(FLOW_GDS) doc/figures/ring_monitor_logic.png
+
+# LOGIC BENCHES
+# Command benches without a corner, whose rows sit at tt.
+.PHONY: logic logic_reset
+
+logic logic_reset:
+	signoff sim $(CONFIG) $@ --corner tt
