@@ -17,7 +17,8 @@ Divider
 Two true-single-phase-clock stages divide by two each. A NAND2 of the tap and
 en, followed by an inverter, gives the first stage its clock, and two
 inverters after the first stage clock the second. Two more inverters drive
-clk_div into one stdcell input (sg13g2_buf_1 in every bench).
+clk_div into one stdcell input, the sg13g2_buf_4 at the root of the routed
+logic's clk_div tree (doc/flow.rst) in every bench.
 
 With en low the clock gate holds both stage clocks low, each stage
 precharges, a small NMOS clears each stage output, and clk_div rests low, so
