@@ -155,7 +155,7 @@ $(FLOW_GDS):
 	flow/run.sh
 
 flow-figure: $(FLOW_GDS)
-	$(PYTHON_EXE) layout/render.py $(FLOW_GDS) doc/figures/ring_monitor_logic.png
+	$(PYTHON_EXE) layout/render.py $(FLOW_GDS) doc/figures/ring_monitor_logic.png 480
 
 # LOGIC BENCHES
 # Command benches without a corner, whose rows sit at tt.

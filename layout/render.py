@@ -35,7 +35,7 @@ def mark_generated(png, gds):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: render.py LAYOUT.gds IMAGE.png")
-    render(sys.argv[1], sys.argv[2], 800)
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: render.py LAYOUT.gds IMAGE.png [WIDTH]")
+    render(sys.argv[1], sys.argv[2], int(sys.argv[3]) if len(sys.argv) == 4 else 800)
     mark_generated(sys.argv[2], sys.argv[1])
