@@ -30,7 +30,8 @@ First review
      - ``span`` at every corner (rows ``trim_coverage_slow``,
        ``trim_coverage_fast``), project row ``ceiling`` at each corner's own
        supply and temperature: met, worst 267.5 MHz at ss, 170.5 MHz and
-       459.6 MHz at ff. Flow slack at 8 ns is not yet run.
+       459.6 MHz at ff. The flow bench (``doc/flow.rst``) times clk_div at
+       8 ns: setup slack 5.32 ns slow and 6.82 ns fast.
    * - R2
      - Matching-area devices with short channels gave R_eq near 8 kOhm, so
        the ring ran fast and both coverage rows failed.
@@ -53,7 +54,9 @@ First review
      - Eight-cycle gap. ``early_changes`` counts code changes while the
        logic's own window net is high.
      - ``counting`` at every corner (row ``code_stable``): 0 at tt, ss and
-       ff. The logic bench at the slowest clk_div is not yet built.
+       ff. Logic bench cases ``code_in_gap_15mhz`` and ``code_in_gap_125mhz``
+       (``doc/logic.rst``): the code landed on gap cycle 7 of 8 at 15 MHz, no
+       miss.
    * - R5
      - ``startup_supply`` could not trigger at ss, where the ramp ends at
        1.08 V, and at ff judged the swing against the final supply.
@@ -70,12 +73,16 @@ First review
      - serious
      - en low is the only reset and must be low while VDD ramps (datasheet).
        Every terminal count compares with >=.
-     - Logic bench from a random state and Icarus reset test: not yet built.
+     - Logic bench case ``random_start`` (24 trials from random flop states,
+       ``doc/logic.rst``): right codes from reference cycle 8220 at the
+       latest, against the bound of 8248, and no gap or window overrun.
+       Reset test ``logic_reset`` on the mapped netlist: 0 unknown outputs.
    * - R7
      - The reference domain toggled about 35 flops with en low.
      - serious
      - ref_clk is gated by en with a plain AND at the logic's entry.
-     - Logic bench transition count with en low: not yet built.
+     - Logic bench case ``quiet_disabled``: 0 bit changes on the 43 nets of
+       the design over 64 reference cycles with en low.
    * - R8
      - A coarse unit on a single node made the 15 to 16 step nearly vanish,
        and 1 fF more reversed it.
@@ -96,7 +103,8 @@ First review
      - win_long was used unsynchronised.
      - minor
      - Two-flop synchroniser, sampled at each window start.
-     - Logic bench case that switches win_long mid-window: not yet built.
+     - Logic bench case ``win_long_switch``: 24 windows, 14 switches, every
+       window 16 or 8192 cycles as sampled at its start.
    * - R11
      - In a single row the feedback wire loads node 6 by about 11 fF.
      - minor
@@ -139,7 +147,8 @@ Second review
      - serious
      - The window opens three reference cycles after reset release, when the
        synchronised win_long is valid.
-     - Logic bench case with win_long high at en's rise: not yet built.
+     - Logic bench case ``win_long_first_window``: the first window lasts
+       8192 cycles.
    * - S3
      - Coverage and trim step are held on the extracted core, but the core is
        only schematic. 5 fF a node more than budgeted would pull code 0 at ss
@@ -202,13 +211,15 @@ Third review: drawn core, model and logic flow
    * - D5
      - The logic bench cannot reach the slowest clk_div.
      - minor
-     - Planned: the model's clock at 15 and 125 MHz.
-     - Not yet built (logic bench).
+     - The logic bench drives clk_div from the model's clock source
+       (``model/ring_clock.sv``) at 15 and 125 MHz.
+     - Logic bench cases at both bounds, short and long windows: codes 12 and
+       6144 at 15 MHz, 100 and 51200 at 125 MHz, no miss.
    * - D6
      - The random-start bound is one long window short.
      - minor
-     - Planned: one long and two short windows.
-     - Not yet built (logic bench).
+     - Bound of one long window plus two short ones, 8248 reference cycles.
+     - Logic bench case ``random_start``, as in R6.
    * - D7
      - A 1 ps grid skews the long window.
      - minor
