@@ -52,6 +52,12 @@ signoff: rtl layout
 $(BENCHES): rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# MODEL
+.PHONY: model
+
+model: rtl layout
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
 # DESIGN RUNS
 stage-delay:
 	mkdir -p build/design

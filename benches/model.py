@@ -1,0 +1,371 @@
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import ring_law
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# The four ends of the supply and temperature range fix how the two interact,
+# which a cross through 1.2 V and 27 C leaves free.
+FIT_POINTS = ((1.08, -40.0), (1.08, 125.0), (1.32, -40.0), (1.32, 125.0), (1.2, 27.0), (1.08, 27.0))
+INTERIOR = (1.14, 85.0)
+CHECK_CODE = 64
+TRIM_POINT = (1.2, 27.0)
+TRIM_TARGET_HZ = 200e6
+WINDOW_S = 8192 * 50e-9
+
+# Each run stops at tap rise 4 and measures from rise 2, because the period
+# has settled to 1e-5 by the second rise after enable. STOP only ends a ring
+# that does not start.
+FIRST_RISE = 2
+LAST_RISE = 4
+MAX_STEP = "10p"
+STOP = "150n"
+
+LOAD_CELL = "sg13g2_buf_1"
+OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
+SOURCES = ["benches/ring_model_bench.sv", "model/ring_model.sv", "model/ring_clock.sv"]
+PARAMETERS = {"base_period_s": "BASE_PERIOD_S", "code_period_s": "CODE_PERIOD_S", "alpha": "ALPHA",
+              "alpha_slope_per_k": "ALPHA_SLOPE_PER_K", "vt_v": "VT_V", "vt_slope_v_per_k": "VT_SLOPE_V_PER_K"}
+AGREEMENT = 1e-9
+
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+class Log:
+    def __init__(self, path):
+        self.handle = open(path, "w")
+
+    def __call__(self, text=""):
+        self.handle.write(text + "\n")
+        self.handle.flush()
+
+
+# ENVIRONMENT
+def environment():
+    values = {}
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        value = os.environ.get(name, "")
+        if not value:
+            raise BenchError("{} is not set".format(name))
+        values[name] = value
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(values[name]).is_file():
+            raise BenchError("{} names no file: {}".format(name, values[name]))
+    try:
+        own = (float(values["SIGNOFF_VDD"]), float(values["SIGNOFF_TEMP"]))
+    except ValueError:
+        raise BenchError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers")
+    return Path(values["SIGNOFF_DIR"]), Path(values["SIGNOFF_HEADER"]), Path(values["SIGNOFF_NETLIST"]), own
+
+
+def subckt_names(path):
+    with open(path) as handle:
+        return {match.group(1).lower() for match in map(SUBCKT.match, handle) if match}
+
+
+# DECKS
+def dut_lines(netlist):
+    """dut.inc with absolute paths, less the files whose cells the netlist brings."""
+    provided = subckt_names(netlist)
+    lines = []
+    with open(ROOT / "benches/common/dut.inc") as handle:
+        for line in handle:
+            match = INCLUDE.match(line)
+            if match:
+                path = ROOT / match.group(1)
+                if not path.is_file():
+                    raise BenchError("dut.inc includes a missing file: {}".format(path))
+                names = subckt_names(path)
+                if names and names <= provided:
+                    continue
+                line = ".include {}\n".format(path)
+            lines.append(line)
+    return "".join(lines)
+
+
+def write_load_cell(folder):
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    cell = []
+    with open(library) as handle:
+        for line in handle:
+            match = SUBCKT.match(line)
+            if match and match.group(1) == LOAD_CELL:
+                cell.append(line)
+            elif cell:
+                cell.append(line)
+                if line.strip().lower().startswith(".ends"):
+                    break
+    if not cell or not cell[-1].strip().lower().startswith(".ends"):
+        raise BenchError("{} not found in {}".format(LOAD_CELL, library))
+    path = folder / "load_cell.spice"
+    path.write_text("".join(cell))
+    return path
+
+
+def write_spiceinit(folder):
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += ["osdi {}".format(osdi / (name + ".osdi")) for name in OSDI]
+    lines.append("setcs sourcepath = ( $sourcepath '{}' )".format(ROOT))
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def label(point):
+    vdd, temp = point
+    return "{:g}v_{:g}c".format(vdd, temp).replace(".", "p").replace("-", "m")
+
+
+def deck(point, codes, header, netlist, load_cell, dut):
+    vdd, temp = point
+    lines = [
+        "model: ring frequency at {:g} V, {:g} C".format(vdd, temp),
+        ".include {}".format(header),
+        "",
+        "* The header sets the corner's own supply and temperature. These later",
+        "* lines set the point's, and every run prints both back as a check.",
+        "* KLU is used because the default solver's factor time grew twentyfold at",
+        "* -40 C on the extracted core, for the same iterations and the same result.",
+        ".option klu",
+        ".temp {:g}".format(temp),
+        ".param vdd={:g}".format(vdd),
+        ".param code={} en_level={{vdd}}".format(codes[0]),
+        ".include {}".format(netlist),
+        ".include {}".format(load_cell),
+        dut.rstrip("\n"),
+        ".include {}".format(ROOT / "benches/common/trim_lines.inc"),
+        "",
+        "Vdd vdd 0 {vdd}",
+        "Ven en_drive 0 pwl(0 0 1n 0 1.1n {en_level})",
+        "Ren en_drive en 2.5k",
+        "Btemperature temperature 0 V=temper",
+        "",
+        ".control",
+    ]
+    for index, code in enumerate(codes):
+        if index > 0:
+            lines += ["alterparam code = {}".format(code), "reset"]
+        lines += [
+            "benches/common/run_to_rise xdut.tap $&vdd_half {} {} {} v(vdd) v(temperature)".format(
+                LAST_RISE, MAX_STEP, STOP),
+            "benches/common/frequency f_code{}_mhz xdut.tap $&vdd_half {} {}".format(code, FIRST_RISE, LAST_RISE),
+            "let supply_code{} = v(vdd)[0]".format(code),
+            "let temperature_code{} = v(temperature)[0]".format(code),
+            "print supply_code{0} temperature_code{0}".format(code),
+            "",
+        ]
+    lines += ["rusage time", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# TRANSISTOR RUNS
+def printed(text, names):
+    values = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if match and match.group(1) in names:
+            if match.group(1) in values:
+                raise BenchError("{} printed twice".format(match.group(1)))
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def run_point(folder, point, codes, header, netlist, load_cell, dut, log):
+    name = "point_" + label(point)
+    deck_path = folder / (name + ".sp")
+    deck_path.write_text(deck(point, codes, header, netlist, load_cell, dut))
+    result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, universal_newlines=True)
+    (folder / (name + ".log")).write_text(result.stdout)
+    if result.returncode != 0:
+        raise BenchError("ngspice ended with {} on {}".format(result.returncode, deck_path.name))
+    errors = [line for line in result.stdout.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)]
+    if errors:
+        raise BenchError("{}: {}".format(deck_path.name, errors[0].strip()))
+    names = {"{}_code{}".format(quantity, code) for quantity in ("supply", "temperature") for code in codes}
+    names |= {"f_code{}_mhz".format(code) for code in codes}
+    values = printed(result.stdout, names)
+    frequencies = {}
+    for code in codes:
+        for quantity, expected in (("supply", point[0]), ("temperature", point[1])):
+            key = "{}_code{}".format(quantity, code)
+            if key not in values:
+                raise BenchError("{}: {} not printed".format(deck_path.name, key))
+            if abs(values[key] - expected) > 1e-6:
+                raise BenchError("{}: {} is {:g}, not {:g}".format(deck_path.name, key, values[key], expected))
+        key = "f_code{}_mhz".format(code)
+        if key not in values or not values[key] > 0:
+            raise BenchError("{}: no frequency at code {}".format(deck_path.name, code))
+        frequencies[code] = values[key] * 1e6
+        log("transistors  {:5.3f} V {:6.1f} C  code {:3d}  {:.6f} MHz".format(
+            point[0], point[1], code, frequencies[code] * 1e-6))
+    return frequencies
+
+
+# MODEL RUNS
+def compile_model(folder, params):
+    output = folder / "ring_model_bench.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "ring_model_bench", "-o", str(output)]
+    for key, parameter in PARAMETERS.items():
+        command += ["-P", "ring_model_bench.{}={!r}".format(parameter, float(params[key]))]
+    command += [str(ROOT / source) for source in SOURCES]
+    command += sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                            universal_newlines=True)
+    (folder / "iverilog.log").write_text(" ".join(command) + "\n" + result.stdout)
+    if result.returncode != 0:
+        raise BenchError("iverilog failed, see iverilog.log")
+    return output
+
+
+def simulate(folder, program, name, plusargs):
+    command = ["vvp", "-n", str(program)] + ["+{}={}".format(key, value) for key, value in plusargs.items()]
+    result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                            universal_newlines=True)
+    (folder / (name + ".log")).write_text(" ".join(command) + "\n" + result.stdout)
+    if result.returncode != 0 or "FATAL" in result.stdout:
+        raise BenchError("vvp failed in {}, see {}.log".format(name, name))
+    return result.stdout
+
+
+def sweep(folder, program, point, params, log):
+    name = "sweep_" + label(point)
+    text = simulate(folder, program, name, {"mode": "sweep", "vdd": repr(point[0]), "temp": repr(point[1])})
+    frequencies = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "sweep":
+            continue
+        if len(fields) != 4:
+            raise BenchError("{}: garbled line: {}".format(name, line))
+        code, decoded, value = int(fields[1]), int(fields[2]), float(fields[3])
+        if code != len(frequencies) or decoded != code:
+            raise BenchError("{}: code {} reached the model as {}".format(name, code, decoded))
+        if not (math.isfinite(value) and value > 0):
+            raise BenchError("{}: no frequency at code {}".format(name, code))
+        law = ring_law.frequency(params, code, point[0], point[1])
+        if abs(value / law - 1) > AGREEMENT:
+            raise BenchError("{}: the model gives {:.9g} Hz at code {}, the fitted law {:.9g} Hz".format(
+                name, value, code, law))
+        frequencies.append(value)
+    if len(frequencies) != 128:
+        raise BenchError("{}: {} codes, 128 expected".format(name, len(frequencies)))
+    log("model        {:5.3f} V {:6.1f} C  codes 0, 64, 127  {:.6f} {:.6f} {:.6f} MHz".format(
+        point[0], point[1], frequencies[0] * 1e-6, frequencies[64] * 1e-6, frequencies[127] * 1e-6))
+    return frequencies
+
+
+def long_window(folder, program, point, code, log):
+    text = simulate(folder, program, "long_window",
+                    {"mode": "long", "vdd": repr(point[0]), "temp": repr(point[1]), "code": code})
+    lines = [line.split() for line in text.splitlines() if line.startswith("long ")]
+    if len(lines) != 1 or len(lines[0]) != 7:
+        raise BenchError("long_window: no single result line")
+    fields = lines[0]
+    trim_code, count, edges = int(fields[1]), int(fields[2]), int(fields[3])
+    first_ns, last_ns, frequency = float(fields[4]), float(fields[5]), float(fields[6])
+    if trim_code != code or edges < 2 or not last_ns > first_ns:
+        raise BenchError("long_window: garbled result line")
+    divided = (edges - 1) / ((last_ns - first_ns) * 1e-9)
+    if abs(divided / (frequency / 4) - 1) > AGREEMENT:
+        raise BenchError("long_window: clk_div runs at {:.9g} Hz, not a quarter of {:.9g} Hz".format(
+            divided, frequency))
+    error = count - divided * WINDOW_S
+    log("long window  code {}  count {}  clk_div {:.6f} MHz  expected {:.3f}  error {:+.3f}".format(
+        code, count, divided * 1e-6, divided * WINDOW_S, error))
+    return count, error
+
+
+# FIGURES
+def steps(frequencies):
+    values = [100 * (before - after) / before for before, after in zip(frequencies, frequencies[1:])]
+    return max(values), sum(1 for value in values if value <= 0)
+
+
+def error_pct(model, transistors):
+    return 100 * abs(model - transistors) / transistors
+
+
+def main():
+    folder, header, netlist, own = environment()
+    folder.mkdir(parents=True, exist_ok=True)
+    log = Log(folder / "model.log")
+    if INTERIOR in FIT_POINTS:
+        raise BenchError("the interior point is a fitting point")
+
+    # TRANSISTORS
+    runs = {}
+    for point in FIT_POINTS:
+        runs.setdefault(point, []).extend(ring_law.CODES)
+    for point in (own, INTERIOR):
+        runs.setdefault(point, []).append(CHECK_CODE)
+    write_spiceinit(folder)
+    load_cell = write_load_cell(folder)
+    dut = dut_lines(netlist)
+    measured = {}
+    for point, codes in runs.items():
+        for code, value in run_point(folder, point, codes, header, netlist, load_cell, dut, log).items():
+            measured[point + (code,)] = value
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log("ngspice CPU time {:.1f} s".format(usage.ru_utime + usage.ru_stime))
+
+    # FIT
+    fit_path = folder / "fit_points.csv"
+    with open(fit_path, "w") as handle:
+        handle.write(",".join(ring_law.COLUMNS) + "\n")
+        for point in FIT_POINTS:
+            for code in ring_law.CODES:
+                handle.write("{!r},{!r},{},{!r}\n".format(point[0], point[1], code, measured[point + (code,)]))
+    params, quality = ring_law.fit(ring_law.read_points(fit_path))
+    for key in ring_law.NAMES:
+        log("fit {} {!r}".format(key, params[key]))
+    log("fit worst period error {:.3g}, conditioning {:.3g}, {} periods".format(
+        quality["worst_period_error"], quality["conditioning"], quality["periods"]))
+
+    # MODEL
+    program = compile_model(folder, params)
+    own_sweep = sweep(folder, program, own, params, log)
+    interior_sweep = sweep(folder, program, INTERIOR, params, log)
+    trim_sweep = sweep(folder, program, TRIM_POINT, params, log)
+    trim_code = min(range(128), key=lambda code: abs(trim_sweep[code] - TRIM_TARGET_HZ))
+    long_code, long_error = long_window(folder, program, TRIM_POINT, trim_code, log)
+    max_step, reversals = steps(own_sweep)
+
+    transistors = measured[own + (CHECK_CODE,)]
+    interior = measured[INTERIOR + (CHECK_CODE,)]
+    figures = [
+        ("f_code64_mhz", "{:.4f}".format(transistors * 1e-6)),
+        ("f_model_code64_mhz", "{:.4f}".format(own_sweep[CHECK_CODE] * 1e-6)),
+        ("error_pct", "{:.4f}".format(error_pct(own_sweep[CHECK_CODE], transistors))),
+        ("f_interior_code64_mhz", "{:.4f}".format(interior * 1e-6)),
+        ("f_model_interior_code64_mhz", "{:.4f}".format(interior_sweep[CHECK_CODE] * 1e-6)),
+        ("error_interior_pct", "{:.4f}".format(error_pct(interior_sweep[CHECK_CODE], interior))),
+        ("max_step_pct", "{:.4f}".format(max_step)),
+        ("reversals", str(reversals)),
+        ("trim_code", str(trim_code)),
+        ("long_window_code", str(long_code)),
+        ("long_window_error", "{:.4f}".format(long_error)),
+    ]
+    for name, value in figures:
+        log("{} = {}".format(name, value))
+        print("{} = {}".format(name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ring_law.FitError, OSError) as error:
+        print("model: {}".format(error), file=sys.stderr)
+        sys.exit(1)
