@@ -8,7 +8,7 @@ OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl synth layout figures test signoff stage-delay $(BENCHES)
+.PHONY: all rtl synth layout figures test signoff stage-delay datasheet $(BENCHES)
 
 all: rtl layout
 
@@ -169,3 +169,11 @@ flow-figure: $(FLOW_GDS)
 
 logic logic_reset:
 	signoff sim $(CONFIG) $@ --corner tt
+
+# DATASHEET
+# Table and curves from the last whole sign-off run in build/signoff/. The
+# curves need matplotlib (PyPI).
+datasheet:
+	$(PYTHON) doc/datasheet.py --run signoff/ring_monitor.toml=build/signoff/ring_monitor \
+		--run signoff/ring_core.toml=build/signoff/ring_core \
+		--table doc/datasheet_rows.rst --figures doc/figures

@@ -3,7 +3,8 @@ import os
 import sys
 from collections import defaultdict
 
-STARTS = ["run.sp", "run.log.cmd"]
+STARTS = ["run.sp", "run.log.cmd", "command.log.cmd"]
+LOGS = ["run.log", "command.log"]
 
 
 class TimeError(Exception):
@@ -14,9 +15,10 @@ def run_seconds(folder):
     # Each run is one thread, so the time from its deck or command file to the
     # last write of its log is its CPU time, as long as it had a core to itself.
     starts = [os.path.join(folder, name) for name in STARTS if os.path.exists(os.path.join(folder, name))]
-    log = os.path.join(folder, "run.log")
-    if not starts or not os.path.exists(log):
-        raise TimeError("{} has no start file or no run.log".format(folder))
+    logs = [os.path.join(folder, name) for name in LOGS if os.path.exists(os.path.join(folder, name))]
+    if not starts or not logs:
+        raise TimeError("{} has no start file or no log".format(folder))
+    log = logs[0]
     return max(0.0, os.path.getmtime(log) - min(os.path.getmtime(path) for path in starts))
 
 

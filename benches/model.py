@@ -27,7 +27,6 @@ LAST_RISE = 4
 MAX_STEP = "10p"
 STOP = "150n"
 
-LOAD_CELL = "sg13g2_buf_1"
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 SOURCES = ["benches/ring_model_bench.sv", "model/ring_model.sv", "model/ring_clock.sv"]
 PARAMETERS = {"base_period_s": "BASE_PERIOD_S", "code_period_s": "CODE_PERIOD_S", "alpha": "ALPHA",
@@ -95,20 +94,31 @@ def dut_lines(netlist):
     return "".join(lines)
 
 
+def load_cell_name():
+    # The load is whatever stdcell dut.inc hangs on clk_div.
+    with open(ROOT / "benches/common/dut.inc") as handle:
+        for line in handle:
+            fields = line.split()
+            if fields and fields[0].lower() == "xload":
+                return fields[-1].lower()
+    raise BenchError("dut.inc has no Xload line")
+
+
 def write_load_cell(folder):
+    load_cell = load_cell_name()
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     cell = []
     with open(library) as handle:
         for line in handle:
             match = SUBCKT.match(line)
-            if match and match.group(1) == LOAD_CELL:
+            if match and match.group(1).lower() == load_cell:
                 cell.append(line)
             elif cell:
                 cell.append(line)
                 if line.strip().lower().startswith(".ends"):
                     break
     if not cell or not cell[-1].strip().lower().startswith(".ends"):
-        raise BenchError("{} not found in {}".format(LOAD_CELL, library))
+        raise BenchError("{} not found in {}".format(load_cell, library))
     path = folder / "load_cell.spice"
     path.write_text("".join(cell))
     return path

@@ -142,5 +142,37 @@ Before is the first cut's decks (commit 6e6d7b6).
      - 1641
 
 We measured these on a machine shared with other runs, so they hold to
-perhaps 10%. The drawn core has not been simulated yet, so its cost is not in
-the table.
+perhaps 10%. They are on the schematic, before the core was drawn.
+
+Cold runs
+---------
+
+On the extracted core every bench at -40 C ran four to six times longer than
+at 27 C, with the same number of time points. In the first clean-clone run
+with the drawn core, ``startup_supply`` at ss and -40 C alone took 971 s and
+set the wall time of the whole sign-off. The bottom plate of a trim unit that
+is switched off floats behind its switch, and at -40 C its only path is a
+leakage so small that the matrix is badly conditioned, so each time step
+takes many Newton iterations.
+
+``benches/common/conditioning.inc`` puts a 1 Tohm shunt from every node to
+ground (``.option rshunt=1e12``), which draws at most 1.3 pA a node. Every
+bench includes it except ``disabled``, which measures leakage down to 0.4 nA
+at the cold crossing. On that ``startup_supply`` deck (scratch copy of the
+run folder, ss, 1.08 V, -40 C, one thread):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - CPU time
+     - t_start_ns
+   * - Without the shunt
+     - 1201 s
+     - 12.7206
+   * - With the shunt
+     - 243 s
+     - 12.7200
+
+The model bench uses ngspice's KLU solver instead, which removes the same
+cost there (``doc/model.rst``).

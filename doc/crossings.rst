@@ -7,8 +7,8 @@ that push it the same way: ss at 1.08 V and 125 C with wcs passives, and ff at
 -40 to 125 C junction, the PDK's process and passive corners) also allow
 crossings, in which one extreme works against another. We run each block's
 shortest bench once at each crossing, outside CI, with ``make crossings``.
-Every figure here is on the schematic with the estimated wire loads of 7 fF a
-ring node, because the core is not drawn yet.
+Every figure here simulates the drawn ring core from its extracted layout,
+with the divider and the supply filter as schematics, as the sign-off does.
 
 Crossings
 ---------
@@ -51,13 +51,13 @@ Crossings
      - 1.2 V
      - 27 C
      - typical
-     - trim_steps, with XMN0 of the ring 20% narrower (0.664 um)
+     - trim_steps, with the NAND's signal NMOS 20% narrower (0.664 um)
    * - ``nand_wide``
      - tt
      - 1.2 V
      - 27 C
      - typical
-     - trim_steps, with XMN0 of the ring 20% wider (0.996 um)
+     - trim_steps, with the NAND's signal NMOS 20% wider (0.996 um)
    * - ``slow_nominal``
      - ss
      - 1.2 V
@@ -89,12 +89,17 @@ the cells, benches and ``[spice]`` options are exactly those of the sign-off,
 and adds the four crossing corners. ``signoff validate`` accepts it. It sits
 outside ``signoff/`` so that CI does not run it.
 
-The NAND skew cannot include that configuration, because its ``ring`` entry
-would be the one that binds. ``benches/crossings/nand_skew.toml`` therefore
-includes the locked limits and repeats the cells, the ``trim_steps`` bench and
-the options, with the ring read from ``$ring``. The make target writes the two
-skewed copies of ``analog/ring.sp`` to ``build/crossings/`` with
-``benches/crossings/skew.py``, so the schematic itself carries no switch.
+The NAND skew cannot include that configuration, because its ``ring_core``
+entry would be the one that binds. ``benches/crossings/nand_skew.toml``
+therefore includes the locked limits and repeats the cells, the ``trim_steps``
+bench and the options, with the core read as a netlist from ``$core``. The
+make target extracts the core (``signoff extract signoff/ring_core.toml
+ring_core``) and writes two copies of the extracted netlist to
+``build/crossings/`` with ``benches/crossings/skew.py``. Devices are
+renumbered by the extraction, so the signal NMOS is found by its nets (drain
+n0, gate n6, source the stack node, bulk vss). Its width scales by 0.8 or 1.2,
+its junction areas with it and its perimeters by twice the change in width.
+Neither the schematic nor the layout carries a switch.
 
 Each crossing is one ``signoff sim`` call with three processes at most:
 
@@ -143,31 +148,34 @@ there.
 Results
 -------
 
-``make crossings`` ran once, whole, at commit e5d3a04f2e45 with a clean tree.
-It took 251 CPU-minutes and 1 h 53 min with three ngspice processes at most,
-and ended with an error because one row was not measured.
+``make crossings`` ran once, whole, at commit 7f7c800b9f2e with a clean tree,
+with three ngspice processes at most. It took 167.8 CPU-minutes and ended with
+every row met at every crossing, stretch rows included.
 
-- Every binding row that was measured was met at every crossing, and no block
-  stopped working. The divider divides by 4.000 everywhere, the counter is
-  within 0.3 LSB, no code changes inside a window and no node toggles with en
-  low.
-- ``disabled_current`` was not measured at ``slow_cold``. The leakage there is
-  0.35 nA, and the sign-off takes a value under a thousandth of its limit for
-  a missing unit prefix.
-- The stretch row ``trim_step_stretch`` was missed at ``slow_nominal``
-  (1.007% against 1.0%). The specification holds the trim step at tt alone,
-  where it is 0.89%.
-- Start-up is judged at the tap buffer's output, as the benches on this
-  commit do. Judging ring node n1 as well is not in these figures.
+- No block stopped working. The divider divides by 4.000 everywhere, the
+  counter is within 0.36 LSB, no code changes inside a window and no node
+  toggles with en low.
+- ``disabled_current`` at ``slow_cold`` is 0.37 nA. The bench's
+  ``as_printed`` lets the sign-off take a figure that far under its limit.
+- Start-up is the later of the tap buffer's output and ring node n1.
+- The benches carry a 1 Tohm shunt on every node (``benches/common/conditioning.inc``),
+  without which the cold runs took four to six times longer
+  (``doc/benches.rst``).
+
+The first cut's run on the schematic (commit e5d3a04f2e45) is replaced by
+this one. Its only misses, ``disabled_current`` not measured at ``slow_cold``
+and the stretch step at ``slow_nominal`` (1.007%), are gone: the first by
+``as_printed``, the second because the drawn core's trim ratio is lower.
 
 The tables below are written by ``benches/crossings/collect.py`` from the
 run folders. Values are as the sign-off prints them, and Conditions is where
-each row ran.
+each row ran. The sign-off's table calls them "on the schematic" because the
+divider and filter are.
 
 slow_cold
 ~~~~~~~~~
 
-``signoff sim benches/crossings/crossings.toml span startup_enable startup_supply disabled filter counting --corner slow_cold --at vdd=1.08 --at temp=-40 -j 3 --out build/crossings/slow_cold`` at commit e5d3a04f2e45, 56.9 CPU-minutes, exit status 1.
+``signoff sim benches/crossings/crossings.toml span startup_enable startup_supply disabled filter counting --corner slow_cold --at vdd=1.08 --at temp=-40 -j 3 --out build/crossings/slow_cold`` at commit 7f7c800b9f2e, 20.0 CPU-minutes, exit status 0.
 
 .. list-table::
    :header-rows: 1
@@ -181,25 +189,25 @@ slow_cold
    * - ``trim_coverage_slow``
      - ``span.f_code0_mhz``
      - at least 210 MHz
-     - 260.4 MHz
+     - 221.14 MHz
      - slow_cold temp=-40.0 vdd=1.08
      - met
    * - ``trim_coverage_fast``
      - ``span.f_code127_mhz``
      - at most 190 MHz
-     - 112.24 MHz
+     - 111.14 MHz
      - slow_cold temp=-40.0 vdd=1.08
      - met
    * - ``counting``
      - ``counting.count_error``
      - at least -1, at most 1 LSB
-     - -0.287 LSB
+     - -0.3313 LSB
      - slow_cold temp=-40.0 vdd=1.08
      - met
    * - ``counting_typical``
      - ``counting.count_error``
      - at least -1, at most 1 LSB
-     - -0.287 LSB
+     - -0.3313 LSB
      - slow_cold temp=-40.0 vdd=1.08
      - met
    * - ``code_stable``
@@ -211,21 +219,21 @@ slow_cold
    * - ``startup_enable``
      - ``startup_enable.t_start_ns``
      - at most 20 ns
-     - 10.405 ns
+     - 10.585 ns
      - slow_cold temp=-40.0 vdd=1.08
      - met
    * - ``startup_supply``
      - ``startup_supply.t_start_ns``
      - at most 20 ns
-     - 11.159 ns
+     - 12.72 ns
      - slow_cold temp=-40.0 vdd=1.08
      - met
    * - ``disabled_current``
      - ``disabled.i_disabled_ua``
      - at most 1 uA
-     - none
-     - none
-     - not measured
+     - 0.00036833 uA
+     - slow_cold temp=-40.0 vdd=1.08
+     - met
    * - ``disabled_quiet``
      - ``disabled.toggles``
      - at most 0
@@ -235,19 +243,19 @@ slow_cold
    * - ``filter_drop``
      - ``filter.drop_mv``
      - at most 20 mV
-     - 3.0291 mV
+     - 3.3574 mV
      - slow_cold temp=-40.0 vdd=1.08
      - met
    * - ``filter_tau``
      - ``filter.tau_ns``
      - at most 1 ns
-     - 0.31473 ns
+     - 0.31578 ns
      - slow_cold temp=-40.0 vdd=1.08
      - met
    * - ``ceiling``
      - ``span.f_code0_mhz``
      - at most 500 MHz
-     - 260.4 MHz
+     - 221.14 MHz
      - slow_cold temp=-40.0 vdd=1.08
      - met
    * - ``divide_ratio_code0``
@@ -266,7 +274,7 @@ slow_cold
 fast_hot_low
 ~~~~~~~~~~~~
 
-``signoff sim benches/crossings/crossings.toml span startup_enable startup_supply disabled filter counting --corner fast_hot_low --at vdd=1.08 --at temp=125 -j 3 --out build/crossings/fast_hot_low`` at commit e5d3a04f2e45, 12.1 CPU-minutes, exit status 0.
+``signoff sim benches/crossings/crossings.toml span startup_enable startup_supply disabled filter counting --corner fast_hot_low --at vdd=1.08 --at temp=125 -j 3 --out build/crossings/fast_hot_low`` at commit 7f7c800b9f2e, 15.6 CPU-minutes, exit status 0.
 
 .. list-table::
    :header-rows: 1
@@ -280,25 +288,25 @@ fast_hot_low
    * - ``trim_coverage_slow``
      - ``span.f_code0_mhz``
      - at least 210 MHz
-     - 238.9 MHz
+     - 219.98 MHz
      - fast_hot_low temp=125.0 vdd=1.08
      - met
    * - ``trim_coverage_fast``
      - ``span.f_code127_mhz``
      - at most 190 MHz
-     - 119.76 MHz
+     - 123.41 MHz
      - fast_hot_low temp=125.0 vdd=1.08
      - met
    * - ``counting``
      - ``counting.count_error``
      - at least -1, at most 1 LSB
-     - 0.19 LSB
+     - -0.3583 LSB
      - fast_hot_low temp=125.0 vdd=1.08
      - met
    * - ``counting_typical``
      - ``counting.count_error``
      - at least -1, at most 1 LSB
-     - 0.19 LSB
+     - -0.3583 LSB
      - fast_hot_low temp=125.0 vdd=1.08
      - met
    * - ``code_stable``
@@ -310,19 +318,19 @@ fast_hot_low
    * - ``startup_enable``
      - ``startup_enable.t_start_ns``
      - at most 20 ns
-     - 9.6425 ns
+     - 9.5923 ns
      - fast_hot_low temp=125.0 vdd=1.08
      - met
    * - ``startup_supply``
      - ``startup_supply.t_start_ns``
      - at most 20 ns
-     - 11.409 ns
+     - 11.69 ns
      - fast_hot_low temp=125.0 vdd=1.08
      - met
    * - ``disabled_current``
      - ``disabled.i_disabled_ua``
      - at most 1 uA
-     - 0.26852 uA
+     - 0.2542 uA
      - fast_hot_low temp=125.0 vdd=1.08
      - met
    * - ``disabled_quiet``
@@ -334,19 +342,19 @@ fast_hot_low
    * - ``filter_drop``
      - ``filter.drop_mv``
      - at most 20 mV
-     - 2.615 mV
+     - 3.0027 mV
      - fast_hot_low temp=125.0 vdd=1.08
      - met
    * - ``filter_tau``
      - ``filter.tau_ns``
      - at most 1 ns
-     - 0.21832 ns
+     - 0.21927 ns
      - fast_hot_low temp=125.0 vdd=1.08
      - met
    * - ``ceiling``
      - ``span.f_code0_mhz``
      - at most 500 MHz
-     - 238.9 MHz
+     - 219.98 MHz
      - fast_hot_low temp=125.0 vdd=1.08
      - met
    * - ``divide_ratio_code0``
@@ -365,7 +373,7 @@ fast_hot_low
 slow_bcs
 ~~~~~~~~
 
-``signoff sim benches/crossings/crossings.toml span filter trimmed --corner slow_bcs -j 3 --out build/crossings/slow_bcs`` at commit e5d3a04f2e45, 7.8 CPU-minutes, exit status 0.
+``signoff sim benches/crossings/crossings.toml span filter trimmed --corner slow_bcs -j 3 --out build/crossings/slow_bcs`` at commit 7f7c800b9f2e, 5.8 CPU-minutes, exit status 0.
 
 .. list-table::
    :header-rows: 1
@@ -379,55 +387,55 @@ slow_bcs
    * - ``trim_coverage_slow``
      - ``span.f_code0_mhz``
      - at least 210 MHz
-     - 268.63 MHz
+     - 235.84 MHz
      - slow_bcs temp=27 vdd=1.2
      - met
    * - ``trim_coverage_fast``
      - ``span.f_code127_mhz``
      - at most 190 MHz
-     - 130.76 MHz
+     - 130.43 MHz
      - slow_bcs temp=27 vdd=1.2
      - met
    * - ``trimmed_frequency``
      - ``trimmed.f_trimmed_mhz``
      - at least 198, at most 202 MHz
-     - 200.4 MHz
+     - 200.46 MHz
      - slow_bcs temp=27 vdd=1.2
      - met
    * - ``trimmed_every_process``
      - ``trimmed.f_trimmed_mhz``
      - at least 198, at most 202 MHz
-     - 200.4 MHz
+     - 200.46 MHz
      - slow_bcs temp=27 vdd=1.2
      - met
    * - ``enabled_current``
      - ``trimmed.i_enabled_ua``
      - at most 600 uA
-     - 76.768 uA
+     - 87.507 uA
      - slow_bcs temp=27 vdd=1.2
      - met
    * - ``filter_drop``
      - ``filter.drop_mv``
      - at most 20 mV
-     - 1.8606 mV
+     - 2.1165 mV
      - slow_bcs
      - met
    * - ``filter_tau``
      - ``filter.tau_ns``
      - at most 1 ns
-     - 0.21707 ns
+     - 0.21797 ns
      - slow_bcs
      - met
    * - ``ceiling``
      - ``span.f_code0_mhz``
      - at most 500 MHz
-     - 183.98 MHz
+     - 163.27 MHz
      - slow_bcs
      - met
    * - ``divide_ratio_code0``
      - ``span.div_ratio_code0``
      - at least 3.98, at most 4.02
-     - 4.0002
+     - 4.0001
      - slow_bcs
      - met
    * - ``divide_ratio_code127``
@@ -440,7 +448,7 @@ slow_bcs
 fast_wcs
 ~~~~~~~~
 
-``signoff sim benches/crossings/crossings.toml span filter trimmed --corner fast_wcs -j 3 --out build/crossings/fast_wcs`` at commit e5d3a04f2e45, 8.1 CPU-minutes, exit status 0.
+``signoff sim benches/crossings/crossings.toml span filter trimmed --corner fast_wcs -j 3 --out build/crossings/fast_wcs`` at commit 7f7c800b9f2e, 4.0 CPU-minutes, exit status 0.
 
 .. list-table::
    :header-rows: 1
@@ -454,49 +462,49 @@ fast_wcs
    * - ``trim_coverage_slow``
      - ``span.f_code0_mhz``
      - at least 210 MHz
-     - 339.84 MHz
+     - 307.47 MHz
      - fast_wcs temp=27 vdd=1.2
      - met
    * - ``trim_coverage_fast``
      - ``span.f_code127_mhz``
      - at most 190 MHz
-     - 152.77 MHz
+     - 157.62 MHz
      - fast_wcs temp=27 vdd=1.2
      - met
    * - ``trimmed_frequency``
      - ``trimmed.f_trimmed_mhz``
      - at least 198, at most 202 MHz
-     - 199.44 MHz
+     - 200.24 MHz
      - fast_wcs temp=27 vdd=1.2
      - met
    * - ``trimmed_every_process``
      - ``trimmed.f_trimmed_mhz``
      - at least 198, at most 202 MHz
-     - 199.44 MHz
+     - 200.24 MHz
      - fast_wcs temp=27 vdd=1.2
      - met
    * - ``enabled_current``
      - ``trimmed.i_enabled_ua``
      - at most 600 uA
-     - 101.94 uA
+     - 116.55 uA
      - fast_wcs temp=27 vdd=1.2
      - met
    * - ``filter_drop``
      - ``filter.drop_mv``
      - at most 20 mV
-     - 7.1268 mV
+     - 8.0496 mV
      - fast_wcs
      - met
    * - ``filter_tau``
      - ``filter.tau_ns``
      - at most 1 ns
-     - 0.31616 ns
+     - 0.31723 ns
      - fast_wcs
      - met
    * - ``ceiling``
      - ``span.f_code0_mhz``
      - at most 500 MHz
-     - 457.86 MHz
+     - 412.45 MHz
      - fast_wcs
      - met
    * - ``divide_ratio_code0``
@@ -515,7 +523,7 @@ fast_wcs
 nand_narrow
 ~~~~~~~~~~~
 
-``signoff sim benches/crossings/nand_skew.toml trim_steps --corner tt -D ring=build/crossings/ring_nand_narrow.sp -j 3 --out build/crossings/nand_narrow`` at commit e5d3a04f2e45, 8.3 CPU-minutes, exit status 0.
+``signoff sim benches/crossings/nand_skew.toml trim_steps --corner tt -D core=build/crossings/ring_core_nand_narrow.spice -j 3 --out build/crossings/nand_narrow`` at commit 7f7c800b9f2e, 9.2 CPU-minutes, exit status 0.
 
 .. list-table::
    :header-rows: 1
@@ -529,13 +537,13 @@ nand_narrow
    * - ``trim_step``
      - ``trim_steps.max_step_pct``
      - at most 1.5 %
-     - 0.95541 %
+     - 0.91245 %
      - tt
      - met
    * - ``trim_step_stretch``
      - ``trim_steps.max_step_pct``
      - at most 1 %
-     - 0.95541 %
+     - 0.91245 %
      - tt
      - met (stretch)
    * - ``trim_monotonic``
@@ -548,7 +556,7 @@ nand_narrow
 nand_wide
 ~~~~~~~~~
 
-``signoff sim benches/crossings/nand_skew.toml trim_steps --corner tt -D ring=build/crossings/ring_nand_wide.sp -j 3 --out build/crossings/nand_wide`` at commit e5d3a04f2e45, 8.5 CPU-minutes, exit status 0.
+``signoff sim benches/crossings/nand_skew.toml trim_steps --corner tt -D core=build/crossings/ring_core_nand_wide.spice -j 3 --out build/crossings/nand_wide`` at commit 7f7c800b9f2e, 9.3 CPU-minutes, exit status 0.
 
 .. list-table::
    :header-rows: 1
@@ -562,13 +570,13 @@ nand_wide
    * - ``trim_step``
      - ``trim_steps.max_step_pct``
      - at most 1.5 %
-     - 0.89273 %
+     - 0.84072 %
      - tt
      - met
    * - ``trim_step_stretch``
      - ``trim_steps.max_step_pct``
      - at most 1 %
-     - 0.89273 %
+     - 0.84072 %
      - tt
      - met (stretch)
    * - ``trim_monotonic``
@@ -581,7 +589,7 @@ nand_wide
 slow_nominal
 ~~~~~~~~~~~~
 
-``signoff sim benches/crossings/crossings.toml trim_steps matching --corner ss --at vdd=1.2 --at temp=27 -j 3 --out build/crossings/slow_nominal`` at commit e5d3a04f2e45, 20.3 CPU-minutes, exit status 0.
+``signoff sim benches/crossings/crossings.toml trim_steps matching --corner ss --at vdd=1.2 --at temp=27 -j 3 --out build/crossings/slow_nominal`` at commit 7f7c800b9f2e, 19.5 CPU-minutes, exit status 0.
 
 .. list-table::
    :header-rows: 1
@@ -595,15 +603,15 @@ slow_nominal
    * - ``trim_step``
      - ``trim_steps.max_step_pct``
      - at most 1.5 %
-     - 1.0069 %
+     - 0.92584 %
      - ss temp=27.0 vdd=1.2
      - met
    * - ``trim_step_stretch``
      - ``trim_steps.max_step_pct``
      - at most 1 %
-     - 1.0069 %
+     - 0.92584 %
      - ss temp=27.0 vdd=1.2
-     - missed (stretch)
+     - met (stretch)
    * - ``trim_monotonic``
      - ``trim_steps.reversals``
      - at most 0
@@ -613,22 +621,22 @@ slow_nominal
    * - ``matching``
      - ``matching.f_mhz, sigma/mean``
      - at most 0.01
-     - 0.0035211
+     - 0.003726
      - ss temp=27.0 vdd=1.2, sigma/mean of 30 samples
      - met
    * - ``matching_stretch``
      - ``matching.f_mhz, sigma/mean``
      - at most 0.005
-     - 0.0035211
+     - 0.003726
      - ss temp=27.0 vdd=1.2, sigma/mean of 30 samples
      - met (stretch)
 
-95% interval of sigma/mean from 30 samples (chi-square): 0.002804 to 0.004733.
+95% interval of sigma/mean from 30 samples (chi-square): 0.002967 to 0.005009.
 
 fast_nominal
 ~~~~~~~~~~~~
 
-``signoff sim benches/crossings/crossings.toml trim_steps matching --corner ff --at vdd=1.2 --at temp=27 -j 3 --out build/crossings/fast_nominal`` at commit e5d3a04f2e45, 20.1 CPU-minutes, exit status 0.
+``signoff sim benches/crossings/crossings.toml trim_steps matching --corner ff --at vdd=1.2 --at temp=27 -j 3 --out build/crossings/fast_nominal`` at commit 7f7c800b9f2e, 15.7 CPU-minutes, exit status 0.
 
 .. list-table::
    :header-rows: 1
@@ -642,13 +650,13 @@ fast_nominal
    * - ``trim_step``
      - ``trim_steps.max_step_pct``
      - at most 1.5 %
-     - 0.78415 %
+     - 0.76657 %
      - ff temp=27.0 vdd=1.2
      - met
    * - ``trim_step_stretch``
      - ``trim_steps.max_step_pct``
      - at most 1 %
-     - 0.78415 %
+     - 0.76657 %
      - ff temp=27.0 vdd=1.2
      - met (stretch)
    * - ``trim_monotonic``
@@ -660,22 +668,22 @@ fast_nominal
    * - ``matching``
      - ``matching.f_mhz, sigma/mean``
      - at most 0.01
-     - 0.0032409
+     - 0.0034455
      - ff temp=27.0 vdd=1.2, sigma/mean of 30 samples
      - met
    * - ``matching_stretch``
      - ``matching.f_mhz, sigma/mean``
      - at most 0.005
-     - 0.0032409
+     - 0.0034455
      - ff temp=27.0 vdd=1.2, sigma/mean of 30 samples
      - met (stretch)
 
-95% interval of sigma/mean from 30 samples (chi-square): 0.002581 to 0.004357.
+95% interval of sigma/mean from 30 samples (chi-square): 0.002744 to 0.004632.
 
 typical_300
 ~~~~~~~~~~~
 
-``signoff sim benches/crossings/crossings.toml matching --corner tt --samples 300 -j 3 --out build/crossings/typical_300`` at commit e5d3a04f2e45, 108.9 CPU-minutes, exit status 0.
+``signoff sim benches/crossings/crossings.toml matching --corner tt --samples 300 -j 3 --out build/crossings/typical_300`` at commit 7f7c800b9f2e, 68.6 CPU-minutes, exit status 0.
 
 .. list-table::
    :header-rows: 1
@@ -689,77 +697,45 @@ typical_300
    * - ``matching``
      - ``matching.f_mhz, sigma/mean``
      - at most 0.01
-     - 0.0032063
+     - 0.0036188
      - tt, sigma/mean of 300 samples
      - met
    * - ``matching_stretch``
      - ``matching.f_mhz, sigma/mean``
      - at most 0.005
-     - 0.0032063
+     - 0.0036188
      - tt, sigma/mean of 300 samples
      - met (stretch)
 
-95% interval of sigma/mean from 300 samples (chi-square): 0.002969 to 0.003486.
-
-Misses
-------
-
-``disabled_current`` at ``slow_cold``
-  The bench printed ``i_disabled_ua = 0.0003455`` with no toggle, so the
-  circuit is quiet and leaks 0.35 nA at -40 C. The sign-off refuses a figure
-  under a thousandth of a one-sided limit in the same unit unless the
-  bench's ``as_printed`` lists it, and marks the row not measured. This is no
-  circuit fault. The fix is ``as_printed = ["i_disabled_ua"]`` on the
-  ``disabled`` bench in ``signoff/ring_monitor.toml``, and then a rerun of
-  this crossing. The same would hit any corner whose leakage falls under
-  1 nA. The row itself is held at ff, 1.32 V and 125 C, where the sign-off
-  run gives 0.306 uA.
-
-``trim_step_stretch`` at ``slow_nominal``
-  The largest step is at code 1 to 2 (1.007%), next to code 0 to 1 (0.992%).
-  As the period is linear in code, the largest step is near (R - 1)/127,
-  where R is the ratio of code 0 to code 127 frequency. R is 2.29 at ss
-  against 2.14 at tt, because the wcs MIM units are 10% larger while the
-  wiring and device loads of each node do not scale with them. The passive
-  crossings confirm it: ss with bcs gives R = 2.05 and ff with wcs 2.22 at
-  1.2 V and 27 C. No change is proposed, since the specification holds the
-  step at tt. If the stretch goal were wanted at ss, R would have to come
-  down by about 0.5% at every corner, which narrows one of the coverage
-  margins (code 0 at ss keeps 27%, code 127 at ff 10%) and gains nothing at
-  tt.
+95% interval of sigma/mean from 300 samples (chi-square): 0.003351 to 0.003934.
 
 Observations
 ------------
 
 - Cold is faster than hot at the slow process. At 1.08 V, code 0 runs at
-  260.4 MHz and code 127 at 112.2 MHz at -40 C, against 183.2 MHz and near
-  80 MHz at 125 C. The slowest ring is therefore still the sign-off's ss
-  corner, and no crossing asks a bench for a longer run than ss does.
-- The NAND skew changes how strongly node n0 sets the period. Steps that add
-  a unit on n0 (codes 0 to 1, 7 to 8 and 14 to 15) are 0.955%, 0.899% and
-  0.849% with XMN0 narrower, and 0.835%, 0.786% and 0.742% with it wider,
-  about 7% either way.
-- Each coarse boundary from code 31 to code 96 takes one unit off n0 and adds
-  one on two other nodes, so its step shrinks as n0's grows. These steps are
-  0.44% to 0.65% with XMN0 narrower and 0.51% to 0.75% with it wider. The
-  boundaries at codes 15 to 16 and 111 to 112 move one unit onto n1 or n6
-  alone and are the same in both copies (0.79% and 0.44%). A reversal would
-  need n0's weight to roughly double, so the case of the single-node coarse
-  unit does not come back.
-- The four ``trim_steps`` runs keep the same shape of steps. The
-  lowest boundary step is 0.417% (code 111 to 112, ff at 1.2 V and 27 C).
-- The filter is worst with wcs rppd and ff current (``fast_wcs``): 7.13 mV
-  drop and 0.316 ns, against 20 mV and 1 ns.
-- ``ceiling`` stays at 457.9 MHz at ``fast_wcs``, because code 0 switches in
-  no capacitor and hardly depends on the MIM corner.
-- The trimmed code is 41 at ``slow_bcs`` and 73 at ``fast_wcs``, inside the
-  range, with 200.40 MHz and 199.44 MHz.
-- Matching at ss and ff at 1.2 V and 27 C is close to tt. The 300-sample run
-  at tt gives 0.321% with a 95% interval of 0.297% to 0.349%, so both the
-  1.0% limit and the 0.5% stretch hold at the upper end of the interval.
+  221.1 MHz and code 127 at 111.1 MHz at -40 C, against 161.3 MHz at code 0 at
+  125 C (the sign-off's ss corner). The slowest ring is still the sign-off's
+  ss corner, so no crossing asks a bench for a longer run than ss does.
+- The NAND skew changes how strongly node n0 sets the period. The code 0 to 1
+  step, which adds a unit on n0, is 0.912% with the NMOS narrower and 0.801%
+  with it wider. The coarse boundary steps are 0.505% to 0.696% narrower and
+  0.609% to 0.732% wider, with no reversal. The largest steps are 0.912% and
+  0.841%, against 1.5% and the 1.0% stretch.
+- ``trim_steps`` at ss and ff at 1.2 V and 27 C keep the same shape: largest
+  step 0.926% at ss and 0.767% at ff, boundary steps 0.51% to 0.74%.
+- The filter is worst with wcs rppd and ff current (``fast_wcs``): 8.05 mV
+  drop and 0.317 ns, against 20 mV and 1 ns.
+- The trimmed code is 26 at ``slow_bcs`` and 70 at ``fast_wcs``, inside the
+  range, with 200.46 MHz and 200.24 MHz.
+- Matching at ss and ff at 1.2 V and 27 C is close to tt (0.373% and
+  0.345%). The 300-sample run at tt gives 0.362% with a 95% interval of
+  0.335% to 0.393%, so both the 1.0% limit and the 0.5% stretch hold at the
+  upper end of the interval.
 
 Run time
 --------
+
+User and system time of each ``signoff sim`` call (GNU time):
 
 .. list-table::
    :header-rows: 1
@@ -767,37 +743,33 @@ Run time
    * - Crossing
      - CPU-minutes
    * - ``slow_cold``
-     - 56.9
+     - 20.0
    * - ``fast_hot_low``
-     - 12.1
+     - 15.6
    * - ``slow_bcs``
-     - 7.8
+     - 5.8
    * - ``fast_wcs``
-     - 8.1
+     - 4.0
    * - ``nand_narrow``
-     - 8.3
+     - 9.2
    * - ``nand_wide``
-     - 8.5
+     - 9.3
    * - ``slow_nominal``
-     - 20.3
+     - 19.5
    * - ``fast_nominal``
-     - 20.1
+     - 15.7
    * - ``typical_300``
-     - 108.9
+     - 68.6
    * - Total (``make crossings``)
-     - 251.0
+     - 167.8
 
-The 300 matching samples take 22 s each. ss at -40 C costs four to six times
-the CPU time of the same bench at ff and 125 C. ``counting`` alone took
-29 minutes there, against 6.4 minutes at ``fast_hot_low`` and 16.5 minutes at
-the sign-off's ss corner.
+The first cut's run took 251 CPU-minutes, 56.9 of them at ``slow_cold``.
 
 Not run
 -------
 
-- The drawn and extracted core. Every figure here is on the schematic.
-- Start-up judged at ring node n1.
-- ``disabled_current`` at ``slow_cold``, as above.
 - ``supply_sweep``, ``matching`` at the temperature crossings, and the
   passive crossings at any supply or temperature other than the corner's
   own.
+- Mismatch together with a crossing other than ``slow_nominal`` and
+  ``fast_nominal``.

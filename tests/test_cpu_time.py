@@ -7,10 +7,10 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import cpu_time  # noqa: E402
 
 
-def make_run(spec, bench, where, start, end, start_name="run.sp"):
+def make_run(spec, bench, where, start, end, start_name="run.sp", log_name="run.log"):
     folder = os.path.join(spec, bench, where)
     os.makedirs(folder)
-    for name, stamp in [(start_name, start), ("run.log", end)]:
+    for name, stamp in [(start_name, start), (log_name, end)]:
         path = os.path.join(folder, name)
         open(path, "w").close()
         os.utime(path, (stamp, stamp))
@@ -22,7 +22,7 @@ class CpuTime(unittest.TestCase):
             make_run(spec, "span", "tt", 1000, 1100)
             make_run(spec, "span", "ss_temp_27_vdd_1.2", 1000, 1250)
             make_run(spec, "span", "ss", 2000, 2030)
-            make_run(spec, "model", "ff", 500, 560, start_name="run.log.cmd")
+            make_run(spec, "model", "ff", 500, 560, start_name="command.log.cmd", log_name="command.log")
             times = cpu_time.bench_runs(spec)
             self.assertEqual(times["span"]["ss_temp_27_vdd_1.2"], 250)
             text = cpu_time.table(times, ["tt", "ss", "ff"])
