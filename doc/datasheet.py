@@ -126,11 +126,11 @@ def fits(folder):
             raise DatasheetError(str(error)) from None
     if sorted(found) != sorted(CORNERS):
         raise DatasheetError("model fit points for {} in {}, {} needed".format(sorted(found), folder, CORNERS))
-    return found
+    return {corner: found[corner] for corner in CORNERS}
 
 
 def printed_figure(folder, corner, name):
-    path = os.path.join(folder, "spec", "model", corner, "run.log")
+    path = os.path.join(folder, "spec", "model", corner, "command.log")
     try:
         text = open(path).read()
     except OSError as error:

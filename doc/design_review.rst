@@ -5,8 +5,9 @@ The plan was broken by hand calculation and concrete cases before any circuit
 existed, and a second pass read the plan against the specification later. Each
 row below is a case that failed the plan as first written, with the fix that
 the design now carries and the run that shows it. Quoted figures come from the
-whole sign-off run (``make signoff``) on the schematic. A run marked *not yet
-run* has no result in the project yet.
+whole ``.ci/run`` in a fresh clone of commit e149358 with an empty HOME, in
+which every bench simulates the drawn core from its extracted layout, unless
+a row names another run.
 
 First review
 ------------
@@ -29,8 +30,8 @@ First review
        is timed at 8 ns, so the ceiling is 500 MHz.
      - ``span`` at every corner (rows ``trim_coverage_slow``,
        ``trim_coverage_fast``), project row ``ceiling`` at each corner's own
-       supply and temperature: met, worst 267.5 MHz at ss, 170.5 MHz and
-       459.6 MHz at ff. The flow bench (``doc/flow.rst``) times clk_div at
+       supply and temperature: met, worst 233.0 MHz at ss, 174.1 MHz and
+       417.3 MHz at ff. The flow bench (``doc/flow.rst``) times clk_div at
        8 ns: setup slack 5.32 ns slow and 6.82 ns fast.
    * - R2
      - Matching-area devices with short channels gave R_eq near 8 kOhm, so
@@ -38,15 +39,15 @@ First review
      - serious
      - Devices sized from the R_eq budget at 0.4 um2 or more, with no length
        ceiling.
-     - ``make stage-delay`` (``benches/design/stage_delay.sp``): R_eq 6.9 and
-       7.3 kOhm with sharp edges. Then ``span``, met as in R1.
+     - ``make stage-delay`` (``benches/design/stage_delay.sp``): R_eq 6.1 and
+       6.3 kOhm with sharp edges, on the drawn core's sizes. Then ``span``, met as in R1.
    * - R3
      - The first code landed after the end of a 1.2 us ``counting`` run.
      - serious
      - The window opens three reference cycles after reset release, the run
        lasts 1.7 us, and the bench fails unless done rose.
      - ``counting`` at every corner: done rose and count_error printed at
-       tt, ss and ff (-0.41, 0.75, 0.77).
+       tt, ss and ff (-0.12, 0.49, 0.53), done 1.16 to 1.26 us after en.
    * - R4
      - At ss the code returned up to five reference edges after the window
        closed, inside a four-cycle gap, so it changed in the next window.
@@ -64,7 +65,7 @@ First review
      - The trigger is the ramp's own time, 1 us x 1.08/vdd, a deck parameter.
        Swing thresholds are 10% and 90% of VDD at each instant.
      - ``tests/test_startup.py`` (ramps to 1.08 and 1.32 V), then
-       ``startup_supply`` at every corner and temperature: met, worst 16.8 ns
+       ``startup_supply`` at every corner and temperature: met, worst 16.7 ns
        at ss and 125 C.
    * - R6
      - With en high through power-up the logic never resets, so done could
@@ -88,10 +89,11 @@ First review
        and 1 fF more reversed it.
      - serious
      - Each coarse unit is sixteen sub-units dealt round all seven nodes.
-     - ``trim_steps`` at tt on the schematic: largest step 0.89%, no
-       reversal. NAND NMOS at +/-20% (``make crossings``, first-cut
-       schematic): 0.96% and 0.89%, no reversal; not yet rerun on the
-       extracted core. Extracted core: see D2.
+     - ``trim_steps`` at tt on the extracted core (whole sign-off): largest
+       step 0.85%, no reversal. NAND signal NMOS at -20% and +20% in
+       the extracted netlist (``make crossings``, ``doc/crossings.rst``):
+       largest step 0.912% and 0.841%, boundary steps 0.505% to 0.732%, no
+       reversal.
    * - R9
      - A tap on node 6 measured rising to rising took up to 23 ns to start at
        ss and 125 C.
@@ -112,8 +114,7 @@ First review
      - Extracted core (``signoff extract signoff/ring_core.toml``): 15.5 to
        17.9 fF of wiring a node against the 7 fF estimate, of which 5.1 to
        5.7 fF couples the node to its own bottom plates
-       (``doc/layout.rst``). Extracted ``span`` at ss is run by the whole
-       sign-off.
+       (``doc/layout.rst``). Extracted ``span`` at ss: code 0 at 233.0 MHz.
 
 Second review
 -------------
@@ -179,8 +180,8 @@ Third review: drawn core, model and logic flow
      - serious
      - Unit of 1.14 x 1.145 um in schematic and layout, painted by the
        script (``doc/failures/fine_unit_not_legal.rst``).
-     - ``signoff run signoff/ring_core.toml --only drc,lvs``: DRC clean, LVS
-       match.
+     - ``signoff run signoff/ring_core.toml`` in the whole .ci/run: DRC
+       clean, LVS match, SIGNOFF PASS.
    * - D2
      - The drawn unit loads its node more than the schematic's, so code 0 at
        ss falls towards 210 MHz and start-up at ss and 125 C towards 20 ns.
@@ -190,16 +191,21 @@ Third review: drawn core, model and logic flow
        (``doc/failures/drawn_load_slowed_code0.rst``). The drawn array also
        reversed every coarse boundary; rows are now 1 um apart and reordered
        (``doc/failures/coarse_boundary_reversal.rst``).
-     - Extracted netlist, scratch runs: code 0 at ss 233.0 MHz, code 127 at
-       ff 174.1 MHz, code 127 at ss, 1.08 V, 125 C 81.7 MHz; boundary steps
-       0.56% to 0.70% at tt. ``core`` at ss 240.4 MHz before the redraw.
-       The whole sign-off holds all of them at every corner.
+     - Whole sign-off: code 0 at ss 233.0 MHz (``span``, and ``core`` in
+       ``signoff/ring_core.toml``), code 127 at ff 174.1 MHz, start-up after
+       the supply at ss and 125 C 16.7 ns, largest step 0.85% at tt. Every
+       other binding row keeps at least 10%.
    * - D3
      - The model fit has more parameters than fitting points.
      - serious
-     - Planned: more fitting points than parameters, error as a magnitude,
-       and a project row at an interior point.
-     - Not yet built (model).
+     - Six fitted numbers from codes 0 and 127 at six supply and temperature
+       points (twelve periods), code 64 never fitted, error as a magnitude,
+       and project row ``model_interior`` at 1.14 V and 85 C
+       (``doc/model.rst``, ``doc/failures/model_cross_fit.rst``).
+     - ``model`` bench in the whole sign-off: error_pct 0.05%, 0.56% and 0.70% at
+       tt, ss and ff, error_interior_pct 0.38% at tt. The planted
+       fault ``tests/faults/coarse_line_tied_off.patch`` fails
+       ``model_interior``.
    * - D4
      - CI did not fit 30 minutes with the drawn core, the model and the flow.
      - serious
@@ -207,7 +213,10 @@ Third review: drawn core, model and logic flow
        where the figure does not move, and both configurations run side by
        side (``doc/benches.rst``).
      - ``signoff sim`` at tt: 2836 s before, 1641 s after, on the schematic.
-       The whole .ci/run with the drawn core is timed by CI.
+       A 1 Tohm shunt on every node cut the cold runs four to six times
+       (``doc/benches.rst``). The whole .ci/run with the drawn core, model,
+       logic benches and flow: 23.5 minutes on 8 cores, 136 CPU-minutes of
+       benches and 8.7 of faults (``doc/cpu_time.rst``).
    * - D5
      - The logic bench cannot reach the slowest clk_div.
      - minor
@@ -223,5 +232,8 @@ Third review: drawn core, model and logic flow
    * - D7
      - A 1 ps grid skews the long window.
      - minor
-     - Planned: edges scheduled from absolute time.
-     - Not yet built (model).
+     - Every clk_div edge is the origin plus a whole number of half periods
+       (``model/ring_clock.sv``).
+     - Project row ``model_long_window`` in the whole sign-off: the
+       long-window code minus f_div times the window is +0.18, -0.66 and -0.57 LSB at
+       tt, ss and ff.

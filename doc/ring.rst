@@ -58,8 +58,8 @@ carries 18 or 19 sub-units.
 Results
 -------
 
-From the whole sign-off run (``make signoff``), schematic with estimated wire
-loads:
+From the whole ``.ci/run`` in a fresh clone of commit e149358, on the
+extracted core:
 
 .. list-table::
    :header-rows: 1
@@ -69,26 +69,28 @@ loads:
      - ss
      - ff
    * - Code 0 frequency, 1.2 V, 27 C
-     - 302.8 MHz
-     - 267.5 MHz
-     - 341.1 MHz
+     - 269.7 MHz
+     - 233.0 MHz
+     - 311.1 MHz
    * - Code 127 frequency, 1.2 V, 27 C
-     - 141.2 MHz
-     - 116.8 MHz
-     - 170.5 MHz
+     - 143.3 MHz
+     - 117.8 MHz
+     - 174.1 MHz
    * - Code nearest 200 MHz
-     - 57
-     - 33
-     - 90
+     - 49
+     - 20
+     - 88
    * - Largest step (codes 0 to 16, coarse boundaries)
-     - 0.89%
+     - 0.85%
      - not run
      - not run
    * - Frequency sigma/mean at code 64
-     - 0.34%
+     - 0.36%
      - not run
      - not run
 
-The steps fall smoothly from 0.89% at code 0 to 0.45% at the 111 to 112
-boundary, and every coarse boundary step lies on the same curve as the fine
-steps around it.
+The trim ratio is 1.88 at tt, against 2.14 on the first cut's schematic
+(302.8 and 141.2 MHz), because the drawn wiring loads every code alike. The
+largest step is code 0 to 1. Trim step and matching at ss and ff at 1.2 V
+and 27 C were run once outside CI (``doc/crossings.rst``): 0.93% and 0.77%,
+0.37% and 0.35%.

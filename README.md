@@ -24,58 +24,50 @@ en --+--> ring: NAND + 6 INV <--> trim_array <-- trim_coarse[6:0], trim_fine[14:
 
 ## Results
 
-The ring core (ring, trim array and tap buffer) is now drawn by
-`layout/ring_core.tcl`, passes the kit's DRC and the LVS match, and every
-bench simulates its extracted netlist; the divider and the supply filter stay
-schematic. The drawn core's figures so far come from the runs named below.
-The table after them is still the first cut's whole sign-off run (`make
-signoff`) on the schematic with estimated wire loads (7 fF a ring node), with
-the first cut's device sizes, and is not yet renewed for the drawn core.
-
-| Figure, extracted core, 1.2 V, 27 C | Limit | Value | Run |
-|---|---|---|---|
-| Code 0 frequency, ss | >= 210 MHz | 233.0 MHz | scratch run of the extracted netlist, `doc/failures/drawn_load_slowed_code0.rst` |
-| Code 127 frequency, ff | <= 190 MHz | 174.1 MHz | same |
-| Start-up after the supply ramp by phase alone (1.5 periods of code 127 at ss, 1.08 V, 125 C) | <= 20 ns | 18.4 ns | same |
-| Coarse boundary steps, tt | <= 1.5%, no reversal | 0.56% to 0.70% | same, `doc/failures/coarse_boundary_reversal.rst` |
-| Wiring a ring node | 7 fF estimate | 15.5 to 17.9 fF | `signoff extract signoff/ring_core.toml ring_core`, `doc/layout.rst` |
-
-In the first cut's table below, ss is
-1.08 V and 125 C with passives wcs, ff is 1.32 V and -40 C with passives bcs.
-A row marked 1.2 V, 27 C runs the corner's process there.
-
-The two start-up rows are later than that run. Start-up is now the later of
-the tap and ring node n1, and these figures come from `signoff sim
-signoff/ring_monitor.toml startup_enable --corner CORNER` and the same for
-startup_supply, at each corner. The other figures were checked again with
-`signoff sim` at tt and at the bench's slowest corner after the benches were
-made cheaper, and agree with the table to its last digit.
+The whole `.ci/run`, in a fresh clone of commit e149358 with an empty HOME,
+ended with SIGNOFF PASS on both configurations in 23.5 minutes on 8 cores:
+`ring_core` (the drawn core alone: kit DRC clean, LVS match, code 0 at ss
+232.96 MHz against at least 210) and `ring_monitor` (every row of the
+specification and of the project, 33 of 33, with all three planted faults
+caught). `doc/datasheet.rst` holds every row at every corner with the place
+that each figure comes from. The main ones, all on the extracted core except
+where marked:
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Code 0 frequency, 1.2 V, 27 C | >= 210 MHz | 302.8 MHz | 267.5 MHz | 341.1 MHz |
-| Code 127 frequency, 1.2 V, 27 C | <= 190 MHz | 141.2 MHz | 116.8 MHz | 170.5 MHz |
-| Code 0 frequency, own supply and temperature (project row) | <= 500 MHz | 302.8 MHz | 183.2 MHz | 459.6 MHz |
-| Divide ratio, codes 0 and 127 (project rows) | 3.98 to 4.02 | 4.000 | 4.000 | 4.000 |
-| Trimmed frequency, 1.2 V, 27 C (code) | 198 to 202 MHz | 200.03 MHz (57) | 200.32 MHz (33) | 199.54 MHz (90) |
-| Analog current at the trimmed code | <= 600 uA (tt) | 88.1 uA | 76.7 uA | 102.0 uA |
-| Largest trim step, codes 0 to 16 and coarse boundaries | <= 1.5% (stretch 1.0%) | 0.89% | not run | not run |
-| Trim reversals | 0 | 0 | not run | not run |
-| Frequency sigma/mean, code 64, 30 samples | <= 1.0% (stretch 0.5%) | 0.34% | not run | not run |
-| Start-up after enable, code 127, -40 / 27 / 125 C | <= 20 ns | 7.1 / 8.4 / 10.3 ns | 10.5 / 12.2 / 14.6 ns | 5.2 / 6.2 / 7.7 ns |
-| Start-up after the supply ramp, code 127, -40 / 27 / 125 C | <= 20 ns | 8.6 / 12.6 / 12.7 ns | 11.2 / 13.2 / 17.0 ns | 9.0 / 7.9 / 12.2 ns |
-| Count error, code 64, 16-cycle window | -1 to 1 LSB | -0.41 | 0.75 | 0.77 |
-| Code changes inside a window | 0 | 0 | 0 | 0 |
-| Disabled current | <= 1 uA (ff, 125 C) | 0.003 uA | 0.014 uA | 0.004 uA (0.306 uA at 125 C) |
-| Transitions after enable falls | 0 | 0 | 0 | 0 |
-| Supply steps with falling frequency, 1.08 to 1.32 V | 0 | 0 | 0 | 0 |
-| Filter drop, larger of codes 0 and 127 | <= 20 mV | 3.8 mV | 2.1 mV | 6.3 mV |
-| Filter time constant | <= 1 ns | 0.27 ns | 0.30 ns | 0.23 ns |
+| Code 0 frequency, 1.2 V, 27 C | >= 210 MHz | 269.7 MHz | 233.0 MHz | 311.1 MHz |
+| Code 127 frequency, 1.2 V, 27 C | <= 190 MHz | 143.3 MHz | 117.8 MHz | 174.1 MHz |
+| Code 0 frequency, own supply and temperature (project row) | <= 500 MHz | 269.7 MHz | 161.3 MHz | 417.3 MHz |
+| Trimmed frequency, 1.2 V, 27 C (code) | 198 to 202 MHz | 199.78 MHz (49) | 199.64 MHz (20) | 200.20 MHz (88) |
+| Largest trim step, codes 0 to 16 and coarse boundaries | <= 1.5% (stretch 1.0%) | 0.85%, no reversal | | |
+| Frequency sigma/mean, code 64, 30 samples | <= 1.0% (stretch 0.5%) | 0.36% | | |
+| Start-up after enable, worst of -40, 27, 125 C | <= 20 ns | 10.0 ns | 14.4 ns | 7.4 ns |
+| Start-up after a 1 us supply ramp, worst of -40, 27, 125 C | <= 20 ns | 10.9 ns | 16.7 ns | 12.8 ns |
+| Count error, code 64, 16-cycle window | -1 to 1 LSB | -0.12 | 0.49 | 0.53 |
+| Analog current at the trimmed code | <= 600 uA | 100.5 uA | | |
+| Disabled current, 1.32 V, 125 C | <= 1 uA | | | 0.288 uA |
+| Filter drop, time constant | <= 20 mV, <= 1 ns | 4.3 mV, 0.27 ns | 2.4 mV, 0.30 ns | 7.1 mV, 0.23 ns |
+| Model against transistors, code 64 (model) | <= 2% | 0.05% | 0.56% | 0.70% |
+| Model's largest step over 127 steps (model) | <= 1.5% | 0.69%, no reversal | | |
+| Logic bench failures (RTL), unknown outputs after reset (mapped netlist) | 0 | 0, 0 | | |
+| Route violations, setup and hold slack at slow and fast (routed logic) | 0, >= 0 ns | 0; setup 5.32 / 6.82 ns, hold 0.37 / 0.13 ns | | |
 
-Trim step and matching run at tt only, as the specification holds them.
-The model, the logic bench, the reset test and the OpenROAD flow are not
-built yet, so their rows are not measured. `signoff/pending`
-lists them with every other open item.
+The extracted core carries 15.5 to 17.9 fF of wiring a ring node against the
+first cut's 7 fF estimate (`doc/layout.rst`). Against the first cut's
+schematic, code 0 at tt fell from 302.8 to 269.7 MHz and code 127 from 141.2
+to 143.3 MHz, after the ring was resized on the drawn load
+(`doc/failures/drawn_load_slowed_code0.rst`).
+
+The crossings of process, supply, temperature and passive corners, the NAND
+skew and 300 matching samples were run once outside CI (`make crossings`)
+and met every row (`doc/crossings.rst`). The skewed corners and a 10 ns
+supply ramp were also run once outside CI for the datasheet (`make
+datasheet-runs`). `doc/cpu_time.rst` gives each bench's and each fault's
+time in the CI run.
+
+Sign-off's own table calls the transistor figures "on the schematic",
+because the divider and the supply filter are schematics; the ring core in
+them is the extracted netlist.
 
 ## Set-up
 
@@ -86,6 +78,24 @@ The whole sign-off (every bench at every corner, then the planted faults):
 The tests of the project's own measurement scripts:
 
     make test
+
+One bench at one corner while working, for example:
+
+    make span CORNER=ss
+    make model CORNER=tt
+    make logic logic_reset
+    make flow
+
+Runs outside CI, whose results are recorded in `doc/crossings.rst` and
+`doc/datasheet.rst`:
+
+    make crossings
+    make datasheet-runs
+
+The datasheet's table and curves from the last whole sign-off run (needs
+matplotlib from PyPI):
+
+    make datasheet
 
 `.ci/run` builds the logic and the layout (`make rtl layout`), runs `make test` and then `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`.
@@ -98,8 +108,9 @@ ends with SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`, and is not a sign-off.
 
 Other tools used: ngspice 45 with its Icarus Verilog bridge (d_cosim, ivlng),
-Icarus Verilog, Yosys with read_slang, and the IHP SG13G2 kit under
-`$PDK_ROOT`.
+Icarus Verilog, Yosys with read_slang, Magic and Netgen (through `signoff
+extract`), KLayout, OpenROAD with the stock OpenROAD flow scripts under
+`$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Ports
 
@@ -123,8 +134,10 @@ starts, but code and done mean nothing until one window period has passed.
 |---|---|
 | `analog/` | One SPICE subcircuit a block: `ring`, `trim_array`, `tap_buffer`, `divider`, `supply_filter`, and the levels `ring_core` and `ring_monitor_analog` |
 | `rtl/` | The window counter logic, one module a file |
-| `benches/` | One ngspice deck a bench, their shared control scripts in `common/`, the measurement scripts, the d_cosim wrapper and the one-stage design run |
+| `model/` | The real-number model of the ring and its divided clock |
+| `flow/` | The OpenROAD flow's configuration, constraints, script and figure reader |
+| `benches/` | One ngspice deck a bench, their shared control scripts in `common/`, the measurement scripts, the model and logic benches, the crossing configurations, the d_cosim wrapper and the one-stage design run |
 | `signoff/` | The configuration, the copy of the locked limits and the pending list |
 | `tests/` | Tests of the measurement scripts, and the planted faults |
 | `layout/` | The Magic script that draws `ring_core`, and the script that renders its picture |
-| `doc/` | Design notes, the layout note, the crossing runs, the design review and a note on each design failure |
+| `doc/` | The datasheet, design notes, the layout, model, logic and flow notes, the crossing runs, the design review and a note on each design failure |
