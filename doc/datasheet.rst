@@ -93,8 +93,9 @@ Use
   29 reference cycles (1.45 us) after en rises: two cycles of reset
   synchronisation, three until the window opens, 16 of window and up to
   eight of gap while the count crosses back. The ``counting`` bench saw done
-  rise 1.16 us (tt and ff) and 1.26 us (ss) after en. With win_long high the window is 8192
-  cycles, and the first code arrives within 8205 cycles (410 us).
+  rise 1.16 us (tt and ff) and 1.26 us (ss) after en. With win_long high
+  the window is 8192 cycles, and the first code arrives within 8205 cycles
+  (410 us).
 - code changes only in the eight-cycle gap between windows, so it can be read
   at any reference edge while the window is open.
 
@@ -105,7 +106,9 @@ Every row of the specification and of the project is held by ``signoff run``
 at the typical corner (tt, 1.2 V, 27 C), the slow corner (ss, 1.08 V,
 125 C, rppd and cap_cmim wcs) and the fast corner (ff, 1.32 V, -40 C,
 bcs), except where a row names one corner. A row with a temperature list
-shows its worst value over the list. The figures are from the whole ``.ci/run`` in a fresh clone of commit e149358 with an empty HOME (SIGNOFF PASS on both configurations).
+shows its worst value over the list. The figures are from the whole
+``.ci/run`` in a fresh clone of commit e149358 with an empty HOME (SIGNOFF
+PASS on both configurations).
 The last column says where a figure comes from: the extracted core (the
 drawn ring core, extracted, with the divider and the supply filter as
 schematics), the model, the RTL, the mapped netlist or the routed logic.
@@ -138,17 +141,16 @@ Effects of the 1.2 V core
 -------------------------
 
 The ring runs on the 1.2 V core supply through the filter, so its frequency
-follows the supply as strongly as the logic's speed does. At code 64 and
-27 C the model gives 131 %/V at tt (146 at ss and
-118 at ff), so 10 mV of supply error reads as about 1.3% of
-frequency. A code therefore reports process, supply and temperature
-together, which is what a speed monitor of the core logic must do.
+follows the supply closely. At code 64 and 27 C the model gives 131 %/V at
+tt (146 at ss and 118 at ff, printed by ``make datasheet``), so 10 mV of
+supply error reads as about 1.3% of frequency. A code therefore reports
+process, supply and temperature together.
 
-At 1.08 V the ring runs 15.3% slower than at 1.2 V (tt, code 64).
-The lowest supply is still well inside the ring's range: at ss, 1.08 V and
-125 C code 127 starts within 16.7 ns of the supply reaching
-1.08 V and code 0 runs at 161.3 MHz, the counter stays within
-one count, and the filter drops at most 7.1 mV at full ring current.
+At 1.08 V the ring runs 15.3% slower than at 1.2 V (tt, code 64). The
+lowest supply is still inside the ring's range: at ss, 1.08 V and 125 C code
+127 starts within 16.7 ns of the supply reaching 1.08 V and code 0 runs at
+161.3 MHz, the counter stays within one count, and the filter drops at most
+7.1 mV at full ring current.
 
 Effects of the single threshold
 -------------------------------
