@@ -9,53 +9,116 @@ sys.path.insert(0, str(ROOT / "benches" / "logic"))
 
 import logic  # noqa: E402
 
-TOGGLES = CASES / "logic_quiet_toggles.vcd"
 RUNNING = "top.dut.ref_clk"
+
+# A hand-written dump with known changes, kept here and written to a temporary
+# folder by each test, so that no dump file is committed.
+QUIET_DUMP = """$date
+	Quiet dump with known changes
+$end
+$version
+	hand written
+$end
+$timescale
+	1ps
+$end
+$scope module top $end
+$scope module dut $end
+$var wire 1 ! ref_clk $end
+$var wire 1 # a $end
+$var wire 4 $ bus [3:0] $end
+$var wire 1 % b $end
+$var wire 1 & c $end
+$var parameter 32 ' WIDTH $end
+$scope module sub $end
+$var wire 1 # a $end
+$upscope $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+$comment Show the parameter values. $end
+$dumpall
+b100 '
+$end
+#100
+$dumpvars
+0!
+0#
+b0 $
+1%
+x&
+$end
+#125
+1!
+1#
+#150
+0!
+0#
+1%
+#175
+1!
+b101 $
+#200
+0!
+0&
+#225
+1!
+1#
+#250
+0!
+"""
 
 
 class QuietDumpTest(unittest.TestCase):
 
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.folder = pathlib.Path(folder.name)
+        self.toggles = self.folder / "toggles.vcd"
+        self.toggles.write_text(QUIET_DUMP)
+
     def test_known_changes(self):
-        toggles, names, running = logic.count_toggles(TOGGLES, RUNNING)
+        toggles, names, running = logic.count_toggles(self.toggles, RUNNING)
         by_name = {names[code][0]: count for code, count in toggles.items()}
         self.assertEqual(running, 6)
         self.assertEqual(by_name, {"top.dut.a": 3, "top.dut.bus": 2, "top.dut.b": 0,
                                    "top.dut.c": 1, "top.dut.WIDTH": 0})
 
     def test_alias_counts_once(self):
-        toggles, names, _ = logic.count_toggles(TOGGLES, RUNNING)
+        toggles, names, _ = logic.count_toggles(self.toggles, RUNNING)
         self.assertIn(["top.dut.a", "top.dut.sub.a"], names.values())
         self.assertEqual(sum(toggles.values()), 6)
 
     def test_judged_nets(self):
-        misses, checks, detail = logic.judge_quiet(TOGGLES, 3, RUNNING)
+        misses, checks, detail = logic.judge_quiet(self.toggles, 3, RUNNING)
         self.assertEqual((misses, checks), (3, 5))
         self.assertIn("6 bit changes over 3 reference cycles", detail)
         self.assertIn("toggled top.dut.a top.dut.bus top.dut.c", detail)
 
     def test_dump_shorter_than_quiet_window(self):
         with self.assertRaises(logic.BenchError):
-            logic.judge_quiet(TOGGLES, 4, RUNNING)
+            logic.judge_quiet(self.toggles, 4, RUNNING)
 
     def test_garbled_dump(self):
         with self.assertRaises(logic.BenchError):
-            logic.count_toggles(CASES / "logic_quiet_garbled.vcd", RUNNING)
+            garbled = self.folder / "garbled.vcd"
+            garbled.write_text(QUIET_DUMP.replace("b101 $", "b1O1 $"))
+            logic.count_toggles(garbled, RUNNING)
 
     def test_missing_dump(self):
         with self.assertRaises(logic.BenchError):
-            logic.count_toggles(CASES / "no_such_dump.vcd", RUNNING)
+            logic.count_toggles(self.folder / "no_such_dump.vcd", RUNNING)
 
     def test_running_signal_absent(self):
         with self.assertRaises(logic.BenchError):
-            logic.count_toggles(TOGGLES, "top.dut.ref_clk_gated")
+            logic.count_toggles(self.toggles, "top.dut.ref_clk_gated")
 
     def test_cut_dump(self):
-        text = TOGGLES.read_text()
-        with tempfile.TemporaryDirectory() as folder:
-            cut = pathlib.Path(folder) / "cut.vcd"
-            cut.write_text(text[:text.index("$dumpvars") + len("$dumpvars\n0!\n")])
-            with self.assertRaises(logic.BenchError):
-                logic.count_toggles(cut, RUNNING)
+        cut = self.folder / "cut.vcd"
+        cut.write_text(QUIET_DUMP[:QUIET_DUMP.index("$dumpvars") + len("$dumpvars\n0!\n")])
+        with self.assertRaises(logic.BenchError):
+            logic.count_toggles(cut, RUNNING)
 
 
 class BenchLogTest(unittest.TestCase):
