@@ -27,16 +27,25 @@ build/synth/ring_monitor_logic.json: $(wildcard rtl/*.sv)
 		synth -top ring_monitor_logic; check -assert; write_json $@"
 
 # LAYOUT
-# Magic writes its device cells as .mag files into the working folder, so the
-# script runs in a clean build folder.
-layout: build/layout/ring_core.gds
+# Magic writes its device cells as .mag files into the working folder, so each
+# script runs in a clean folder of its own. Device cells carry their block's
+# name, because the macro reads every leaf's GDS into one Magic session.
+LEAVES := ring_core
+LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(LEAVES)))
 
-build/layout/ring_core.gds: layout/ring_core.tcl
-	rm -rf build/layout
-	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ring_core.tcl < /dev/null > magic.log 2>&1 \
+layout: $(LAYOUTS)
+
+define magic_run
+	rm -rf build/layout/$(1)
+	mkdir -p build/layout/$(1)
+	cd build/layout/$(1) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$(1).tcl < /dev/null > magic.log 2>&1 \
 		|| { tail -20 magic.log; exit 1; }
-	test -s $@
+	test -s build/layout/$(1)/$(1).gds
+endef
+
+build/layout/%.gds: layout/%.tcl
+	$(call magic_run,$*)
+	mv build/layout/$*/$*.gds $@
 
 figures: build/layout/ring_core.gds
 	$(PYTHON_EXE) layout/render.py build/layout/ring_core.gds doc/figures/ring_core.png

@@ -137,7 +137,7 @@ proc device {type w l head x y} {
         set origin_y [expr {$y - ($head eq "top" ? 0.31 : 0.37)}]
     }
     box ${origin_x}um ${origin_y}um ${origin_x}um ${origin_y}um
-    magic::gencell sg13g2::sg13_lv_$type d$device_count w $w l $l nf 1 \
+    magic::gencell sg13g2::sg13_lv_$type ring_core_d$device_count w $w l $l nf 1 \
         viasrc 0 viadrn 0 viagate 0 topc [expr {$head eq "top"}] botc [expr {$head eq "bottom"}]
     set gate [expr {$x + 0.34 + $l / 2.0}]
     set top [expr {$y + $w}]
