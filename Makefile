@@ -43,7 +43,7 @@ define magic_run
 	test -s build/layout/$(1)/$(1).gds
 endef
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/primitives.tcl
 	$(call magic_run,$*)
 	mv build/layout/$*/$*.gds $@
 
