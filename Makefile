@@ -30,7 +30,7 @@ build/synth/ring_monitor_logic.json: $(wildcard rtl/*.sv)
 # Magic writes its device cells as .mag files into the working folder, so each
 # script runs in a clean folder of its own. Device cells carry their block's
 # name, because the macro reads every leaf's GDS into one Magic session.
-LEAVES := ring_core
+LEAVES := ring_core supply_filter
 LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(LEAVES)))
 
 layout: $(LAYOUTS)
@@ -47,8 +47,18 @@ build/layout/%.gds: layout/%.tcl layout/primitives.tcl
 	$(call magic_run,$*)
 	mv build/layout/$*/$*.gds $@
 
-figures: build/layout/ring_core.gds
+# Magic writes the rppd without EXTBlock, and without it Magic's own GDS
+# reader, which LVS uses, finds no resistor. It is added before the GDS
+# leaves its folder.
+build/layout/supply_filter.gds: layout/supply_filter.tcl layout/primitives.tcl layout/extblock.py
+	$(call magic_run,supply_filter)
+	$(PYTHON_EXE) layout/extblock.py build/layout/supply_filter/supply_filter.gds \
+		build/layout/supply_filter/supply_filter.gds
+	mv build/layout/supply_filter/supply_filter.gds $@
+
+figures: build/layout/ring_core.gds build/layout/supply_filter.gds
 	$(PYTHON_EXE) layout/render.py build/layout/ring_core.gds doc/figures/ring_core.png
+	$(PYTHON_EXE) layout/render.py build/layout/supply_filter.gds doc/figures/supply_filter.png 600
 
 # TESTS
 test:
