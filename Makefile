@@ -146,6 +146,14 @@ crossings: build/cosim/ring_monitor_cosim.vvp $(CROSSINGS)/ring_core_nand_narrow
 	$(PYTHON) benches/crossings/collect.py --config $(CROSSINGS_CONFIG) --folder $(CROSSINGS) \
 		--output $(CROSSINGS)/crossings.rst $(CROSSINGS_NAMES)
 
+# FILTER NOISE
+# Outside CI: one .noise run of the drawn filter at tt, against the thermal
+# noise of its extracted rppd.
+.PHONY: filter-noise
+
+filter-noise: layout
+	signoff sim benches/noise/filter_noise.toml filter_noise --corner tt -j 1
+
 # DATASHEET RUNS
 # Outside CI, like the crossings: the skewed process corners sf and fs, and the
 # start-up after a 10 ns supply ramp at each sign-off corner.
