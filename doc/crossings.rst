@@ -8,7 +8,7 @@ that push it the same way: ss at 1.08 V and 125 C with wcs passives, and ff at
 crossings, in which one extreme works against another. We run each block's
 shortest bench once at each crossing, outside CI, with ``make crossings``.
 Every figure here simulates the drawn ring core from its extracted layout,
-with the divider and the supply filter as schematics, as the sign-off does.
+with the divider and the supply filter as schematics, as the sign-off then did.
 
 Crossings
 ---------

@@ -66,8 +66,9 @@ datasheet-runs`). `doc/cpu_time.rst` gives each bench's and each fault's
 time in the CI run.
 
 Sign-off's own table calls the transistor figures "on the schematic",
-because the divider and the supply filter are schematics; the ring core in
-them is the extracted netlist.
+because the divider is a schematic; the ring core and the supply filter in
+them are extracted netlists. The drawn filter has its own configuration,
+`signoff/supply_filter.toml`, and its note is `doc/supply_filter.rst`.
 
 ## Set-up
 
@@ -91,6 +92,11 @@ Runs outside CI, whose results are recorded in `doc/crossings.rst` and
 
     make crossings
     make datasheet-runs
+
+The thermal noise of the drawn filter at VDD_RING, recorded in
+`doc/supply_filter.rst`:
+
+    make filter-noise
 
 The datasheet's table and curves from the last whole sign-off run (needs
 matplotlib from PyPI):
@@ -136,8 +142,8 @@ starts, but code and done mean nothing until one window period has passed.
 | `rtl/` | The window counter logic, one module a file |
 | `model/` | The real-number model of the ring and its divided clock |
 | `flow/` | The OpenROAD flow's configuration, constraints, script and figure reader |
-| `benches/` | One ngspice deck a bench, their shared control scripts in `common/`, the measurement scripts, the model and logic benches, the crossing configurations, the d_cosim wrapper and the one-stage design run |
+| `benches/` | One ngspice deck a bench, their shared control scripts in `common/`, the measurement scripts, the model and logic benches, the crossing and filter-noise configurations, the d_cosim wrapper and the one-stage design run |
 | `signoff/` | The configuration, the copy of the locked limits and the pending list |
 | `tests/` | Tests of the measurement scripts, and the planted faults |
-| `layout/` | The Magic script that draws `ring_core`, and the script that renders its picture |
+| `layout/` | The Magic scripts that draw `ring_core` and `supply_filter`, the step that adds EXTBlock to the filter's GDS, and the script that renders their pictures |
 | `doc/` | The datasheet, design notes, the layout, model, logic and flow notes, the crossing runs, the design review and a note on each design failure |
