@@ -30,7 +30,7 @@ build/synth/ring_monitor_logic.json: $(wildcard rtl/*.sv)
 # Magic writes its device cells as .mag files into the working folder, so each
 # script runs in a clean folder of its own. Device cells carry their block's
 # name, because the macro reads every leaf's GDS into one Magic session.
-LEAVES := ring_core
+LEAVES := ring_core divider
 LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(LEAVES)))
 
 layout: $(LAYOUTS)

@@ -46,12 +46,17 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # Places a device by its diffusion's lower-left corner and returns its
 # contact columns and the gate contact's row.
+# Under 0.3 um the generator draws a dogbone: the contacts keep 0.3 um of
+# diffusion, centred on the channel, and the gate and drain contact move
+# 0.03 um to the right. The corner is then the dogbone's.
 proc device {type w l head x y} {
     global device_count device_prefix
     incr device_count
+    set height [expr {max($w, 0.3)}]
+    set shift [expr {$w < 0.3 ? 0.03 : 0.0}]
     if {$type eq "nmos"} {
         set origin_x $x
-        set origin_y [expr {$y - ($head eq "top" ? 0.18 : 0.37)}]
+        set origin_y [expr {$y - ($head eq "top" ? 0.18 - ($height - $w) / 2.0 : 0.37)}]
     } else {
         set origin_x [expr {$x - 0.31}]
         set origin_y [expr {$y - ($head eq "top" ? 0.31 : 0.37)}]
@@ -59,15 +64,15 @@ proc device {type w l head x y} {
     box ${origin_x}um ${origin_y}um ${origin_x}um ${origin_y}um
     magic::gencell sg13g2::sg13_lv_$type ${device_prefix}_d$device_count w $w l $l nf 1 \
         viasrc 0 viadrn 0 viagate 0 topc [expr {$head eq "top"}] botc [expr {$head eq "bottom"}]
-    set gate [expr {$x + 0.34 + $l / 2.0}]
-    set top [expr {$y + $w}]
+    set gate [expr {$x + 0.34 + $shift + $l / 2.0}]
+    set top [expr {$y + $height}]
     set half [expr {max(0.13, $l / 2.0 - 0.02)}]
     if {$head eq "top"} {
         set head_y [list [expr {$top + 0.14}] [expr {$top + 0.30}]]
     } else {
         set head_y [list [expr {$y - 0.30}] [expr {$y - 0.14}]]
     }
-    return [dict create left [expr {$x + 0.15}] right [expr {$gate + $l / 2.0 + 0.19}] \
+    return [dict create left [expr {$x + 0.15}] right [expr {$gate + $l / 2.0 + 0.19 + $shift}] \
         gate $gate half $half bottom $y top $top head $head_y \
         strip [list [expr {$y + 0.07}] [expr {$top - 0.07}]]]
 }
