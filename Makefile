@@ -8,7 +8,7 @@ OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl synth layout figures test signoff stage-delay datasheet $(BENCHES)
+.PHONY: all rtl synth layout figures test signoff stage-delay divider-loads datasheet $(BENCHES)
 
 all: rtl layout
 
@@ -74,6 +74,28 @@ stage-delay:
 		"setcs sourcepath = ( \$$sourcepath $(MODELS) )" \
 		"osdi '$(OSDI)/psp103.osdi'" "osdi '$(OSDI)/r3_cmc.osdi'" > build/design/.spiceinit
 	cd build/design && ngspice -b $(CURDIR)/benches/design/stage_delay.sp | tee stage_delay.log
+
+# Wiring against device capacitance of the divider's dynamic nodes at tt, in
+# the three static states: disabled, and enabled with clk held low or high.
+DIVIDER_NODES := xa ya qa xb yb qb
+DIVIDER_STATES := disabled:clk=0,en=0,vdd=1.2,vss=0 clock_low:clk=0,en=1.2,vdd=1.2,vss=0 \
+	clock_high:clk=1.2,en=1.2,vdd=1.2,vss=0
+
+build/extracted/divider.spice: build/layout/divider.gds
+	signoff extract signoff/divider.toml divider
+
+divider-loads: build/extracted/divider.spice
+	for state in $(DIVIDER_STATES); do \
+		folder=build/design/divider_loads/$${state%%:*}; \
+		mkdir -p $$folder; \
+		printf '%s\n' 'set num_threads=1' \
+			"setcs sourcepath = ( \$$sourcepath $(MODELS) )" \
+			"osdi '$(OSDI)/psp103.osdi'" "osdi '$(OSDI)/r3_cmc.osdi'" > $$folder/.spiceinit; \
+		echo "$${state%%:*}"; \
+		$(PYTHON) benches/design/node_loads.py $< $$folder $${state#*:} $(DIVIDER_NODES) \
+			> $$folder/node_loads.txt || exit 1; \
+		cat $$folder/node_loads.txt; \
+	done
 
 # CROSSINGS
 # Outside CI. Every crossing is one signoff sim run in its own folder. A run that
