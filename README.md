@@ -66,8 +66,10 @@ datasheet-runs`). `doc/cpu_time.rst` gives each bench's and each fault's
 time in the CI run.
 
 Sign-off's own table calls the transistor figures "on the schematic",
-because the divider and the supply filter are schematics; the ring core in
-them is the extracted netlist.
+because the supply filter is a schematic. The ring core in them is the
+extracted netlist. The figures above were run with the divider's schematic,
+and the benches now simulate the drawn divider's extracted netlist
+(`doc/divider.rst`).
 
 ## Set-up
 
@@ -139,5 +141,5 @@ starts, but code and done mean nothing until one window period has passed.
 | `benches/` | One ngspice deck a bench, their shared control scripts in `common/`, the measurement scripts, the model and logic benches, the crossing configurations, the d_cosim wrapper and the one-stage design run |
 | `signoff/` | The configuration, the copy of the locked limits and the pending list |
 | `tests/` | Tests of the measurement scripts, and the planted faults |
-| `layout/` | The Magic script that draws `ring_core`, and the script that renders its picture |
+| `layout/` | The Magic scripts that draw `ring_core` and `divider`, their shared procedures, and the script that renders a picture |
 | `doc/` | The datasheet, design notes, the layout, model, logic and flow notes, the crossing runs, the design review and a note on each design failure |
