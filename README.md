@@ -66,9 +66,9 @@ datasheet-runs`). `doc/cpu_time.rst` gives each bench's and each fault's
 time in the CI run.
 
 Sign-off's own table calls the transistor figures "on the schematic",
-because the divider is a schematic; the ring core and the supply filter in
-them are extracted netlists. The drawn filter has its own configuration,
-`signoff/supply_filter.toml`, and its note is `doc/supply_filter.rst`.
+because the divider and the supply filter were schematics when they were
+run; the ring core in them is the extracted netlist. Every bench now
+simulates the three drawn leaves' extracted netlists (`doc/layout.rst`).
 
 ## Set-up
 
@@ -145,5 +145,5 @@ starts, but code and done mean nothing until one window period has passed.
 | `benches/` | One ngspice deck a bench, their shared control scripts in `common/`, the measurement scripts, the model and logic benches, the crossing and filter-noise configurations, the d_cosim wrapper and the one-stage design run |
 | `signoff/` | The configuration, the copy of the locked limits and the pending list |
 | `tests/` | Tests of the measurement scripts, and the planted faults |
-| `layout/` | The Magic scripts that draw `ring_core` and `supply_filter`, the step that adds EXTBlock to the filter's GDS, and the script that renders their pictures |
+| `layout/` | The Magic scripts that draw `ring_core`, `divider`, `supply_filter` and the macro `ring_monitor_analog`, their shared procedures, the step that adds EXTBlock to the filter's GDS, and the script that renders their pictures |
 | `doc/` | The datasheet, design notes, the layout, model, logic and flow notes, the crossing runs, the design review and a note on each design failure |
