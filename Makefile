@@ -28,12 +28,14 @@ build/synth/ring_monitor_logic.json: $(wildcard rtl/*.sv)
 
 # LAYOUT
 # Magic writes its device cells as .mag files into the working folder, so each
-# script runs in a clean folder of its own. Device cells carry their block's
-# name, because the macro reads every leaf's GDS into one Magic session.
+# script runs in a clean folder of its own. The generator names a device cell
+# by its parameters, so leaves that share a device size share its cell when
+# the macro reads their GDS into one session.
 LEAVES := ring_core divider supply_filter
 LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(LEAVES)))
+MACRO := build/layout/ring_monitor_analog
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(MACRO).gds
 
 define magic_run
 	rm -rf build/layout/$(1)
@@ -56,9 +58,18 @@ build/layout/supply_filter.gds: layout/supply_filter.tcl layout/primitives.tcl l
 		build/layout/supply_filter/supply_filter.gds
 	mv build/layout/supply_filter/supply_filter.gds $@
 
-figures: build/layout/ring_core.gds build/layout/supply_filter.gds
+# The macro reads the leaves' GDS and writes its own GDS and LEF.
+$(MACRO).gds: layout/ring_monitor_analog.tcl layout/primitives.tcl $(LAYOUTS)
+	$(call magic_run,ring_monitor_analog)
+	test -s $(MACRO)/ring_monitor_analog.lef
+	mv $(MACRO)/ring_monitor_analog.lef $(MACRO).lef
+	mv $(MACRO)/ring_monitor_analog.gds $@
+
+figures: $(LAYOUTS) $(MACRO).gds
 	$(PYTHON_EXE) layout/render.py build/layout/ring_core.gds doc/figures/ring_core.png
+	$(PYTHON_EXE) layout/render.py build/layout/divider.gds doc/figures/divider.png 800
 	$(PYTHON_EXE) layout/render.py build/layout/supply_filter.gds doc/figures/supply_filter.png 600
+	$(PYTHON_EXE) layout/render.py $(MACRO).gds doc/figures/ring_monitor_analog.png 1000
 
 # TESTS
 test:
@@ -225,4 +236,7 @@ logic logic_reset:
 datasheet:
 	$(PYTHON) doc/datasheet.py --run signoff/ring_monitor.toml=build/signoff/ring_monitor \
 		--run signoff/ring_core.toml=build/signoff/ring_core \
+		--run signoff/divider.toml=build/signoff/divider \
+		--run signoff/supply_filter.toml=build/signoff/supply_filter \
+		--run signoff/ring_monitor_analog.toml=build/signoff/ring_monitor_analog \
 		--table doc/datasheet_rows.rst --figures doc/figures

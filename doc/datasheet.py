@@ -12,16 +12,15 @@ import ring_law  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff"]
 
-# Where each bench's figure comes from. The ring core is simulated from its
-# extracted layout in every transistor bench, the divider and filter from their
-# schematics.
+# Where each bench's figure comes from. Every analog block is simulated from
+# its extracted layout in every transistor bench.
 SOURCES = {
     "model": "model",
     "logic": "RTL",
     "logic_reset": "mapped netlist",
     "flow": "routed logic",
 }
-TRANSISTORS = "extracted core"
+TRANSISTORS = "extracted layout"
 
 
 class DatasheetError(Exception):

@@ -1,21 +1,202 @@
-Ring core layout
-================
+Layout
+======
+
+Every analog block is drawn by a Magic script under ``layout/``, run by
+``make layout`` with the kit's magicrc and its device generators:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Script
+     - Size (um)
+     - Its own configuration
+     - Note
+   * - ``ring_core``
+     - ``layout/ring_core.tcl``
+     - 81.0 x 67.3
+     - ``signoff/ring_core.toml``
+     - this note
+   * - ``divider``
+     - ``layout/divider.tcl``
+     - 39.7 x 6.0
+     - ``signoff/divider.toml``
+     - ``doc/divider.rst``
+   * - ``supply_filter``
+     - ``layout/supply_filter.tcl``
+     - 72.4 x 62.4
+     - ``signoff/supply_filter.toml``
+     - ``doc/supply_filter.rst``
+   * - ``ring_monitor_analog``
+     - ``layout/ring_monitor_analog.tcl``
+     - 163.4 x 76.3
+     - ``signoff/ring_monitor_analog.toml``
+     - this note
+
+The shared drawing procedures (rectangles, via stacks, pins, devices and
+inverters) are in ``layout/primitives.tcl``. Each script sets its own
+``device_prefix``, so device instances keep apart when the macro reads the
+leaves together. The generator names a device cell by its parameters, so the
+core and the divider share the cells of their common sizes, which are the
+same shapes. The GDS, the LEF and the extracted netlists stay in ``build/``
+and are never committed. ``make figures`` renders the pictures
+(``layout/render.py``, KLayout's Python on the GDS).
+
+Analog macro
+------------
+
+``ring_monitor_analog`` places the three drawn leaves and draws only the
+straps between them and the ports. The leaves are read from their own GDS in
+read-only mode, so each goes out exactly as it came in, the filter's EXTBlock
+included. Magic writes the macro's GDS and its LEF
+(``build/layout/ring_monitor_analog.lef``, ``lef write -hide``: pins and
+obstructions, class BLOCK).
+
+.. image:: figures/ring_monitor_analog.png
+
+Floorplan
+~~~~~~~~~
+
+The macro is 163.4 x 76.3 um, 12,462 um2 (``ring_monitor_analog.area_um2``
+from ``signoff run signoff/ring_monitor_analog.toml``), against the budget of
+0.02 mm2. It uses the core's axes:
+
+- the core at the origin, x -2.2 to 78.8 um and y -19.2 to 48.1 um;
+- the divider 1 um under the core, with its clk directly under the core's tap
+  (x 33.26 um), so the tap strap is 1 um of Metal2;
+- the filter 6 um to the core's right, on the core's y axis, so its
+  vdd_ring and vss pins face the core's rails of the same name;
+- a Metal1 ground band along the bottom edge, which the divider's rail abuts,
+  with risers to the core's lower ground rail and to the filter's vss strap.
+
+Ports
+~~~~~
+
+Signals enter on the left edge at the core's own pin heights, so the logic
+sits to the macro's left. The supplies are wide Metal1 pins on the top and
+bottom edges. Coordinates are in the macro's own axes (origin at the core's,
+LEF origin 6.2, 28.2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Edge
+     - Metal
+     - Place (um)
+     - LEF
+   * - en
+     - left
+     - Metal2
+     - y -7.3, 0.3 wide
+     - input
+   * - c0 to c6, f0 to f14
+     - left
+     - Metal4
+     - y 35.215 to 47.815 at a 0.6 pitch, 0.3 wide
+     - input
+   * - clk_div
+     - left
+     - Metal2
+     - y -24.15, 0.3 wide
+     - output
+   * - vdd
+     - top
+     - Metal1
+     - x 79.3 to 84.8
+     - power
+   * - vss
+     - bottom
+     - Metal1
+     - x -6.2 to 96.2
+     - ground
+
+Straps
+~~~~~~
+
+The extraction is capacitance only, so the straps' resistance is computed
+from their drawn widths, with Metal1 at 0.135 ohm/sq, Metal2 at 0.103 ohm/sq
+and 20 ohm a Via1 cut (Magic's extraction file for the kit). The ring's
+current never leaves Metal1 between the pins and the core. Each length is
+counted to the far edge of the pin or rail that it meets, which bounds it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strap
+     - Drawn
+     - Squares
+     - Resistance
+     - Drop at 150 uA
+   * - VDD, top pin to the filter's vdd pin
+     - Metal1, 5.5 um wide, 53.7 um long
+     - 9.8
+     - 1.32 ohm
+     - 0.20 mV
+   * - VDD_RING, filter to the core's rail
+     - Metal1, 0.6 x 0.5 um, then 5.055 um wide over 5.5 um
+     - 1.9
+     - 0.26 ohm
+     - 0.04 mV
+   * - Ring ground, core's rail to the filter's vss and the band
+     - Metal1, 0.6 um wide over 2.05 um, 4.4 um over 3.95 um, riser 11.4 um wide over 9.8 um
+     - 5.2
+     - 0.70 ohm
+     - 0.11 mV
+
+The filter's own wiring adds 0.40 ohm (``doc/supply_filter.rst``), so the
+VDD_RING strap and the filter's wiring together drop 0.10 mV at 150 uA,
+under the 1 mV budget, and the whole path from pin to pin 0.40 mV. The
+ring's own ground rail meets the core's lower rail only through single cuts
+at the core's ends, so it has its own strap to the filter's vss.
+
+The tap buffer and the divider draw little and are fed off the main path:
+the core's vdd rail from the VDD strap on Metal2 (1.15 um wide, 10.9 um
+long, four Via1 cuts at each end, 11 ohm in all), and the divider's rail
+from the core's vdd rail's left end (the rail itself is 0.6 um of Metal1
+over 81 um, 18 ohm).
+
+Signals: tap is one Metal2 run of 1 um; en reaches the core on Metal2 and the
+divider through one Metal3 riser in the left margin; clk_div leaves the
+divider's left edge on Metal2.
+
+Leaves in the models configuration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff/ring_monitor.toml`` lists the three leaves (``ring_core``,
+``divider``, ``supply_filter``) with their layout keys, and every bench still
+includes the analog top's schematic, ``analog/ring_monitor_analog.sp``, so
+every row is held on the three extracted leaves. The macro itself is not
+listed there, for two reasons:
+
+- a listed parent hides its children's layout, and the macro's netlist is
+  flat, so the inner nets that the disabled bench probes by hierarchy
+  (``xdut.xdivider.enb`` and the rest) would no longer exist;
+- the straps carry no resistance in a capacitance-only extraction, and their
+  capacitance is small against the leaves'. The macro's own bench shows it:
+  code 0 at ss, 1.2 V and 27 C is 232.96 MHz on the extracted macro
+  (``signoff sim signoff/ring_monitor_analog.toml macro --corner ss``) and
+  232.96 MHz on the extracted core with the schematic filter and divider
+  (the ``span`` row in the last whole sign-off run).
+
+The straps are therefore held by the macro's configuration alone: DRC, the
+LVS match, the LEF and its row ``macro_lowest_load``. Its planted fault
+(``tests/faults/macro_vdd_ring_on_vdd.patch``) draws the VDD strap down over
+the VDD_RING strap, and the macro's lvs must fail.
+
+Ring core
+---------
 
 ``layout/ring_core.tcl`` draws ``ring_core`` (ring, trim array and tap
-buffer) in Magic with the kit's device generators and writes
-``build/layout/ring_core.gds`` (``make layout``). The GDS is never committed.
-``signoff extract signoff/ring_core.toml ring_core`` runs the LVS match and
-writes the capacitance-only netlist that every bench simulates, and
+buffer). ``signoff extract signoff/ring_core.toml ring_core`` runs the LVS
+match and writes the capacitance-only netlist that every bench simulates, and
 ``signoff run signoff/ring_core.toml`` adds the kit's KLayout DRC and the
 ``core`` bench.
 
 .. image:: figures/ring_core.png
 
-The picture is generated by ``make figures`` (``layout/render.py``, KLayout's
-Python on the GDS).
-
 Floorplan
----------
+~~~~~~~~~
 
 The core is 81 um wide and 5,449 um2 in area (``signoff run signoff/ring_core.toml --only drc,lvs``). Nine slices of 8.6 um sit in one row and one
 orientation:
@@ -44,7 +225,7 @@ edge dummy's plate and a Via4 stack, and meets the next stage's input on one
 of three Metal2 channel tracks. en has a fourth track.
 
 Sub-unit
---------
+~~~~~~~~
 
 The MIM is 1.14 x 1.145 um, on a 2.34 um Metal5 plate with 0.6 um margin
 (MIM.c). Via4 may not reach the bottom plate within 0.81 um of the MIM
@@ -60,7 +241,7 @@ The dummy slices carry an inverter's devices with every terminal on its
 rail.
 
 Extracted capacitance
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
 From ``signoff extract signoff/ring_core.toml ring_core`` on the array as
 drawn now, each ring node carries 15.5 to 17.9 fF of wiring besides its MIMs,
@@ -78,7 +259,7 @@ both sides). With the switch off these load the plate, so an off sub-unit
 loads its node more than the switch's junction alone would.
 
 Row order
----------
+~~~~~~~~~
 
 An off sub-unit's bottom plate floats and follows its node through the MIM.
 It also couples to its neighbours' plates, and a neighbour that is on holds
