@@ -61,21 +61,33 @@ def table(times, corners):
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser(description="Time of every run in a sign-off run folder, as rst tables")
-    parser.add_argument("folder", help="a sign-off run folder, such as build/signoff/ring_monitor")
+    parser = argparse.ArgumentParser(description="Time of every run in sign-off run folders, as rst tables")
+    parser.add_argument("folders", nargs="+", help="sign-off run folders, such as build/signoff/ring_monitor")
     parser.add_argument("--corners", default="tt,ss,ff")
     options = parser.parse_args(arguments)
     corners = options.corners.split(",")
     try:
-        print("Benches")
-        print()
-        print(table(bench_runs(os.path.join(options.folder, "spec")), corners))
-        faults = os.path.join(options.folder, "faults")
-        for fault in sorted(os.listdir(faults)) if os.path.isdir(faults) else []:
+        for index, folder in enumerate(options.folders):
+            if index:
+                print()
+            if len(options.folders) > 1:
+                name = os.path.basename(os.path.normpath(folder))
+                print(name)
+                print("-" * len(name))
+                print()
+            print("Benches")
             print()
-            print("Fault {}".format(fault))
-            print()
-            print(table(bench_runs(os.path.join(faults, fault, "run", "spec")), corners))
+            print(table(bench_runs(os.path.join(folder, "spec")), corners))
+            faults = os.path.join(folder, "faults")
+            for fault in sorted(os.listdir(faults)) if os.path.isdir(faults) else []:
+                print()
+                print("Fault {}".format(fault))
+                print()
+                spec = os.path.join(faults, fault, "run", "spec")
+                if os.path.isdir(spec):
+                    print(table(bench_runs(spec), corners))
+                else:
+                    print("No bench runs: the fault's run folder holds no spec folder.")
     except TimeError as error:
         print("cpu_time: {}".format(error), file=sys.stderr)
         return 1
