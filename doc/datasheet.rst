@@ -11,25 +11,28 @@ trim the code tracks the speed of the die's logic transistors at the supply
 and temperature of the moment.
 
 The analog blocks use sg13_lv MOS, rppd and cap_cmim only. The ring core
-(ring, trim array and tap buffer) is drawn by ``layout/ring_core.tcl`` and is
-simulated from its extracted layout. The divider and the supply filter are
-schematics. The window counter is SystemVerilog, routed on sg13g2_stdcell by
-the kit's OpenROAD flow.
+(ring, trim array and tap buffer), the divider and the supply filter are each
+drawn by a Magic script and simulated from their extracted layouts, and one
+drawn macro, ``ring_monitor_analog``, holds the three with the straps between
+them. The window counter is SystemVerilog, routed on sg13g2_stdcell by the
+kit's OpenROAD flow.
 
 Block diagram
 -------------
 
 ::
 
-    VDD --[supply_filter: rppd + cap_cmim]-- VDD_RING
-                                                |
-    en --+--> ring: NAND + 6 INV <--> trim_array <-- trim_coarse[6:0], trim_fine[14:0]
-         |          | node 1                               ^
-         |          v                                      |
-         |     tap_buffer --> divider (TSPC /4) -- clk_div -+
-         |                                                  |
-         +-------------------------> ring_monitor_logic <---+--- ref_clk, win_long, coarse[2:0], fine[3:0]
-                                             +--> code[15:0], done
+                +---------------- ring_monitor_analog (drawn macro, 163.4 x 76.3 um) -----------------+
+     VDD (top) -+-> supply_filter: rppd + cap_cmim --> VDD_RING                                        |
+                |                                         |                                            |
+     en --------+--> ring: NAND + 6 INV <--> trim_array <-+-- c0..c6, f0..f14 (thermometer lines)       |
+                |          | node 1                                                                    |
+                |          v                                                                           |
+                |     tap_buffer --> divider (TSPC /4) --> clk_div                                     |
+                +----------------------------------------------|---------------------------------------+
+     VSS (bottom)                                              |
+     en --------------------------> ring_monitor_logic <-------+--- ref_clk, win_long, coarse[2:0], fine[3:0]
+                                       +--> code[15:0], done, thermometer lines
 
 Ports
 -----
@@ -63,6 +66,49 @@ Ports
    * - done
      - out
      - High from the end of the first window after en rises until en falls
+
+Analog macro
+------------
+
+``ring_monitor_analog`` is 163.4 x 76.3 um, 12,462 um2
+(``ring_monitor_analog.area_um2`` in ``signoff run
+signoff/ring_monitor_analog.toml``). Its LEF (class BLOCK, pins and
+obstructions) is written by Magic with the GDS. The signal pins face the
+logic on the left edge. The supplies are wide Metal1 pins, VDD on the top
+edge over the feed to the filter and VSS along the bottom edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Metal
+     - Place (um, macro axes)
+   * - en
+     - left
+     - Metal2
+     - y -7.3
+   * - c0 to c6, f0 to f14
+     - left
+     - Metal4
+     - y 35.215 to 47.815 at a 0.6 pitch
+   * - clk_div
+     - left
+     - Metal2
+     - y -24.15
+   * - vdd
+     - top
+     - Metal1
+     - x 79.3 to 84.8
+   * - vss
+     - bottom
+     - Metal1
+     - x -6.2 to 96.2
+
+.. image:: figures/ring_monitor_analog.png
+
+The straps between the leaves drop 0.40 mV from pin to pin at the ring's
+highest current, computed from their drawn widths (``doc/layout.rst``).
 
 Operating conditions
 --------------------
@@ -132,10 +178,6 @@ The period is linear in code, so the frequency falls as 1/(a + b x code).
 .. image:: figures/frequency_supply.png
 
 .. image:: figures/frequency_temperature.png
-
-The drawn ring core (``layout/render.py``):
-
-.. image:: figures/ring_core.png
 
 Effects of the 1.2 V core
 -------------------------

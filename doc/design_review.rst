@@ -140,7 +140,9 @@ Second review
      - Project rows ``divide_ratio_code0`` and ``divide_ratio_code127``: 4.000
        at every corner. The planted fault
        ``tests/faults/divider_output_stage.patch`` takes clk_div from the first
-       stage, and the sign-off's fault check sees ``divide_ratio_code0`` fail.
+       stage in the divider's schematic and layout alike, so LVS still
+       matches, and the sign-off's fault check sees ``divide_ratio_code0``
+       fail (``doc/failures/divider_fault_on_schematic.rst``).
    * - S2
      - With win_long held high, a window opening two reference cycles after
        reset samples the synchroniser's reset value, so the first window is
@@ -237,3 +239,58 @@ Third review: drawn core, model and logic flow
      - Project row ``model_long_window`` in the whole sign-off: the
        long-window code minus f_div times the window is +0.18, -0.66 and -0.57 LSB at
        tt, ss and ff.
+
+Fourth review: every analog block drawn, one macro
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The drawn divider's dynamic nodes carry their wiring (up to 3.7 fF on
+       qa and qb against 1.95 fF of devices), which slows each stage's
+       evaluate and precharge. At ff, 1.32 V and -40 C the ring runs near
+       417 MHz at code 0, and a stage that misses a phase divides by other
+       than four.
+     - serious
+     - Both stages in one row, each stage's dynamic nodes within five
+       columns, clocks on Metal2 over the PMOS row so they take no channel
+       track (``doc/divider.rst``, Layout).
+     - ``divider_alone`` in ``signoff/divider.toml`` (the drawn core at code
+       0 driving the drawn divider at each corner's own supply and
+       temperature, row ``divider_fastest_input``): 4.000006, 4.000002 and 4.000001 ring periods per clk_div period at tt, ss and ff. ``span``
+       and ``counting`` in ``signoff/ring_monitor.toml`` on the extracted
+       divider at every corner.
+   * - M2
+     - A filter resistor that the extraction turned ideal would drop its
+       thermal noise, and no noise run of the ring's supply would show it.
+     - minor
+     - The extracted netlist keeps the kit's ``rppd`` subcircuit (r3_cmc
+       model), because the filter is drawn with the generator's rppd and
+       EXTBlock is added to the GDS (``doc/failures/rppd_without_extblock.rst``).
+     - ``make filter-noise``, once at tt outside CI: 0.9095 nV/sqrt(Hz) at
+       VDD_RING at 1 MHz against sqrt(4kTR) = 0.9095 nV/sqrt(Hz) for the
+       extracted 49.90 ohm (``doc/supply_filter.rst``). Not run at ss or ff.
+   * - M3
+     - The extraction is capacitance only, so a strap of the macro that is
+       too narrow, or that passes through single via cuts, drops the ring's
+       supply with no bench seeing it. The first draw returned the ring's
+       ground through single cuts, about 40 ohm
+       (``doc/failures/ring_ground_through_cuts.rst``).
+     - serious
+     - The ring's supply and ground stay on Metal1 between the pins and the
+       core, with the ring's own ground rail strapped to the filter's vss.
+       The straps' resistance is computed from the drawn widths
+       (``doc/layout.rst``, Straps): the VDD_RING strap and the filter's
+       wiring drop 0.10 mV at 150 uA, the whole path from pin to pin
+       0.40 mV.
+     - Hand calculation only, not simulated. ``signoff/ring_monitor_analog.toml``
+       holds the straps' connectivity and capacitance: DRC clean, LVS match,
+       LEF check, row ``macro_lowest_load`` (269.69, 232.96 and 311.06 MHz at tt, ss and ff, 1.2 V, 27 C), and the planted fault
+       ``tests/faults/macro_vdd_ring_on_vdd.patch`` fails the macro's lvs.

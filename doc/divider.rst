@@ -208,8 +208,3 @@ not rerun.
    * - ``f_code127_mhz``, 1.2 V, 27 C
      - 174.1
      - 174.13
-
-Scratch runs outside the project, with the extracted divider driven by a
-pulse source through a copy of the tap buffer, still divided by exactly four
-at 2.5 GHz at ff (1.32 V, -40 C) and at 1 GHz at ss (1.08 V, 125 C), the
-highest rates tried.

@@ -386,11 +386,5 @@ pin vdd m1 $left_edge [lindex $vdd_rail 0] $pin_right [lindex $vdd_rail 1]
 pin vss m1 $left_edge [lindex $vss_rail 0] $pin_right [lindex $vss_rail 1]
 
 # OUTPUT
-select top cell
-if {[info exists env(DIVIDER_DRC)]} {
-    drc check
-    drc catchup
-    puts "drc [drc listall why]"
-}
-gds write divider.gds
+write_layout divider
 quit -noprompt

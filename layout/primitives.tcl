@@ -133,3 +133,17 @@ proc dummy_device {type w l gate_x rail_y edge} {
     rect m1 $tie $y1 [expr {[dict get $dev gate] + [dict get $dev half]}] $y2
     rect m1 $tie [expr {min($y1, $rail_y)}] [expr {$tie + 0.26}] [expr {max($y2, $rail_y)}]
 }
+
+# Writes the top cell as NAME.gds. With LAYOUT_DRC set in the environment,
+# Magic's own DRC runs first and prints its findings, as a quick look while
+# drawing; the kit's KLayout deck is the one that signs off.
+proc write_layout {name} {
+    global env
+    select top cell
+    if {[info exists env(LAYOUT_DRC)]} {
+        drc check
+        drc catchup
+        puts "drc [drc listall why]"
+    }
+    gds write $name.gds
+}

@@ -429,11 +429,5 @@ pin vdd_ring m1 $core_left [lindex $ring_rail 0] $pin_right [lindex $ring_rail 1
 pin vss m1 $core_left [lindex $vss_rail 0] $pin_right [lindex $vss_rail 1]
 
 # OUTPUT
-select top cell
-if {[info exists env(RING_CORE_DRC)]} {
-    drc check
-    drc catchup
-    puts "drc [drc listall why]"
-}
-gds write ring_core.gds
+write_layout ring_core
 quit -noprompt

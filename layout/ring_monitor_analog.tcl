@@ -146,7 +146,6 @@ port_pin vdd m1 inout power [lindex $vdd_strap 0] [expr {$top_edge - 0.6}] [lind
 port_pin vss m1 inout ground $left_edge $bottom_edge [expr {$filter_x + $filter_vss_strap}] [expr {$bottom_edge + 0.6}]
 
 # OUTPUT
-select top cell
-gds write ring_monitor_analog.gds
+write_layout ring_monitor_analog
 lef write ring_monitor_analog.lef -hide
 quit -noprompt

@@ -103,6 +103,5 @@ pin vdd_ring m1 0 [lindex $ring_strap 1] 1.0 [lindex $ring_strap 3]
 pin vss m1 0 [lindex $vss_strap 1] 1.0 [lindex $vss_strap 3]
 
 # OUTPUT
-select top cell
-gds write supply_filter.gds
+write_layout supply_filter
 quit -noprompt

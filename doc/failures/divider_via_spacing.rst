@@ -2,7 +2,7 @@ Divider vias too close to device contacts
 =========================================
 
 The first draw of ``layout/divider.tcl`` failed Magic's own DRC (the script
-prints it when ``DIVIDER_DRC`` is set) in three places:
+prints it when ``LAYOUT_DRC`` is set) in three places:
 
 - M1.b, 0.14 um between the Metal1 pad of every via on a gate contact (the
   clock gate's clk, the stages' clock and clear inputs) and the S/D contacts

@@ -11,15 +11,17 @@ supply branch. The analog blocks use sg13_lv MOS, rppd and cap_cmim only, and
 the logic is SystemVerilog for sg13g2_stdcell.
 
 ```
-VDD --[supply_filter: rppd + cap_cmim]-- VDD_RING
-                                            |
-en --+--> ring: NAND + 6 INV <--> trim_array <-- trim_coarse[6:0], trim_fine[14:0]
-     |          | node 1                               ^
-     |          v                                      |
-     |     tap_buffer --> divider (TSPC /4) -- clk_div -+
-     |                                                  |
-     +-------------------------> ring_monitor_logic <---+--- ref_clk, win_long, coarse[2:0], fine[3:0]
-                                         +--> code[15:0], done
+            +---------------- ring_monitor_analog (drawn macro, 163.4 x 76.3 um) -----------------+
+ VDD (top) -+-> supply_filter: rppd + cap_cmim --> VDD_RING                                        |
+            |                                         |                                            |
+ en --------+--> ring: NAND + 6 INV <--> trim_array <-+-- c0..c6, f0..f14 (thermometer lines)       |
+            |          | node 1                                                                    |
+            |          v                                                                           |
+            |     tap_buffer --> divider (TSPC /4) --> clk_div                                     |
+            +----------------------------------------------|---------------------------------------+
+ VSS (bottom)                                              |
+ en --------------------------> ring_monitor_logic <-------+--- ref_clk, win_long, coarse[2:0], fine[3:0]
+                                   +--> code[15:0], done, thermometer lines
 ```
 
 ## Results
@@ -133,6 +135,28 @@ extract`), KLayout, OpenROAD with the stock OpenROAD flow scripts under
 
 The trim code is 16 x coarse + fine. With en held high while VDD ramps the ring
 starts, but code and done mean nothing until one window period has passed.
+
+## Analog macro
+
+The analog blocks form one drawn macro, `ring_monitor_analog`, of 163.4 x
+76.3 um (12,462 um2, `signoff run signoff/ring_monitor_analog.toml`), with
+its LEF in `build/layout/ring_monitor_analog.lef` after `make layout`. The
+core sits at the left, the divider under it and the supply filter's four
+plates to its right. The signal pins face the logic on the left edge, and the
+supplies are wide Metal1 pins on the top and bottom edges (`doc/layout.rst`).
+
+| Pin | Edge | Metal | Place (um, macro axes) |
+|---|---|---|---|
+| en | left | Metal2 | y -7.3 |
+| c0 to c6, f0 to f14 | left | Metal4 | y 35.215 to 47.815, 0.6 pitch |
+| clk_div | left | Metal2 | y -24.15 |
+| vdd | top | Metal1 | x 79.3 to 84.8 |
+| vss | bottom | Metal1 | x -6.2 to 96.2 |
+
+![The drawn analog macro](doc/figures/ring_monitor_analog.png)
+
+The picture is made by `make figures` (`layout/render.py`) from the macro's
+GDS.
 
 ## Layout of the repository
 
