@@ -153,13 +153,15 @@ at the typical corner (tt, 1.2 V, 27 C), the slow corner (ss, 1.08 V,
 125 C, rppd and cap_cmim wcs) and the fast corner (ff, 1.32 V, -40 C,
 bcs), except where a row names one corner. A row with a temperature list
 shows its worst value over the list. The figures are from the whole
-``.ci/run`` in a fresh clone of commit e149358 with an empty HOME (SIGNOFF
-PASS on both configurations).
-The last column says where a figure comes from: the extracted core (the
-drawn ring core, extracted, with the divider and the supply filter as
-schematics), the model, the RTL, the mapped netlist or the routed logic.
-signoff's own table calls the transistor figures "schematic", because the
-divider and filter are.
+``.ci/run`` in a fresh clone of commit a134c62 with an empty HOME (SIGNOFF
+PASS on all five configurations). The first table is ``ring_monitor``, and
+the four after it are the drawn blocks' own configurations: the core, the
+divider, the filter and the macro.
+The last column says where a figure comes from: the extracted layout (the
+drawn core, divider and filter, each extracted, under the analog top's
+schematic), the model, the RTL, the mapped netlist or the routed logic.
+signoff's own table calls the transistor figures of ``ring_monitor``
+"schematic", because its benches include that top-level schematic.
 
 .. include:: datasheet_rows.rst
 
@@ -169,7 +171,7 @@ Curves
 The curves are drawn by ``make datasheet`` (``doc/datasheet.py``) from the
 same run. The lines are the model of each corner, refitted from the
 transistor points that the run's ``model`` bench fitted, and the points are
-transistor runs of the extracted core: codes 0 and 127 at 1.2 V and 27 C from
+transistor runs on the extracted layouts: codes 0 and 127 at 1.2 V and 27 C from
 ``span``, code 64 at tt from ``model``, and the model's own fitting points.
 The period is linear in code, so the frequency falls as 1/(a + b x code).
 
@@ -200,8 +202,8 @@ Effects of the single threshold
 SG13G2's core devices have one threshold (sg13_lv), so the ring cannot weigh
 NMOS and PMOS apart. Each stage delay is the mean of a falling edge set by the
 NMOS and a rising edge set by the PMOS, and the skewed corners move the two in
-opposite directions. Run once outside CI (``make datasheet-runs``, commit
-7f7c800b9f2e, ``signoff sim benches/crossings/crossings.toml span trimmed
+opposite directions. Run once outside CI, before the divider and the filter
+were drawn (``make datasheet-runs``, commit 7f7c800b9f2e, ``signoff sim benches/crossings/crossings.toml span trimmed
 counting --corner skew_sf``, and the same with ``skew_fs``, 1.2 V, 27 C):
 
 .. list-table::
@@ -269,9 +271,9 @@ Start-up after the supply ramp
 
 Start-up is the later of the tap buffer's output and ring node n1 reaching
 its third full-swing transition, after the supply passes 1.08 V with en tied
-high. The 1 us ramp is a sign-off row (``startup_supply``, run the whole ``.ci/run`` in a fresh clone of commit e149358 with an empty HOME (SIGNOFF PASS on both configurations)), the
-10 ns ramp was run once outside CI (``make datasheet-runs`` at commit
-7f7c800b9f2e, ``signoff sim benches/crossings/crossings.toml
+high. The 1 us ramp is a sign-off row (``startup_supply`` in the whole ``.ci/run`` of commit a134c62), and the
+10 ns ramp was run once outside CI, before the divider and the filter were
+drawn (``make datasheet-runs`` at commit 7f7c800b9f2e, ``signoff sim benches/crossings/crossings.toml
 startup_ramp_10ns --corner CORNER``):
 
 .. list-table::

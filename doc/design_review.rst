@@ -4,10 +4,14 @@ Design review
 The plan was broken by hand calculation and concrete cases before any circuit
 existed, and a second pass read the plan against the specification later. Each
 row below is a case that failed the plan as first written, with the fix that
-the design now carries and the run that shows it. Quoted figures come from the
-whole ``.ci/run`` in a fresh clone of commit e149358 with an empty HOME, in
-which every bench simulates the drawn core from its extracted layout, unless
-a row names another run.
+the design now carries and the run that shows it. In the first three reviews,
+quoted figures come from the whole ``.ci/run`` in a fresh clone of commit
+e149358 with an empty HOME, in which every bench simulated the drawn core
+from its extracted layout and the divider and the filter as schematics,
+unless a row names another run. In the fourth, they come from the whole
+``.ci/run`` in a fresh clone of commit a134c62 with an empty HOME, in which
+the core, the divider and the filter are all extracted layouts. That run
+met every row again (``README.md``, Results).
 
 First review
 ------------

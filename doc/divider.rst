@@ -148,10 +148,10 @@ removed from it when the drawn divider replaced it in the benches.
 Results
 ~~~~~~~
 
-``signoff run signoff/divider.toml -j 2`` ended with SIGNOFF PASS: KLayout
-DRC clean, LVS match and 32.97 fF of extracted wiring in the whole divider.
-Row ``divider_fastest_input`` in ``build/signoff/divider/spec/values.csv``
-at each corner's own supply and temperature:
+``signoff run signoff/divider.toml`` in the whole ``.ci/run`` of commit
+a134c62 ended with SIGNOFF PASS: KLayout DRC clean, LVS match and 32.97 fF of
+extracted wiring in the whole divider. Row ``divider_fastest_input`` at each
+corner's own supply and temperature:
 
 .. list-table::
    :header-rows: 1
@@ -177,9 +177,10 @@ With the divider's layout key set in ``signoff/ring_monitor.toml``, one run
 each of ``signoff sim signoff/ring_monitor.toml disabled --corner ff -j 1``
 and ``signoff sim signoff/ring_monitor.toml span --corner ff -j 1`` gave the
 figures below, against the last whole sign-off run with the divider's
-schematic (``doc/datasheet_rows.rst``, four significant digits). The other
-benches and corners were
-not rerun.
+schematic (commit e149358, four significant digits). The whole ``.ci/run``
+of commit a134c62 then ran every bench at every corner on the drawn divider
+and filter and met every row, with divide ratios of 4.0000 at codes 0 and
+127 at tt, ss and ff (``doc/datasheet_rows.rst``).
 
 .. list-table::
    :header-rows: 1

@@ -58,7 +58,7 @@ Floorplan
 ~~~~~~~~~
 
 The macro is 163.4 x 76.3 um, 12,462 um2 (``ring_monitor_analog.area_um2``
-from ``signoff run signoff/ring_monitor_analog.toml``), against the budget of
+in the whole ``.ci/run`` of commit a134c62), against the budget of
 0.02 mm2. It uses the core's axes:
 
 - the core at the origin, x -2.2 to 78.8 um and y -19.2 to 48.1 um;
@@ -173,11 +173,17 @@ listed there, for two reasons:
   flat, so the inner nets that the disabled bench probes by hierarchy
   (``xdut.xdivider.enb`` and the rest) would no longer exist;
 - the straps carry no resistance in a capacitance-only extraction, and their
-  capacitance is small against the leaves'. The macro's own bench shows it:
-  code 0 at ss, 1.2 V and 27 C is 232.96 MHz on the extracted macro
-  (``signoff sim signoff/ring_monitor_analog.toml macro --corner ss``) and
-  232.96 MHz on the extracted core with the schematic filter and divider
-  (the ``span`` row in the last whole sign-off run).
+  capacitance is small against the leaves'. In the whole ``.ci/run`` of
+  commit a134c62, code 0 at 1.2 V and 27 C was 269.69, 232.96 and
+  311.06 MHz at tt, ss and ff on the extracted macro (``macro`` in
+  ``signoff/ring_monitor_analog.toml``) and 269.69, 232.96 and 311.06 MHz on
+  the three extracted leaves without the straps (``span`` in
+  ``signoff/ring_monitor.toml``).
+
+The macro's extraction holds 804.7 fF of wiring against 765.1 fF in the
+three leaves extracted alone (701.4, 33.0 and 30.7 fF, ``CELL.wiring_fF`` in
+the same run), so the straps and the leaves' coupling across the gaps add
+39.6 fF.
 
 The straps are therefore held by the macro's configuration alone: DRC, the
 LVS match, the LEF and its row ``macro_lowest_load``. Its planted fault

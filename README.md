@@ -26,14 +26,21 @@ the logic is SystemVerilog for sg13g2_stdcell.
 
 ## Results
 
-The whole `.ci/run`, in a fresh clone of commit e149358 with an empty HOME,
-ended with SIGNOFF PASS on both configurations in 23.5 minutes on 8 cores:
-`ring_core` (the drawn core alone: kit DRC clean, LVS match, code 0 at ss
-232.96 MHz against at least 210) and `ring_monitor` (every row of the
-specification and of the project, 33 of 33, with all three planted faults
-caught). `doc/datasheet.rst` holds every row at every corner with the place
-that each figure comes from. The main ones, all on the extracted core except
-where marked:
+The whole `.ci/run`, in a fresh clone of commit a134c62 with an empty HOME,
+ended with SIGNOFF PASS on all five configurations in 16.9 minutes on 8
+cores:
+
+| Configuration | What it holds | Result |
+|---|---|---|
+| `ring_monitor` | every row of the specification and of the project on the three extracted leaves, the model, the logic and the routed logic | 33 of 33 rows, all three planted faults caught |
+| `ring_core` | the drawn core alone: kit DRC, LVS, code 0 | 232.96 MHz at ss (>= 210), planted layout fault caught by lvs |
+| `divider` | the drawn divider driven by the drawn core at code 0, own supply and temperature | 4.000006, 4.000002, 4.000001 ring periods per clk_div period at tt, ss, ff (3.98 to 4.02) |
+| `supply_filter` | the drawn filter loaded by the disabled drawn core | time constant 0.261, 0.300, 0.225 ns at tt, ss, ff (<= 1 ns) |
+| `ring_monitor_analog` | the assembled macro with its straps, LEF, code 0 at 1.2 V, 27 C | 269.69, 232.96, 311.06 MHz at tt, ss, ff (>= 210), 12,462 um2, planted strap slip caught by lvs |
+
+`doc/datasheet.rst` holds every row at every corner. The main ones, all on
+the extracted layouts of the core, the divider and the filter except where
+marked:
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -43,17 +50,23 @@ where marked:
 | Trimmed frequency, 1.2 V, 27 C (code) | 198 to 202 MHz | 199.78 MHz (49) | 199.64 MHz (20) | 200.20 MHz (88) |
 | Largest trim step, codes 0 to 16 and coarse boundaries | <= 1.5% (stretch 1.0%) | 0.85%, no reversal | | |
 | Frequency sigma/mean, code 64, 30 samples | <= 1.0% (stretch 0.5%) | 0.36% | | |
-| Start-up after enable, worst of -40, 27, 125 C | <= 20 ns | 10.0 ns | 14.4 ns | 7.4 ns |
+| Start-up after enable, worst of -40, 27, 125 C | <= 20 ns | 10.1 ns | 14.4 ns | 7.5 ns |
 | Start-up after a 1 us supply ramp, worst of -40, 27, 125 C | <= 20 ns | 10.9 ns | 16.7 ns | 12.8 ns |
-| Count error, code 64, 16-cycle window | -1 to 1 LSB | -0.12 | 0.49 | 0.53 |
-| Analog current at the trimmed code | <= 600 uA | 100.5 uA | | |
+| Count error, code 64, 16-cycle window | -1 to 1 LSB | -0.12 | 0.49 | -0.47 |
+| Analog current at the trimmed code | <= 600 uA | 104.8 uA | | |
 | Disabled current, 1.32 V, 125 C | <= 1 uA | | | 0.288 uA |
-| Filter drop, time constant | <= 20 mV, <= 1 ns | 4.3 mV, 0.27 ns | 2.4 mV, 0.30 ns | 7.1 mV, 0.23 ns |
+| Filter drop, time constant | <= 20 mV, <= 1 ns | 4.3 mV, 0.27 ns | 2.4 mV, 0.31 ns | 7.1 mV, 0.23 ns |
 | Model against transistors, code 64 (model) | <= 2% | 0.05% | 0.56% | 0.70% |
 | Model's largest step over 127 steps (model) | <= 1.5% | 0.69%, no reversal | | |
 | Logic bench failures (RTL), unknown outputs after reset (mapped netlist) | 0 | 0, 0 | | |
 | Route violations, setup and hold slack at slow and fast (routed logic) | 0, >= 0 ns | 0; setup 5.32 / 6.82 ns, hold 0.37 / 0.13 ns | | |
 
+Against the last run with the divider and the filter as schematics (commit
+e149358), the drawn divider and filter moved the analog current at the
+trimmed code from 100.5 to 104.8 uA, the count error at ff from 0.53 to
+-0.47 LSB, the filter's time constant at ss from 0.30 to 0.31 ns and the
+start-up after enable at tt and ff from 10.0 and 7.4 ns to 10.1 and 7.5 ns.
+The other figures in the table are unchanged at the rounding shown.
 The extracted core carries 15.5 to 17.9 fF of wiring a ring node against the
 first cut's 7 fF estimate (`doc/layout.rst`). Against the first cut's
 schematic, code 0 at tt fell from 302.8 to 269.7 MHz and code 127 from 141.2
@@ -61,16 +74,18 @@ to 143.3 MHz, after the ring was resized on the drawn load
 (`doc/failures/drawn_load_slowed_code0.rst`).
 
 The crossings of process, supply, temperature and passive corners, the NAND
-skew and 300 matching samples were run once outside CI (`make crossings`)
-and met every row (`doc/crossings.rst`). The skewed corners and a 10 ns
-supply ramp were also run once outside CI for the datasheet (`make
-datasheet-runs`). `doc/cpu_time.rst` gives each bench's and each fault's
-time in the CI run.
+skew and 300 matching samples were run once outside CI (`make crossings`),
+with the divider and the filter still schematics, and met every row
+(`doc/crossings.rst`). They were not rerun on the drawn divider and filter.
+The skewed corners and a 10 ns supply ramp were also run once outside CI for
+the datasheet (`make datasheet-runs`), also before the divider and filter
+were drawn. `doc/cpu_time.rst` gives each bench's and each fault's time in
+the CI run.
 
-Sign-off's own table calls the transistor figures "on the schematic",
-because the divider and the supply filter were schematics when they were
-run; the ring core in them is the extracted netlist. Every bench now
-simulates the three drawn leaves' extracted netlists (`doc/layout.rst`).
+Sign-off's own table calls the transistor figures of `ring_monitor` "on the
+schematic", because its benches include the analog top's schematic,
+`analog/ring_monitor_analog.sp`. Each of the three leaves in it is the
+extracted netlist of its layout (`doc/layout.rst`).
 
 ## Set-up
 
