@@ -71,8 +71,8 @@ Analog macro
 ------------
 
 ``ring_monitor_analog`` is 163.4 x 76.3 um, 12,462 um2
-(``ring_monitor_analog.area_um2`` in ``signoff run
-signoff/ring_monitor_analog.toml``). Its LEF (class BLOCK, pins and
+(``ring_monitor_analog.area_um2`` in the whole ``.ci/run`` of commit
+a134c62). Its LEF (class BLOCK, pins and
 obstructions) is written by Magic with the GDS. The signal pins face the
 logic on the left edge. The supplies are wide Metal1 pins, VDD on the top
 edge over the feed to the filter and VSS along the bottom edge.

@@ -60,7 +60,8 @@ the NMOS row and en over the ground rail, so that neither takes a channel
 track. The narrow NMOS (0.15 and 0.2 um) are drawn by the generator as
 dogbones, and ``layout/primitives.tcl`` places them by the dogbone's corner.
 
-The cell is 39.66 x 6.00 um (x from -2.2 to 37.46, y from 0 to 6.0), 238 um2.
+The cell is 39.66 x 6.00 um (x from -2.2 to 37.46, y from 0 to 6.0), 238 um2
+(``divider.area_um2`` in the ``.ci/run`` of commit a134c62).
 Its x origin is the core's, so clk lies directly under the core's tap pin at
 x = 33.26 when the two share it. The row then starts near x = 8.9, and left of
 it only the rails, en and clk_div run to the left edge, where the core has its

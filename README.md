@@ -154,7 +154,8 @@ starts, but code and done mean nothing until one window period has passed.
 ## Analog macro
 
 The analog blocks form one drawn macro, `ring_monitor_analog`, of 163.4 x
-76.3 um (12,462 um2, `signoff run signoff/ring_monitor_analog.toml`), with
+76.3 um (12,462 um2, `ring_monitor_analog.area_um2` in the `.ci/run` of
+commit a134c62), with
 its LEF in `build/layout/ring_monitor_analog.lef` after `make layout`. The
 core sits at the left, the divider under it and the supply filter's four
 plates to its right. The signal pins face the logic on the left edge, and the
