@@ -32,18 +32,7 @@ module ring_model_bench #(
     realtime     first_edge_ns;
     realtime     last_edge_ns;
 
-    ring_monitor_logic logic_under_test (
-        .ref_clk     (ref_clk),
-        .clk_div     (clk_div),
-        .en          (en),
-        .win_long    (win_long),
-        .coarse      (coarse),
-        .fine        (fine),
-        .trim_coarse (trim_coarse),
-        .trim_fine   (trim_fine),
-        .code        (code),
-        .done        (done)
-    );
+    ring_monitor_logic logic_under_test (.*);
 
     ring_model #(
         .BASE_PERIOD_S     (BASE_PERIOD_S),

@@ -26,18 +26,7 @@ module ring_monitor_cosim (
 
     assign {win_long, fine, coarse, en, clk_div, ref_clk} = digital_in;
 
-    ring_monitor_logic dut (
-        .ref_clk     (ref_clk),
-        .clk_div     (clk_div),
-        .en          (en),
-        .win_long    (win_long),
-        .coarse      (coarse),
-        .fine        (fine),
-        .trim_coarse (trim_coarse),
-        .trim_fine   (trim_fine),
-        .code        (code),
-        .done        (done)
-    );
+    ring_monitor_logic dut (.*);
 
     assign status_out = {dut.window, done, code};
     assign trim_out   = {trim_fine, trim_coarse};

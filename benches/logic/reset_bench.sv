@@ -30,18 +30,7 @@ module reset_bench;
         .clk_div      (clk_div)
     );
 
-    ring_monitor_logic dut (
-        .ref_clk     (ref_clk),
-        .clk_div     (clk_div),
-        .en          (en),
-        .win_long    (win_long),
-        .coarse      (coarse),
-        .fine        (fine),
-        .trim_coarse (trim_coarse),
-        .trim_fine   (trim_fine),
-        .code        (code),
-        .done        (done)
-    );
+    ring_monitor_logic dut (.*);
 
     always #(REF_PERIOD_NS / 2.0) ref_clk = ~ref_clk;
 
