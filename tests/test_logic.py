@@ -185,7 +185,7 @@ class ResetBenchTest(unittest.TestCase):
 
     def test_done_never_rises(self):
         with tempfile.TemporaryDirectory() as folder:
-            with self.assertRaises(logic.BenchError):
+            with self.assertRaisesRegex(logic.BenchError, "done never rose"):
                 logic.simulate_reset(pathlib.Path(folder), CASES / "logic_reset_never_done.v")
 
     def test_missing_netlist(self):

@@ -1,15 +1,5 @@
 // Reset test case: code[1:0] come from flops without a reset that hold their own value.
-module ring_monitor_logic (ref_clk, clk_div, en, win_long, coarse, fine, trim_coarse, trim_fine, code, done);
-  input ref_clk;
-  input clk_div;
-  input en;
-  input win_long;
-  input [2:0] coarse;
-  input [3:0] fine;
-  output [6:0] trim_coarse;
-  output [14:0] trim_fine;
-  output [15:0] code;
-  output done;
+`include "tests/cases/logic_reset_ports.vh"
   wire zero;
   wire one;
   wire [1:0] held;
