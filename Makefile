@@ -10,6 +10,15 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all rtl synth layout figures test signoff stage-delay divider-loads datasheet $(BENCHES)
 
+# ENVIRONMENT
+# A recipe that needs one of these variables stops with the variable's name
+# when it is unset, instead of running a command with an empty path.
+PDK_ROOT_HOLDS := the folder that holds ihp-sg13g2
+PYTHON_EXE_HOLDS := a Python interpreter with the klayout module
+FLOW_HOME_HOLDS := the flow folder of OpenROAD-flow-scripts
+
+need = $(if $(strip $($(1))),,$(error $(1) is not set. Set it to $($(1)_HOLDS)))
+
 all: rtl layout
 
 # LOGIC
@@ -38,6 +47,7 @@ MACRO := build/layout/ring_monitor_analog
 layout: $(LAYOUTS) $(MACRO).gds
 
 define magic_run
+	$(call need,PDK_ROOT)
 	rm -rf build/layout/$(1)
 	mkdir -p build/layout/$(1)
 	cd build/layout/$(1) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$(1).tcl < /dev/null > magic.log 2>&1 \
@@ -53,6 +63,7 @@ build/layout/%.gds: layout/%.tcl layout/primitives.tcl
 # reader, which LVS uses, finds no resistor. It is added before the GDS
 # leaves its folder.
 build/layout/supply_filter.gds: layout/supply_filter.tcl layout/primitives.tcl layout/extblock.py
+	$(call need,PYTHON_EXE)
 	$(call magic_run,supply_filter)
 	$(PYTHON_EXE) layout/extblock.py build/layout/supply_filter/supply_filter.gds \
 		build/layout/supply_filter/supply_filter.gds
@@ -66,6 +77,8 @@ $(MACRO).gds: layout/ring_monitor_analog.tcl layout/primitives.tcl $(LAYOUTS)
 	mv $(MACRO)/ring_monitor_analog.gds $@
 
 figures: $(LAYOUTS) $(MACRO).gds
+	$(call need,PYTHON_EXE)
+	$(call need,PDK_ROOT)
 	$(PYTHON_EXE) layout/render.py build/layout/ring_core.gds doc/figures/ring_core.png
 	$(PYTHON_EXE) layout/render.py build/layout/divider.gds doc/figures/divider.png 800
 	$(PYTHON_EXE) layout/render.py build/layout/supply_filter.gds doc/figures/supply_filter.png 600
@@ -90,6 +103,7 @@ model: rtl layout
 
 # DESIGN RUNS
 stage-delay:
+	$(call need,PDK_ROOT)
 	mkdir -p build/design
 	printf '%s\n' 'set num_threads=1' \
 		"setcs sourcepath = ( \$$sourcepath $(MODELS) )" \
@@ -106,6 +120,7 @@ build/extracted/divider.spice: build/layout/divider.gds
 	signoff extract signoff/divider.toml divider
 
 divider-loads: build/extracted/divider.spice
+	$(call need,PDK_ROOT)
 	for state in $(DIVIDER_STATES); do \
 		folder=build/design/divider_loads/$${state%%:*}; \
 		mkdir -p $$folder; \
@@ -213,14 +228,18 @@ $(DATASHEET_RUNS)/ramp_10ns_%.status:
 .PHONY: flow flow-figure
 
 flow:
+	$(call need,FLOW_HOME)
 	flow/run.sh
 
 FLOW_GDS := build/flow/results/ihp-sg13g2/ring_monitor_logic/base/6_final.gds
 
 $(FLOW_GDS):
+	$(call need,FLOW_HOME)
 	flow/run.sh
 
 flow-figure: $(FLOW_GDS)
+	$(call need,PYTHON_EXE)
+	$(call need,PDK_ROOT)
 	$(PYTHON_EXE) layout/render.py $(FLOW_GDS) doc/figures/ring_monitor_logic.png 480
 
 # LOGIC BENCHES
