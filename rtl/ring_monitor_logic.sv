@@ -13,10 +13,10 @@ module ring_monitor_logic (
 );
 
     logic ref_clk_gated;
-    logic ref_reset_n;
+    (* bench_role = "reference_reset" *) logic ref_reset_n;
     logic ring_reset_n;
     logic long_select;
-    logic window;
+    (* bench_role = "window" *) logic window;
     logic [15:0] hold_count;
     logic ready_toggle;
 

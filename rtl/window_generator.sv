@@ -16,7 +16,7 @@ module window_generator (
     localparam logic [12:0] START_COUNT = GAP_LAST - 13'd2;
 
     logic [12:0] count;
-    logic        long_window;
+    (* bench_role = "long_window" *) logic long_window;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin

@@ -6,11 +6,14 @@ import re
 import subprocess
 import sys
 
+import flop_list
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
 BENCH = pathlib.Path("benches/logic/logic_bench.sv")
 RESET_BENCH = pathlib.Path("benches/logic/reset_bench.sv")
 RING_CLOCK = pathlib.Path("model/ring_clock.sv")
 TOP = "ring_monitor_logic"
+FLOP_INCLUDE = "random_start_flops.svh"
 
 CASES = [
     "trim_decode",
@@ -240,6 +243,33 @@ def judge_quiet(dump, quiet_cycles, running=RUNNING):
     return len(toggled), len(toggles), detail
 
 
+# RANDOM START FLOPS
+# The netlist is elaborated here from the RTL of this run, not taken from
+# build/synth, which a fault run copies from a build made before its patch.
+# Synthesis merges a register's output with the ports it drives, so the names
+# are read before opt_clean and the roles after it.
+def flop_include(folder):
+    elaborated = folder / "{}_elaborated.json".format(TOP)
+    merged = folder / "{}_merged.json".format(TOP)
+    include = folder / FLOP_INCLUDE
+    for stale in (elaborated, merged, include):
+        if stale.exists():
+            stale.unlink()
+    script = "; ".join([
+        "read_slang {} --top {}".format(" ".join(rtl_sources()), TOP),
+        "proc",
+        "write_json {}".format(elaborated),
+        "opt_clean",
+        "write_json {}".format(merged),
+    ])
+    run_tool(["yosys", "-p", script], folder / "yosys_flops.log")
+    try:
+        listed, flop_bits, found = flop_list.write_include(elaborated, merged, include)
+    except flop_list.FlopListError as error:
+        raise BenchError("random start flops: {}".format(error))
+    return listed, flop_bits, found
+
+
 # COMMANDS
 def bench(folder):
     image = folder / "logic_bench.vvp"
@@ -249,7 +279,8 @@ def bench(folder):
         if stale.exists():
             stale.unlink()
 
-    run_tool(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image),
+    flop_include(folder)
+    run_tool(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(folder), "-o", str(image),
               str(BENCH), str(RING_CLOCK)] + rtl_sources(),
              folder / "iverilog.log")
     run_tool(["vvp", "-n", str(image), "+dump={}".format(dump)], log)

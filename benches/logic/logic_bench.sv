@@ -97,7 +97,7 @@ module logic_bench;
         sample_cycle++;
 
         // WINDOW EDGES
-        if (dut.window === 1'b1 && window_before !== 1'b1) begin
+        if (state_window() === 1'b1 && window_before !== 1'b1) begin
             if (record_windows && window_starts.size() > 0)
                 gap_lengths.push_back(gap_cycles);
             window_open_ns = $realtime - REF_PERIOD_NS / 2.0;
@@ -114,9 +114,9 @@ module logic_bench;
                 frequency_hz = alternate_hz[alternate_index];
             end
         end
-        if (dut.window === 1'b1)
+        if (state_window() === 1'b1)
             window_cycles++;
-        if (dut.window !== 1'b1 && window_before === 1'b1) begin
+        if (state_window() !== 1'b1 && window_before === 1'b1) begin
             pending_expected = frequency_hz * window_cycles * REF_PERIOD_NS * 1.0e-9;
             code_pending = 1'b1;
             gap_cycles = 0;
@@ -128,16 +128,16 @@ module logic_bench;
                 window_lengths.push_back(window_cycles);
             end
         end
-        if (dut.window !== 1'b1)
+        if (state_window() !== 1'b1)
             gap_cycles++;
 
         // OUTPUT CHANGES
         if (watch_changes && (code !== code_before || done !== done_before)) begin
-            if (dut.window === 1'b1 || window_before === 1'b1)
+            if (state_window() === 1'b1 || window_before === 1'b1)
                 changes_in_window++;
             else
                 changes_in_gap++;
-            if (dut.window !== 1'b1 && gap_cycles > latest_landing)
+            if (state_window() !== 1'b1 && gap_cycles > latest_landing)
                 latest_landing = gap_cycles;
         end
 
@@ -147,13 +147,13 @@ module logic_bench;
         if (track_right) begin
             if (done !== 1'b1 || !within_one(code, right_expected))
                 last_wrong_cycle = sample_cycle;
-            if (dut.window === 1'b1 && window_cycles > (dut.generator.long_window ? LONG_CYCLES : SHORT_CYCLES))
+            if (state_window() === 1'b1 && window_cycles > (state_long_window() ? LONG_CYCLES : SHORT_CYCLES))
                 overlong_samples++;
-            if (dut.window !== 1'b1 && gap_cycles > GAP_CYCLES)
+            if (state_window() !== 1'b1 && gap_cycles > GAP_CYCLES)
                 overlong_samples++;
         end
 
-        window_before = dut.window;
+        window_before = state_window();
         code_before = code;
         done_before = done;
     end
@@ -446,23 +446,10 @@ module logic_bench;
         return 16'($random(random_seed) >>> 16);
     endfunction
 
-    task automatic randomize_flops;
-        dut.ref_reset_synchronizer.stages = random_bits();
-        dut.ring_reset_synchronizer.stages = random_bits();
-        dut.long_synchronizer.stages = random_bits();
-        dut.generator.window = random_bits();
-        dut.generator.count = random_bits();
-        dut.generator.long_window = random_bits();
-        dut.counter.window_synchronizer.stages = random_bits();
-        dut.counter.window_last = random_bits();
-        dut.counter.count = random_bits();
-        dut.counter.hold_count = random_bits();
-        dut.counter.ready_toggle = random_bits();
-        dut.capture.toggle_synchronizer.stages = random_bits();
-        dut.capture.toggle_last = random_bits();
-        dut.capture.code = random_bits();
-        dut.capture.done = random_bits();
-    endtask
+    // randomize_flops sets every register of the design, and the state_
+    // functions read the registers behind the nets that carry a bench_role
+    // attribute. logic.py writes both from the elaborated RTL at every run.
+    `include "random_start_flops.svh"
 
     task automatic case_random_start(input int trials);
         int  misses;
@@ -489,12 +476,12 @@ module logic_bench;
             #18.5;
             en = 1'b1;
             randomize_flops();
-            if (dut.ref_reset_synchronizer.stages[1] !== 1'b1)
+            if (state_reference_reset() !== 1'b1)
                 starts[0]++;
-            else if (dut.generator.window !== 1'b1)
+            else if (state_window() !== 1'b1)
                 starts[1]++;
             else
-                starts[dut.generator.long_window ? 3 : 2]++;
+                starts[state_long_window() ? 3 : 2]++;
             start_cycle = sample_cycle;
             gap_cycles = 0;
             window_cycles = 0;
@@ -515,8 +502,8 @@ module logic_bench;
                 overlong_trials++;
         end
         report("random_start", misses + overlong_trials, 2 * trials,
-               $sformatf(" right codes from cycle %0d at the latest against a bound of %0d, starts in reset %0d, in a gap %0d, in a short window %0d, in a long window %0d, %0d trials with a long first window, %0d with a window or gap over its length",
-                         latest_right + 1, RANDOM_BOUND, starts[0], starts[1], starts[2], starts[3],
+               $sformatf(" %0d flop bits in %0d registers set at random, right codes from cycle %0d at the latest against a bound of %0d, starts in reset %0d, in a gap %0d, in a short window %0d, in a long window %0d, %0d trials with a long first window, %0d with a window or gap over its length",
+                         RANDOM_FLOP_BITS, RANDOM_REGISTERS, latest_right + 1, RANDOM_BOUND, starts[0], starts[1], starts[2], starts[3],
                          long_first, overlong_trials));
     endtask
 
