@@ -58,6 +58,13 @@ class FlopListTest(unittest.TestCase):
         self.assertIn("function automatic logic state_reference_reset;\n"
                       "    return dut.sync.stages[0];\n", text)
 
+    def test_selection_keeps_every_flop(self):
+        selection = flop_list.flop_selection()
+        for cell in flop_list.read_top(ELABORATED)["cells"].values():
+            kept = any(item == "t:" + cell["type"] or
+                       (item.endswith("*") and cell["type"].startswith(item[2:-1])) for item in selection)
+            self.assertEqual(kept, flop_list.is_flop(cell["type"]), cell["type"])
+
     # BROKEN WAYS IN
     def test_register_names_merged(self):
         with self.assertRaisesRegex(flop_list.FlopListError, "expected one register"):

@@ -46,6 +46,12 @@ def is_flop(cell_type):
     return cell_type in FLOP_TYPES or cell_type.startswith(FINE_FLOP_PREFIXES)
 
 
+def flop_selection():
+    """Yosys selection of every flop type that is_flop accepts."""
+    return ["t:{}".format(name) for name in sorted(FLOP_TYPES)] + \
+        ["t:{}*".format(prefix) for prefix in FINE_FLOP_PREFIXES]
+
+
 def public_nets(top):
     return {name: net for name, net in top["netnames"].items() if not net.get("hide_name")}
 

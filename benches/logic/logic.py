@@ -247,7 +247,9 @@ def judge_quiet(dump, quiet_cycles, running=RUNNING):
 # The netlist is elaborated here from the RTL of this run, not taken from
 # build/synth, which a fault run copies from a build made before its patch.
 # Synthesis merges a register's output with the ports it drives, so the names
-# are read before opt_clean and the roles after it.
+# are read before opt_clean and the roles after it. The flops are kept through
+# opt_clean, because a register that nothing reads would vanish there and take
+# its role with it.
 def flop_include(folder):
     elaborated = folder / "{}_elaborated.json".format(TOP)
     merged = folder / "{}_merged.json".format(TOP)
@@ -259,6 +261,7 @@ def flop_include(folder):
         "read_slang {} --top {}".format(" ".join(rtl_sources()), TOP),
         "proc",
         "write_json {}".format(elaborated),
+        "setattr -set keep 1 {}".format(" ".join(flop_list.flop_selection())),
         "opt_clean",
         "write_json {}".format(merged),
     ])
