@@ -9,6 +9,15 @@ netlist that Yosys maps onto sg13g2_stdcell. Both run from
 and exits non-zero when a compile, a simulation or any expected output is
 missing.
 
+Every bench that holds the logic connects it by implicit named ports
+(``ring_monitor_logic dut (.*);``): the logic bench, the reset test, the model
+bench (``benches/ring_model_bench.sv``) and the co-simulation wrapper
+(``benches/cosim/ring_monitor_cosim.sv``) that the counting deck runs through
+d_cosim. The port list is therefore written in the RTL alone. A port added
+there needs a signal of the same name and width in each bench, and a bench
+that lacks one fails to compile. The compiled images of the four benches were
+the same as with the written-out port lists, except for source line numbers.
+
 Logic bench
 -----------
 
@@ -20,7 +29,7 @@ computed from the model. en rises 18.5 ns after a reference edge, so no
 clk_div edge at the bench frequencies falls exactly on one.
 
 A sampler on the falling ref_clk sees every reference-domain net settled. It
-measures each window and gap of the logic's own window net in reference
+measures each window and gap of the logic's own window register in reference
 cycles, reads each code when the next window opens, and notes in which state
 of the window every change of code or done happened. Each case prints its
 misses and its number of checks, and the script adds the quiet count from the
@@ -74,9 +83,8 @@ equality compare from ``>=`` in the window generator, because the 13-bit
 count wraps within 8192 cycles and the first right code still comes before
 8248. The case therefore also checks that no gap lasts more than 8 cycles and
 no window more than the length latched in the generator, which every state
-meets when each terminal count is a lower bound. The trials started 9 times
-in reset, 6 times in a gap, twice in a short window and 7 times in a long
-one.
+meets when each terminal count is a lower bound. The trials started 11 times
+in reset, 8 times in a gap, 4 times in a short window and once in a long one.
 
 For ``quiet_disabled`` the bench dumps every net under the design to a VCD
 file from two reference cycles after en falls. The script counts each bit
@@ -91,9 +99,72 @@ Notes on the bench:
   1 ns, as a supply ramp with en low leaves the hardware.
 - Every wait is bounded in reference cycles, and the whole bench stops with
   an error after 600000 cycles. It runs 332077.
-- The random start reads and sets internal registers by name
-  (``dut.generator.count`` and so on), so renaming them breaks the compile,
-  which fails the bench.
+- The random start reaches the registers through a list written at every
+  run, described below.
+
+Random start registers
+----------------------
+
+The random start must set every register of the design, and it reads three
+of them. ``logic.py`` elaborates the RTL of the run with Yosys (read_slang and
+proc) and writes the design as JSON before and after opt_clean.
+``benches/logic/flop_list.py`` turns the two into
+``random_start_flops.svh`` in the run folder, which the bench includes. It
+holds ``randomize_flops``, one random assignment a register in order of
+hierarchical name, and a function for each of the three registers read. The
+file is built, never committed.
+
+Before opt_clean every flop output drives its own register's net alone, so
+each flop bit must carry exactly one name. The list at 6b672d0 has 15
+registers and 77 flop bits, the same registers that the bench once named by
+hand, and the same 77 flops that synthesis maps.
+
+The three registers read cannot be found from the outputs. A first window
+after a random start that latched the long length, and a short one that runs
+past its end under an equality compare, last the same number of cycles, so
+only the latched length tells them apart. The RTL marks each with a
+``bench_role`` attribute on a net, and after opt_clean that net shares its
+bit with the register that drives it. The flops are kept through opt_clean,
+because a register that nothing reads would vanish there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Role
+     - Net with the attribute
+     - Register at 6b672d0
+     - Use
+   * - ``reference_reset``
+     - ``ref_reset_n``
+     - ``ref_reset_synchronizer.stages[1]``
+     - Start in reset
+   * - ``window``
+     - ``window``
+     - ``generator.window``
+     - Sampler, start in a gap or a window
+   * - ``long_window``
+     - ``generator.long_window``
+     - ``generator.long_window``
+     - Start in a long window, longest window allowed
+
+The list is not taken from ``build/synth/ring_monitor_logic.json``, because
+synthesis merges a register's output with the ports it drives, and because a
+fault run copies a build made before its patch.
+
+A renamed register keeps its way in. On a scratch copy with
+reset_synchronizer's ``stages``, window_generator's ``count`` and
+``long_window`` and code_capture's ``toggle_last`` renamed, the bench printed
+``failures = 0``. When the way in is lost the bench stops with an error and no
+figure: a flop bit with no name or two, a role missing, unknown or given
+twice, a role net that no register drives, a memory, or a design without
+flops. With the ``long_window`` attribute removed it stopped with "no net
+carries the role long_window". ``tests/test_flop_list.py`` covers these on a
+small hand-written netlist.
+
+The list in name order draws other random values than the hand-written order
+did, which moved the start tally and the latest right code. With the
+generated list put in the old order, the bench log was the same line for line
+as before.
 
 Reset test
 ----------
@@ -129,12 +200,12 @@ Planted fault
 ``tests/faults/window_gap_equality.patch`` makes the window generator end
 the gap on a count equal to 7 instead of at least 7. Normal operation is
 unchanged, but from a random state a gap count above 7 runs on until the
-counter wraps. On a scratch copy with the patch applied, the bench printed
-``failures = 5``, all in ``random_start`` (five trials with a gap over its
-length).
+counter wraps. On a scratch copy of 6b672d0 with the patch applied, the bench
+printed ``failures = 2``, both in ``random_start`` (two trials with a gap over
+its length).
 
-Other slips were tried on scratch copies, not kept, each caught by the case
-named.
+Other slips were tried on scratch copies of 6b672d0, not kept, each caught by
+the case named.
 
 .. list-table::
    :header-rows: 1
@@ -165,8 +236,9 @@ Results
 
 From ``signoff sim signoff/ring_monitor.toml logic --corner tt`` and
 ``signoff sim signoff/ring_monitor.toml logic_reset --corner tt`` (``make
-logic logic_reset``), with CPU time as user plus system time of the whole
-command. An earlier run of the same bench on a busier machine took 12.6 s.
+logic`` and ``make logic_reset`` at 6b672d0), with CPU time as user plus
+system time of the whole command. Earlier runs of the bench took 9.5 s and,
+on a busier machine, 12.6 s.
 
 .. list-table::
    :header-rows: 1
@@ -178,17 +250,17 @@ command. An earlier run of the same bench on a busier machine took 12.6 s.
    * - ``logic.failures``
      - 0
      - 0
-     - 9.5 s
+     - 7.7 s
    * - ``logic_reset.unknown_outputs``
      - 0
      - 0
-     - 2.4 s
+     - 1.5 s
 
 Every code in the code cases came out exactly on the prediction (12, 6144,
 100 and 51200). At 15 MHz the latest code landed on the seventh of the eight
 gap cycles, so the gap keeps one reference cycle at the slowest clk_div, and
 four cycles at 125 MHz. In ``win_long_switch`` the 24 windows were 11 long
-and 13 short. From a random start the code was right from cycle 8220 at the
+and 13 short. From a random start the code was right from cycle 8223 at the
 latest, against the bound of 8248. In the reset test the netlist gave code
 100 after its second window.
 
