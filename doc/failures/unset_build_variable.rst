@@ -20,5 +20,5 @@ Fix
 Every recipe that needs PDK_ROOT, PYTHON_EXE or FLOW_HOME now begins with a
 check that stops make with the variable's name and what it should hold.
 ``env -u PYTHON_EXE make -B build/layout/supply_filter.gds`` now stops before
-Magic runs with "Makefile:80: \*\*\* PYTHON_EXE is not set. Set it to a Python
+Magic runs with "Makefile:66: \*\*\* PYTHON_EXE is not set. Set it to a Python
 interpreter with the klayout module.  Stop."
