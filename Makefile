@@ -209,6 +209,29 @@ $(DATASHEET_RUNS)/skewed_%.status:
 $(DATASHEET_RUNS)/ramp_10ns_%.status:
 	$(call crossing,ramp_10ns_$*,$(CROSSINGS_CONFIG) startup_ramp_10ns --corner $*)
 
+# LINEARITY
+# Outside CI: every code at tt on the extracted core, one run a code, then the
+# model bench at tt, written up in doc/linearity.rst.
+LINEARITY := build/linearity
+LINEARITY_JOBS ?= 3
+LINEARITY_CODES := $(shell seq -s, 0 127)
+
+.PHONY: linearity
+
+linearity: rtl layout
+	rm -rf $(LINEARITY)
+	mkdir -p $(LINEARITY)
+	git describe --always --dirty --abbrev=12 > $(LINEARITY)/commit
+	/usr/bin/time -f '%U %S' -o $(LINEARITY)/codes.cpu \
+		signoff sim benches/linearity/linearity.toml linearity --corner tt --at code=$(LINEARITY_CODES) \
+		-j $(LINEARITY_JOBS) --out $(LINEARITY)/codes > $(LINEARITY)/codes.log 2>&1
+	/usr/bin/time -f '%U %S' -o $(LINEARITY)/model.cpu \
+		signoff sim $(CONFIG) model --corner tt -j 1 --out $(LINEARITY)/model > $(LINEARITY)/model.log 2>&1
+	$(PYTHON) benches/linearity/linearity.py --codes $(LINEARITY)/codes \
+		--law $(LINEARITY)/model/spec/model/tt/law.json --commit $(LINEARITY)/commit \
+		--codes-cpu $(LINEARITY)/codes.cpu --model-cpu $(LINEARITY)/model.cpu --jobs $(LINEARITY_JOBS) \
+		--output doc/linearity.rst
+
 # OPENROAD FLOW
 .PHONY: flow flow-figure
 

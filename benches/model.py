@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -27,9 +28,18 @@ LAST_RISE = 4
 MAX_STEP = "10p"
 STOP = "150n"
 
+# The array's load is taken with the ring stopped and every ring node held at
+# half the supply by a source that also carries a small signal. The
+# capacitance seen by the seven sources together is the load at that code.
+LOAD_POINT = (ring_law.REFERENCE_VDD, ring_law.REFERENCE_C)
+LOAD_HZ = 100e6
+CORE = "ring_core"
+PROBED_CORE = "ring_core_probed"
+RING_NODES = ["n{}".format(index) for index in range(7)]
+
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 SOURCES = ["benches/ring_model_bench.sv", "model/ring_model.sv", "model/ring_clock.sv"]
-PARAMETERS = {"base_period_s": "BASE_PERIOD_S", "code_period_s": "CODE_PERIOD_S", "alpha": "ALPHA",
+PARAMETERS = {"base_period_s": "BASE_PERIOD_S", "span_period_s": "SPAN_PERIOD_S", "alpha": "ALPHA",
               "alpha_slope_per_k": "ALPHA_SLOPE_PER_K", "vt_v": "VT_V", "vt_slope_v_per_k": "VT_SLOPE_V_PER_K"}
 AGREEMENT = 1e-9
 
@@ -104,24 +114,36 @@ def load_cell_name():
     raise BenchError("dut.inc has no Xload line")
 
 
-def write_load_cell(folder):
-    load_cell = load_cell_name()
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    cell = []
-    with open(library) as handle:
+def check_load_cell(netlist):
+    name = load_cell_name()
+    if name not in subckt_names(netlist):
+        raise BenchError("$SIGNOFF_NETLIST has no {}, the divider's load in dut.inc; list it in the bench's cell".format(
+            name))
+
+
+def probed_core(netlist):
+    """The extracted core with its ring nodes brought out as ports."""
+    lines = []
+    with open(netlist) as handle:
         for line in handle:
             match = SUBCKT.match(line)
-            if match and match.group(1).lower() == load_cell:
-                cell.append(line)
-            elif cell:
-                cell.append(line)
+            if match and match.group(1).lower() == CORE:
+                line = line.replace(match.group(1), PROBED_CORE, 1)
+            if lines or match and match.group(1).lower() == CORE:
+                lines.append(line)
                 if line.strip().lower().startswith(".ends"):
                     break
-    if not cell or not cell[-1].strip().lower().startswith(".ends"):
-        raise BenchError("{} not found in {}".format(load_cell, library))
-    path = folder / "load_cell.spice"
-    path.write_text("".join(cell))
-    return path
+    if not lines or not lines[-1].strip().lower().startswith(".ends"):
+        raise BenchError("$SIGNOFF_NETLIST holds no whole subcircuit {}".format(CORE))
+    header = 1
+    while lines[header].lstrip().startswith("+"):
+        header += 1
+    lines[header - 1] = "{} {}\n".format(lines[header - 1].rstrip("\n"), " ".join(RING_NODES))
+    words = set(" ".join(lines[header:]).split())
+    missing = [node for node in RING_NODES if node not in words]
+    if missing:
+        raise BenchError("{} has no ring node {}".format(CORE, ", ".join(missing)))
+    return "".join(lines)
 
 
 def write_spiceinit(folder):
@@ -137,7 +159,7 @@ def label(point):
     return "{:g}v_{:g}c".format(vdd, temp).replace(".", "p").replace("-", "m")
 
 
-def deck(point, codes, header, netlist, load_cell, dut):
+def deck(point, codes, header, netlist, dut):
     vdd, temp = point
     lines = [
         "model: ring frequency at {:g} V, {:g} C".format(vdd, temp),
@@ -145,15 +167,12 @@ def deck(point, codes, header, netlist, load_cell, dut):
         "",
         "* The header sets the corner's own supply and temperature. These later",
         "* lines set the point's, and every run prints both back as a check.",
-        "* KLU is used because the default solver's factor time grew twentyfold at",
-        "* -40 C on the extracted core, for the same iterations and the same result.",
-        ".option klu",
         ".temp {:g}".format(temp),
         ".param vdd={:g}".format(vdd),
         ".param code={} en_level={{vdd}}".format(codes[0]),
         ".include {}".format(netlist),
-        ".include {}".format(load_cell),
         dut.rstrip("\n"),
+        ".include {}".format(ROOT / "benches/common/conditioning.inc"),
         ".include {}".format(ROOT / "benches/common/trim_lines.inc"),
         "",
         "Vdd vdd 0 {vdd}",
@@ -179,6 +198,49 @@ def deck(point, codes, header, netlist, load_cell, dut):
     return "\n".join(lines) + "\n"
 
 
+def load_deck(header, probed):
+    vdd, temp = LOAD_POINT
+    lines = [
+        "model: ring load at every code, {:g} V, {:g} C".format(vdd, temp),
+        ".include {}".format(header),
+        ".temp {:g}".format(temp),
+        ".param vdd={:g}".format(vdd),
+        ".param code=0",
+        ".include {}".format(probed),
+        ".include {}".format(ROOT / "benches/common/conditioning.inc"),
+        ".include {}".format(ROOT / "benches/common/trim_lines.inc"),
+        "",
+        "Xcore en c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 tap vdd vdd vss",
+        "+ {} {}".format(" ".join(RING_NODES), PROBED_CORE),
+        "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        "Ven en 0 0",
+        "Btemperature temperature 0 V=temper",
+    ]
+    lines += ["Vnode{0} {1} 0 dc {{vdd/2}} ac 1".format(index, node) for index, node in enumerate(RING_NODES)]
+    current = "+".join("i(vnode{})".format(index) for index in range(len(RING_NODES)))
+    lines += [
+        "",
+        ".control",
+        "op",
+        "let supply_load = v(vdd)",
+        "let temperature_load = v(temperature)",
+        "print supply_load temperature_load",
+        "destroy all",
+    ]
+    for code in range(ring_law.CODE_COUNT):
+        lines += [
+            "alterparam code = {}".format(code),
+            "reset",
+            "ac lin 1 {0:g} {0:g}".format(LOAD_HZ),
+            "let c_code{}_ff = -imag({})/(2*pi*{:g})*1e15".format(code, current, LOAD_HZ),
+            "print c_code{}_ff".format(code),
+            "destroy all",
+        ]
+    lines += ["rusage time", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 # TRANSISTOR RUNS
 def printed(text, names):
     values = {}
@@ -191,10 +253,9 @@ def printed(text, names):
     return values
 
 
-def run_point(folder, point, codes, header, netlist, load_cell, dut, log):
-    name = "point_" + label(point)
+def ngspice(folder, name, text):
     deck_path = folder / (name + ".sp")
-    deck_path.write_text(deck(point, codes, header, netlist, load_cell, dut))
+    deck_path.write_text(text)
     result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, universal_newlines=True)
     (folder / (name + ".log")).write_text(result.stdout)
@@ -203,32 +264,71 @@ def run_point(folder, point, codes, header, netlist, load_cell, dut, log):
     errors = [line for line in result.stdout.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)]
     if errors:
         raise BenchError("{}: {}".format(deck_path.name, errors[0].strip()))
+    return result.stdout
+
+
+def check_point(values, name, suffix, point):
+    for quantity, expected in (("supply", point[0]), ("temperature", point[1])):
+        key = "{}_{}".format(quantity, suffix)
+        if key not in values:
+            raise BenchError("{}: {} not printed".format(name, key))
+        if abs(values[key] - expected) > 1e-6:
+            raise BenchError("{}: {} is {:g}, not {:g}".format(name, key, values[key], expected))
+
+
+def run_point(folder, point, codes, header, netlist, dut, log):
+    name = "point_" + label(point)
+    text = ngspice(folder, name, deck(point, codes, header, netlist, dut))
     names = {"{}_code{}".format(quantity, code) for quantity in ("supply", "temperature") for code in codes}
     names |= {"f_code{}_mhz".format(code) for code in codes}
-    values = printed(result.stdout, names)
+    values = printed(text, names)
     frequencies = {}
     for code in codes:
-        for quantity, expected in (("supply", point[0]), ("temperature", point[1])):
-            key = "{}_code{}".format(quantity, code)
-            if key not in values:
-                raise BenchError("{}: {} not printed".format(deck_path.name, key))
-            if abs(values[key] - expected) > 1e-6:
-                raise BenchError("{}: {} is {:g}, not {:g}".format(deck_path.name, key, values[key], expected))
+        check_point(values, name, "code{}".format(code), point)
         key = "f_code{}_mhz".format(code)
         if key not in values or not values[key] > 0:
-            raise BenchError("{}: no frequency at code {}".format(deck_path.name, code))
+            raise BenchError("{}: no frequency at code {}".format(name, code))
         frequencies[code] = values[key] * 1e6
         log("transistors  {:5.3f} V {:6.1f} C  code {:3d}  {:.6f} MHz".format(
             point[0], point[1], code, frequencies[code] * 1e-6))
     return frequencies
 
 
+def run_loads(folder, header, netlist, log):
+    probed = folder / (PROBED_CORE + ".spice")
+    probed.write_text(probed_core(netlist))
+    name = "load_" + label(LOAD_POINT)
+    text = ngspice(folder, name, load_deck(header, probed))
+    names = {"supply_load", "temperature_load"} | {"c_code{}_ff".format(code) for code in range(ring_law.CODE_COUNT)}
+    values = printed(text, names)
+    check_point(values, name, "load", LOAD_POINT)
+    capacitances = []
+    for code in range(ring_law.CODE_COUNT):
+        key = "c_code{}_ff".format(code)
+        if key not in values or not (math.isfinite(values[key]) and values[key] > 0):
+            raise BenchError("{}: no load at code {}".format(name, code))
+        capacitances.append(values[key])
+    log("load         {:5.3f} V {:6.1f} C  codes 0, 64, 127  {:.4f} {:.4f} {:.4f} fF".format(
+        LOAD_POINT[0], LOAD_POINT[1], capacitances[0], capacitances[64], capacitances[127]))
+    return capacitances
+
+
 # MODEL RUNS
-def compile_model(folder, params):
+def write_loads(folder, capacitances, loads):
+    with open(folder / "ring_load.csv", "w") as handle:
+        handle.write(",".join(ring_law.LOAD_COLUMNS) + "\n")
+        handle.writelines("{},{!r}\n".format(code, value) for code, value in enumerate(capacitances))
+    path = folder / "ring_load.txt"
+    path.write_text("".join("{} {!r}\n".format(code, value) for code, value in enumerate(loads)))
+    return path
+
+
+def compile_model(folder, params, load_file):
     output = folder / "ring_model_bench.vvp"
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "ring_model_bench", "-o", str(output)]
     for key, parameter in PARAMETERS.items():
         command += ["-P", "ring_model_bench.{}={!r}".format(parameter, float(params[key]))]
+    command += ["-P", 'ring_model_bench.LOAD_FILE="{}"'.format(load_file)]
     command += [str(ROOT / source) for source in SOURCES]
     command += sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
@@ -249,7 +349,7 @@ def simulate(folder, program, name, plusargs):
     return result.stdout
 
 
-def sweep(folder, program, point, params, log):
+def sweep(folder, program, point, params, loads, log):
     name = "sweep_" + label(point)
     text = simulate(folder, program, name, {"mode": "sweep", "vdd": repr(point[0]), "temp": repr(point[1])})
     frequencies = []
@@ -264,7 +364,7 @@ def sweep(folder, program, point, params, log):
             raise BenchError("{}: code {} reached the model as {}".format(name, code, decoded))
         if not (math.isfinite(value) and value > 0):
             raise BenchError("{}: no frequency at code {}".format(name, code))
-        law = ring_law.frequency(params, code, point[0], point[1])
+        law = ring_law.frequency(params, loads, code, point[0], point[1])
         if abs(value / law - 1) > AGREEMENT:
             raise BenchError("{}: the model gives {:.9g} Hz at code {}, the fitted law {:.9g} Hz".format(
                 name, value, code, law))
@@ -313,6 +413,8 @@ def main():
     log = Log(folder / "model.log")
     if INTERIOR in FIT_POINTS:
         raise BenchError("the interior point is a fitting point")
+    if CHECK_CODE in ring_law.CODES:
+        raise BenchError("code {} is a fitting code".format(CHECK_CODE))
 
     # TRANSISTORS
     runs = {}
@@ -321,12 +423,15 @@ def main():
     for point in (own, INTERIOR):
         runs.setdefault(point, []).append(CHECK_CODE)
     write_spiceinit(folder)
-    load_cell = write_load_cell(folder)
+    check_load_cell(netlist)
     dut = dut_lines(netlist)
     measured = {}
     for point, codes in runs.items():
-        for code, value in run_point(folder, point, codes, header, netlist, load_cell, dut, log).items():
+        for code, value in run_point(folder, point, codes, header, netlist, dut, log).items():
             measured[point + (code,)] = value
+
+    # ARRAY LOAD
+    capacitances = run_loads(folder, header, netlist, log)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     log("ngspice CPU time {:.1f} s".format(usage.ru_utime + usage.ru_stime))
 
@@ -340,14 +445,17 @@ def main():
     params, quality = ring_law.fit(ring_law.read_points(fit_path))
     for key in ring_law.NAMES:
         log("fit {} {!r}".format(key, params[key]))
-    log("fit worst period error {:.3g}, conditioning {:.3g}, {} periods".format(
-        quality["worst_period_error"], quality["conditioning"], quality["periods"]))
+    log("fit worst period error {:.3g} fitted, {:.3g} through the reference, conditioning {:.3g}, {} periods".format(
+        quality["fitted_period_error"], quality["worst_period_error"], quality["conditioning"], quality["periods"]))
+    loads = ring_law.load_fractions(capacitances)
+    load_file = write_loads(folder, capacitances, loads)
+    (folder / "law.json").write_text(json.dumps({"params": params, "capacitance_ff": capacitances}, indent=1) + "\n")
 
     # MODEL
-    program = compile_model(folder, params)
-    own_sweep = sweep(folder, program, own, params, log)
-    interior_sweep = sweep(folder, program, INTERIOR, params, log)
-    trim_sweep = sweep(folder, program, TRIM_POINT, params, log)
+    program = compile_model(folder, params, load_file)
+    own_sweep = sweep(folder, program, own, params, loads, log)
+    interior_sweep = sweep(folder, program, INTERIOR, params, loads, log)
+    trim_sweep = sweep(folder, program, TRIM_POINT, params, loads, log)
     trim_code = min(range(128), key=lambda code: abs(trim_sweep[code] - TRIM_TARGET_HZ))
     long_code, long_error = long_window(folder, program, TRIM_POINT, trim_code, log)
     max_step, reversals = steps(own_sweep)

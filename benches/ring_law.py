@@ -6,8 +6,10 @@ import numpy
 REFERENCE_VDD = 1.2
 REFERENCE_C = 27.0
 CODES = (0, 127)
-NAMES = ("base_period_s", "code_period_s", "alpha", "alpha_slope_per_k", "vt_v", "vt_slope_v_per_k")
+CODE_COUNT = 128
+NAMES = ("base_period_s", "span_period_s", "alpha", "alpha_slope_per_k", "vt_v", "vt_slope_v_per_k")
 COLUMNS = ("vdd", "temp", "code", "frequency_hz")
+LOAD_COLUMNS = ("code", "capacitance_ff")
 
 
 class FitError(Exception):
@@ -15,7 +17,8 @@ class FitError(Exception):
 
 
 # LAW
-# period = scale(V, T) * (base_period_s + code * code_period_s)
+# period = scale(V, T) * (base_period_s + span_period_s * load(code))
+# load   = (C(code) - C(0)) / (C(127) - C(0))
 # scale  = (V / 1.2) * drive(1.2, 27) / drive(V, T)
 # drive  = (V - Vt(T)) ** alpha(T)
 def threshold(params, temp):
@@ -37,9 +40,47 @@ def delay_scale(params, vdd, temp):
     return vdd / REFERENCE_VDD * drive(params, REFERENCE_VDD, REFERENCE_C) / drive(params, vdd, temp)
 
 
-def frequency(params, code, vdd, temp):
+def frequency(params, loads, code, vdd, temp):
     scale = delay_scale(params, vdd, temp)
-    return 1.0 / (scale * (params["base_period_s"] + code * params["code_period_s"]))
+    return 1.0 / (scale * (params["base_period_s"] + params["span_period_s"] * loads[code]))
+
+
+# LOADS
+def read_loads(path):
+    """The array's capacitance at every code, in code order."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except OSError as error:
+        raise FitError("cannot read {}: {}".format(path, error.strerror))
+    if not rows or tuple(cell.strip() for cell in rows[0]) != LOAD_COLUMNS:
+        raise FitError("{}: the first line must be {}".format(path, ",".join(LOAD_COLUMNS)))
+    capacitances = []
+    for number, row in enumerate(rows[1:], start=2):
+        if not row:
+            continue
+        if len(row) != len(LOAD_COLUMNS):
+            raise FitError("{} line {}: {} fields, {} expected".format(path, number, len(row), len(LOAD_COLUMNS)))
+        try:
+            code, value = int(row[0]), float(row[1])
+        except ValueError:
+            raise FitError("{} line {}: not a code and a number: {}".format(path, number, ",".join(row)))
+        if code != len(capacitances):
+            raise FitError("{} line {}: code {} where {} is due".format(path, number, code, len(capacitances)))
+        capacitances.append(value)
+    return capacitances
+
+
+def load_fractions(capacitances):
+    """Each code's load as a share of the span from code 0 to code 127."""
+    if len(capacitances) != CODE_COUNT:
+        raise FitError("{} loads, {} expected".format(len(capacitances), CODE_COUNT))
+    if not all(math.isfinite(value) and value > 0 for value in capacitances):
+        raise FitError("a load is not a positive finite capacitance")
+    span = capacitances[-1] - capacitances[0]
+    if not span > 0:
+        raise FitError("code 127 loads the ring no more than code 0")
+    return [(value - capacitances[0]) / span for value in capacitances]
 
 
 # POINTS
@@ -94,10 +135,11 @@ def periods(points):
 # FIT
 # Residuals are logarithms of the period, so every point weighs by its
 # relative error. The unknowns are the logarithms of the two periods at the
-# reference, then alpha, its slope, the threshold and its slope.
+# reference, then alpha, its slope, the threshold and its slope. The fitting
+# codes are the ends of the load, 0 and 1, so the fit needs no load table.
 def residuals(unknowns, observed):
-    log_base, log_code, alpha, alpha_slope, vt, vt_slope = unknowns
-    base, step = math.exp(log_base), math.exp(log_code)
+    log_base, log_span, alpha, alpha_slope, vt, vt_slope = unknowns
+    base, span = math.exp(log_base), math.exp(log_span)
     reference = REFERENCE_VDD - vt
     if reference <= 0:
         return None, None
@@ -109,11 +151,12 @@ def residuals(unknowns, observed):
         if overdrive <= 0:
             return None, None
         power = alpha + alpha_slope * offset
-        loaded = base + code * step
+        load = CODES.index(code)
+        loaded = base + load * span
         model = (math.log(vdd / REFERENCE_VDD) + alpha * math.log(reference) - power * math.log(overdrive)
                  + math.log(loaded))
         values.append(model - math.log(period))
-        rows.append([base / loaded, code * step / loaded, math.log(reference) - math.log(overdrive),
+        rows.append([base / loaded, load * span / loaded, math.log(reference) - math.log(overdrive),
                      -offset * math.log(overdrive), power / overdrive - alpha / reference,
                      power * offset / overdrive])
     return numpy.array(values), numpy.array(rows)
@@ -124,8 +167,8 @@ def start(observed):
     delays = []
     for index in range(0, len(observed), 2):
         vdd, temp, _, base = observed[index]
-        step = (observed[index + 1][3] - base) / (CODES[1] - CODES[0])
-        delays += [(vdd, temp, 0, math.log(base)), (vdd, temp, 1, math.log(step))]
+        span = observed[index + 1][3] - base
+        delays += [(vdd, temp, 0, math.log(base)), (vdd, temp, 1, math.log(span))]
     best = None
     lowest = min(vdd for vdd, _, _, _ in observed)
     for vt in numpy.linspace(-0.5, 0.9 * lowest, 60):
@@ -190,8 +233,17 @@ def fit(points, iterations=500):
     if conditioning < 1e-9:
         raise FitError("the points do not fix the law (smallest singular value ratio {:.3g})".format(conditioning))
 
-    log_base, log_code, alpha, alpha_slope, vt, vt_slope = (float(value) for value in unknowns)
-    params = {"base_period_s": math.exp(log_base), "code_period_s": math.exp(log_code), "alpha": alpha,
-              "alpha_slope_per_k": alpha_slope, "vt_v": vt, "vt_slope_v_per_k": vt_slope}
-    worst = max(abs(math.expm1(value)) for value in values)
-    return params, {"worst_period_error": worst, "conditioning": conditioning, "periods": len(observed)}
+    # ANCHOR
+    # The fitted drive law keeps its four numbers, and the two periods at the
+    # reference are taken as measured, so the law passes through both.
+    _, _, alpha, alpha_slope, vt, vt_slope = (float(value) for value in unknowns)
+    reference = {code: period for vdd, temp, code, period in observed if (vdd, temp) == (REFERENCE_VDD, REFERENCE_C)}
+    if len(reference) != len(CODES):
+        raise FitError("no periods at the reference, {:g} V and {:g} C".format(REFERENCE_VDD, REFERENCE_C))
+    params = {"base_period_s": reference[CODES[0]], "span_period_s": reference[CODES[1]] - reference[CODES[0]],
+              "alpha": alpha, "alpha_slope_per_k": alpha_slope, "vt_v": vt, "vt_slope_v_per_k": vt_slope}
+    fitted = max(abs(math.expm1(value)) for value in values)
+    ends = {CODES[0]: 0.0, CODES[1]: 1.0}
+    anchored = max(abs(frequency(params, ends, code, vdd, temp) * period - 1) for vdd, temp, code, period in observed)
+    return params, {"fitted_period_error": fitted, "worst_period_error": anchored, "conditioning": conditioning,
+                    "periods": len(observed)}

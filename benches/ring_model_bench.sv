@@ -2,12 +2,13 @@
 `timescale 1ns / 1fs
 
 module ring_model_bench #(
-    parameter real BASE_PERIOD_S     = 0.0,
-    parameter real CODE_PERIOD_S     = 0.0,
-    parameter real ALPHA             = 0.0,
-    parameter real ALPHA_SLOPE_PER_K = 0.0,
-    parameter real VT_V              = 0.0,
-    parameter real VT_SLOPE_V_PER_K  = 0.0
+    parameter real   BASE_PERIOD_S     = 0.0,
+    parameter real   SPAN_PERIOD_S     = 0.0,
+    parameter real   ALPHA             = 0.0,
+    parameter real   ALPHA_SLOPE_PER_K = 0.0,
+    parameter real   VT_V              = 0.0,
+    parameter real   VT_SLOPE_V_PER_K  = 0.0,
+    parameter        LOAD_FILE         = ""
 );
 
     localparam realtime REFERENCE_HALF_NS = 25.0;   // 20 MHz
@@ -47,11 +48,12 @@ module ring_model_bench #(
 
     ring_model #(
         .BASE_PERIOD_S     (BASE_PERIOD_S),
-        .CODE_PERIOD_S     (CODE_PERIOD_S),
+        .SPAN_PERIOD_S     (SPAN_PERIOD_S),
         .ALPHA             (ALPHA),
         .ALPHA_SLOPE_PER_K (ALPHA_SLOPE_PER_K),
         .VT_V              (VT_V),
-        .VT_SLOPE_V_PER_K  (VT_SLOPE_V_PER_K)
+        .VT_SLOPE_V_PER_K  (VT_SLOPE_V_PER_K),
+        .LOAD_FILE         (LOAD_FILE)
     ) ring (
         .en           (en),
         .trim_coarse  (trim_coarse),

@@ -174,5 +174,4 @@ run folder, ss, 1.08 V, -40 C, one thread):
      - 243 s
      - 12.7200
 
-The model bench uses ngspice's KLU solver instead, which removes the same
-cost there (``doc/model.rst``).
+The model bench's decks include the same file (``doc/model.rst``).

@@ -2,12 +2,13 @@
 `timescale 1ns / 1fs
 
 module ring_model #(
-    parameter real BASE_PERIOD_S     = 0.0,  // code 0 period, 1.2 V, 27 C
-    parameter real CODE_PERIOD_S     = 0.0,  // period added by one trim unit, 1.2 V, 27 C
-    parameter real ALPHA             = 0.0,  // drive exponent at 27 C
-    parameter real ALPHA_SLOPE_PER_K = 0.0,
-    parameter real VT_V              = 0.0,  // threshold at 27 C
-    parameter real VT_SLOPE_V_PER_K  = 0.0
+    parameter real   BASE_PERIOD_S     = 0.0,  // code 0 period, 1.2 V, 27 C
+    parameter real   SPAN_PERIOD_S     = 0.0,  // code 127 less code 0 period, 1.2 V, 27 C
+    parameter real   ALPHA             = 0.0,  // drive exponent at 27 C
+    parameter real   ALPHA_SLOPE_PER_K = 0.0,
+    parameter real   VT_V              = 0.0,  // threshold at 27 C
+    parameter real   VT_SLOPE_V_PER_K  = 0.0,
+    parameter        LOAD_FILE         = ""    // array load of every code, 0 at code 0 and 1 at code 127
 ) (
     input  logic        en,
     input  logic [6:0]  trim_coarse,
@@ -20,13 +21,32 @@ module ring_model #(
 
     localparam real REFERENCE_VDD = 1.2;
     localparam real REFERENCE_C   = 27.0;
+    localparam int  CODES         = 128;
 
-    int  code;
-    real scale;
-    real divided_hz;
+    real  load [0:CODES-1];
+    logic loaded = 1'b0;
+    int   code;
+    real  scale;
+    real  divided_hz;
+
+    // LOAD TABLE
+    // One line a code, "code load", in code order.
+    initial begin : read_loads
+        int file;
+        int index;
+        file = $fopen(LOAD_FILE, "r");
+        if (file == 0)
+            $fatal(1, "ring_model: cannot open load file '%s'", LOAD_FILE);
+        for (int line = 0; line < CODES; line++) begin
+            if ($fscanf(file, "%d %f\n", index, load[line]) != 2 || index != line)
+                $fatal(1, "ring_model: %s has no load for code %0d", LOAD_FILE, line);
+        end
+        $fclose(file);
+        loaded = 1'b1;
+    end
 
     // LAW
-    // period = scale(V, T) * (BASE_PERIOD_S + code * CODE_PERIOD_S)
+    // period = scale(V, T) * (BASE_PERIOD_S + SPAN_PERIOD_S * load(code))
     // scale  = (V / 1.2) * drive(1.2, 27) / drive(V, T)
     // drive  = (V - Vt(T)) ** alpha(T)
     function automatic real threshold(input real temp);
@@ -42,12 +62,13 @@ module ring_model #(
     endfunction
 
     // A supply at or below the threshold gives no frequency, and ring_clock
-    // stops the simulation if the ring is enabled there.
-    always @* begin
+    // stops the simulation if the ring is enabled there. The load table is
+    // complete before loaded rises, so the table itself is no trigger.
+    always @(trim_coarse, trim_fine, vdd, temp_c, loaded) begin
         code = 16 * $countones(trim_coarse) + $countones(trim_fine);
-        if (vdd > threshold(temp_c) && BASE_PERIOD_S > 0.0 && CODE_PERIOD_S >= 0.0) begin
+        if (loaded && vdd > threshold(temp_c) && BASE_PERIOD_S > 0.0 && SPAN_PERIOD_S >= 0.0) begin
             scale        = vdd / REFERENCE_VDD * drive(REFERENCE_VDD, REFERENCE_C) / drive(vdd, temp_c);
-            frequency_hz = 1.0 / (scale * (BASE_PERIOD_S + code * CODE_PERIOD_S));
+            frequency_hz = 1.0 / (scale * (BASE_PERIOD_S + SPAN_PERIOD_S * load[code]));
         end else begin
             frequency_hz = 0.0;
         end
