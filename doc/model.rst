@@ -5,24 +5,38 @@ The model gives the ring frequency from the trim code, the supply and the
 temperature, and drives clk_div at a quarter of it. It is
 ``model/ring_model.sv``, which places the clk_div edges through
 ``model/ring_clock.sv``. Its numbers are fitted at each corner by the
-``model`` bench from short transistor runs of the same process, so the model
-is always that of the netlist being signed off.
+``model`` bench from short transistor runs of the same process, and its trim
+steps are those of the drawn array, so the model is always that of the
+netlist being signed off.
 
 Law
 ---
 
-The period is linear in code, and both of its parts follow one drive law::
+The period at the reference point (1.2 V, 27 C) follows the load of the trim
+array, and one drive law scales it to every supply and temperature::
 
-    period = scale(V, T) * (base_period + code * code_period)
+    period = scale(V, T) * (base_period + span_period * load(code))
+    load   = (C(code) - C(0)) / (C(127) - C(0))
     scale  = (V / 1.2 V) * drive(1.2 V, 27 C) / drive(V, T)
     drive  = (V - Vt(T)) ^ alpha(T)
     Vt(T)    = vt + vt_slope * (T - 27 C)
     alpha(T) = alpha + alpha_slope * (T - 27 C)
 
-base_period and code_period are the periods at 1.2 V and 27 C, so the six
-numbers are base_period, code_period, alpha, alpha_slope, vt and vt_slope.
-The code is 16 times the coarse ones plus the fine ones, counted on the
-logic's thermometer outputs trim_coarse and trim_fine.
+C(code) is the capacitance that the extracted array puts on the ring at that
+code, so load runs from 0 at code 0 to 1 at code 127. base_period and
+span_period are the periods of code 0 and the rise to code 127 at the
+reference point. With alpha, alpha_slope, vt and vt_slope that makes six
+numbers and a table of 128 loads. The code is 16 times the coarse ones plus
+the fine ones, counted on the logic's thermometer outputs trim_coarse and
+trim_fine.
+
+The load table carries what the array does and a straight line does not. On
+the drawn core the fine units that switch on beside a neighbour already on
+(fine 7 to 13) add about three quarters of what fine 0 to 6 add, and the
+coarse boundary steps grow along the code, because an off sub-unit's floating
+plate couples to its neighbours' plates (``doc/layout.rst``, row order). A
+reversal in the array is a code whose load is lower than the code before, and
+the model then shows it as a reversal too.
 
 The law has no mobility term. Fitted together with an exponent that changes
 with temperature, a mobility exponent came out within 0.1 of zero at ss and
@@ -34,7 +48,7 @@ read as device parameters.
 .. list-table::
    :header-rows: 1
 
-   * - Port
+   * - Port or parameter
      - Direction
      - Description
    * - en
@@ -52,10 +66,47 @@ read as device parameters.
    * - clk_div
      - out
      - A quarter of the ring frequency, each edge placed from absolute time
+   * - BASE_PERIOD_S, SPAN_PERIOD_S, ALPHA, ALPHA_SLOPE_PER_K, VT_V, VT_SLOPE_V_PER_K
+     - parameter
+     - The six numbers of the law
+   * - LOAD_FILE
+     - parameter
+     - Text file of 128 lines "code load", read once at time 0
 
-The six numbers are parameters of ``ring_model``. A supply at or below the
-threshold gives no frequency, and ring_clock then stops the simulation if en
-is high.
+A supply at or below the threshold gives no frequency, and ring_clock then
+stops the simulation if en is high. A load file that is missing, short or
+garbled stops the simulation at time 0.
+
+Array load
+----------
+
+The bench takes C(code) from one AC run of the extracted core at the
+corner's process and capacitor corner, 1.2 V and 27 C. The core is
+instantiated alone with its seven ring nodes brought out as ports, the ring is
+stopped (en low), and each ring node is held at half the supply by a source
+that carries a 100 MHz small signal. The trim lines come from
+``benches/common/trim_lines.inc`` as in the transistor benches. At each code
+(``alterparam`` and ``reset``) the capacitance is the imaginary part of the
+seven sources' summed current over 2 pi f. Holding every node with a source
+leaves out the drivers, whose conductance is real, and the coupling between
+ring nodes, which does not change with the code. On the drawn core at tt
+this gives 214.4 fF at code 0, 336.3 fF at code 64 and 451.0 fF at code 127.
+
+We chose this over ring transients at the codes that trim_steps measures for
+three reasons:
+
+- One AC run of all 128 codes took 40 s of CPU time on this machine at tt,
+  against 16 to 24 s for each ring transient. The 30 transients of the other
+  way would have taken the bench past its budget.
+- Every code gets its own load, where the other way would have carried the
+  lowest-load segment's pattern into the other six segments.
+- No ring transient at code 64 or near it is needed, so the agreement row at
+  code 64 stays a check at every corner, tt included.
+
+The capacitance is that of small signals around one bias, and an off
+sub-unit's plate swings with its node in the ring. The linear law in load
+takes up what grows with the number of units, and the linearity run shows
+what is left.
 
 Fit
 ---
@@ -66,18 +117,45 @@ The bench runs codes 0 and 127 at six supply and temperature points:
 - 1.2 V at 27 C
 - 1.08 V at 27 C
 
-That is twelve periods for six numbers. The four ends of the range fix how
-supply and temperature interact, which a cross through 1.2 V and 27 C leaves
-free. The fit (``benches/ring_law.py``) minimizes the relative period error at
-the twelve periods. It starts from the best threshold and slope on a grid,
-with the other numbers from linear least squares, and refines all six by
-Levenberg-Marquardt. It fails if a point lacks a code, if code 127 is not
-slower than code 0, if any code other than 0 and 127 is given, or if the
-result has a flat direction.
+That is twelve periods. The four ends of the range fix how supply and
+temperature interact, which a cross through 1.2 V and 27 C leaves free. The
+fit (``benches/ring_law.py``) minimizes the relative period error at the
+twelve periods, with the two reference periods as free numbers. It starts
+from the best threshold and slope on a grid, with the other numbers from
+linear least squares, and refines all six by Levenberg-Marquardt. The drive
+law keeps the four numbers that this gives. base_period and span_period are
+then set to the periods measured at 1.2 V and 27 C, so that the model passes
+through both reference periods, where the trim is set. The fitted law's own
+reference periods missed them by 0.58% at tt, and a straight load line had
+hidden that offset at code 64.
 
-Code 64 is never a fitting point. The fitted law is checked against the
-Icarus model at all 128 codes to 1e-9, so a parameter lost on the way to
-Icarus fails the bench.
+The fit fails if the reference point or a code at any point is missing, if
+code 127 is not slower than code 0, if any code other than 0 and 127 is
+given, or if the result has a flat direction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - What
+     - Fitted from
+     - Judged by
+   * - C(code), 128 codes
+     - AC run of the extracted core, 1.2 V, 27 C, ring stopped
+     - model_trim_step, model_monotonic, and model_agreement at code 64
+   * - base_period, span_period
+     - Ring transients at codes 0 and 127, 1.2 V, 27 C
+     - model_agreement at code 64 (tt)
+   * - alpha, alpha_slope, vt, vt_slope
+     - Ring transients at codes 0 and 127 at all six points
+     - model_agreement at code 64 (ss, ff), model_interior
+
+Code 64 is never a fitting point. At tt the corner's own point is the
+reference point, so model_agreement there judges the load table alone: the
+model's code 64 follows from the two reference periods and C(64). At ss and
+ff it also judges the drive law at the corner's own point. The interior point
+(1.14 V, 85 C) is used by no fit. The fitted law is checked against the
+Icarus model at all 128 codes to 1e-9, so a number or a load lost on the way
+to Icarus fails the bench.
 
 Bench
 -----
@@ -86,19 +164,73 @@ Bench
 (extracted), the divider and the supply filter. It writes one ngspice deck a
 supply and temperature point into its run folder, each including the header
 and netlist that signoff provides, ``benches/common/dut.inc`` without the
-schematic ring_core, and ``benches/common/trim_lines.inc``. The decks run one
-at a time, on one thread, with a maximum step of 10 ps. Each run stops at tap
-rise 4 and measures the frequency from rise 2. In a trial run at 1.2 V and
-27 C, the period from rise 2 to 4 was within 1e-5 of that from rise 6 to 18. Every run prints back its supply and temperature, which the
-script checks, because the header's own values come first in the deck.
+schematic ring_core, ``benches/common/conditioning.inc`` and
+``benches/common/trim_lines.inc``. The decks run one at a time, on one
+thread, with a maximum step of 10 ps. Each run stops at tap rise 4 and
+measures the frequency from rise 2. In a trial run at 1.2 V and 27 C, the
+period from rise 2 to 4 was within 1e-5 of that from rise 6 to 18. Every run
+prints back its supply and temperature, which the script checks, because the
+header's own values come first in the deck. The AC deck of the array load is
+the eighth deck.
 
-The decks use KLU. With the default solver the factor time of the extracted
-core grew twentyfold at -40 C for the same iterations, and a point took 150 s
-instead of 28 s for the same frequencies to ten digits.
+The divider's load in ``dut.inc`` is the kit cell sg13g2_buf_4. The bench
+lists it among its cells in ``signoff/ring_monitor.toml``, so signoff puts
+the kit's subcircuit into $SIGNOFF_NETLIST as it does into a plain deck's
+cells, and the bench stops if the netlist lacks it. Signoff's table therefore
+calls the model rows "on the schematic", as it does for the plain benches,
+whose netlists carry the same cell.
 
-The fitted model then runs in Icarus (``benches/ring_model_bench.sv``) with
-the project's logic. Any failed simulation, missing measurement or garbled
-line stops the bench with an error.
+Conditioning
+~~~~~~~~~~~~
+
+The decks used to set ``.option klu`` against the slow cold runs that the
+floating bottom plates cause. They now include
+``benches/common/conditioning.inc`` (a 1 Tohm shunt from every node) like the
+other benches, because KLU breaks .noise, which
+``benches/noise/filter_noise.sp`` uses. We ran the bench at tt and ff before
+(KLU, commit c1c3e16) and after (shunt, commit 5647ef5). The transistor
+frequencies of all 14 ring transients agreed to 7.3e-6 at tt and 6.1e-6 at
+ff. No -40 C deck was slow with either.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Solver
+     - Largest change of the 14 frequencies
+     - Wall time of the 13 transients
+     - CPU time of the whole bench
+   * - tt, before
+     - KLU
+     -
+     - 100 s
+     - 103 s
+   * - tt, after
+     - shunt
+     - 7.3e-6
+     - 119 s
+     - 163 s
+   * - ff, before
+     - KLU
+     -
+     - 88 s
+     - 91 s
+   * - ff, after
+     - shunt
+     - 6.1e-6
+     - 116 s
+     - 159 s
+
+The wall times are whole seconds of each deck's file times, on a machine
+shared with other runs. The after runs also hold the 40 s AC deck and the new
+law, so their model figures are in the results below and not compared here.
+
+Figures
+~~~~~~~
+
+The fitted model runs in Icarus (``benches/ring_model_bench.sv``) with the
+project's logic. Any failed simulation, missing measurement or garbled line
+stops the bench with an error.
 
 .. list-table::
    :header-rows: 1
@@ -127,18 +259,15 @@ line stops the bench with an error.
      - model_long_window
 
 The bench also prints the frequencies behind the two errors, the trimmed code
-and the long-window code under other names. The model takes the array as
-linear in code, so its steps differ only as the period grows and it cannot
-show a reversal. The coarse boundaries of the transistors are judged by
-``trim_steps``. On the drawn core code 64 runs about 0.6% slower than the
-straight line through codes 0 and 127 (tt at 1.2 V and 27 C, ss at 1.08 V and
-125 C, in the runs below), which the model does not show.
+and the long-window code under other names. It writes the fitted numbers and
+the load table to ``law.json`` in its run folder, which ``make linearity``
+reads.
 
 Results
 -------
 
 Each column is one run of ``signoff sim signoff/ring_monitor.toml model
---corner CORNER``, extracted core, on one thread.
+--corner CORNER -j 1`` on commit 5647ef5, extracted core, on one thread.
 
 .. list-table::
    :header-rows: 1
@@ -160,24 +289,24 @@ Each column is one run of ``signoff sim signoff/ring_monitor.toml model
      - 297.39 MHz
    * - Code 64, model
      -
-     - 185.71 MHz
+     - 185.47 MHz
      - 108.15 MHz
-     - 299.47 MHz
+     - 298.85 MHz
    * - error_pct
      - <= 2%
-     - 0.05%
+     - 0.08%
      - 0.56%
-     - 0.70%
+     - 0.49%
    * - error_interior_pct (1.14 V, 85 C)
      - <= 2% (tt)
-     - 0.38%
-     - 0.34%
-     - 0.40%
+     - 0.25%
+     - 0.35%
+     - 0.19%
    * - max_step_pct
      - <= 1.5% (tt)
-     - 0.69%
-     - 0.76%
-     - 0.62%
+     - 0.85%
+     - 0.93%
+     - 0.77%
    * - reversals
      - 0 (tt)
      - 0
@@ -187,30 +316,62 @@ Each column is one run of ``signoff sim signoff/ring_monitor.toml model
      -
      - 49
      - 20
-     - 89
+     - 88
    * - long_window_error
      - -1 to 1
-     - 0.18
-     - -0.70
-     - -0.51
-   * - Worst fit error at the twelve periods
+     - -0.15
+     - -0.66
+     - -0.64
+   * - Array load at codes 0, 64, 127 (1.2 V, 27 C)
      -
-     - 0.58%
-     - 0.73%
-     - 0.48%
+     - 214.4, 336.3, 451.0 fF
+     - 167.4, 301.0, 427.0 fF
+     - 182.4, 292.6, 396.1 fF
+   * - Worst error of the law at the twelve periods
+     -
+     - 1.11%
+     - 1.34%
+     - 0.93%
    * - CPU time
      -
-     - 127 s
-     - 165 s
-     - 104 s
+     - 163 s
+     - 194 s
+     - 159 s
+
+The load at code 0 is lowest at ss because the ring's gate capacitance at
+half the supply falls with the slower devices. The span from code 0 to 127
+(259.6, 236.6 and 213.7 fF at ss, tt and ff) follows the MIM corners of 1.1
+and 0.9, and only the span enters the law.
 
 The specification holds max_step_pct and reversals at tt alone, and the
 interior row is typical-only, so their ss and ff values gate nothing. The
-trimmed code is the model's own, and ``trimmed`` was not rerun for this note.
-A corner's CPU time covers the whole command, of which ngspice takes all but
-about 3 s.
+trimmed codes equal those that ``trimmed`` found on the transistors (49, 20
+and 88, ``README.md``), which was not rerun for this note. A corner's CPU
+time covers the whole command, of which ngspice takes all but about 3 s.
+
+Against the straight-line model (commit c1c3e16) the largest model step at
+tt went from 0.69% to 0.85%, which is the transistors' own largest step (code
+0 to 1), and error_pct at tt from 0.05% to 0.08%. The old figure at tt was
+small only because the line's 0.6% bow at code 64 cancelled the fitted law's
+0.58% offset at the reference.
+
+Linearity
+~~~~~~~~~
+
+``make linearity`` runs every code on the extracted core at tt, three at a
+time, and compares each with the model as the model bench fits it at tt. The
+record is ``doc/linearity.rst``, which the script
+``benches/linearity/linearity.py`` writes. Its configuration is
+``benches/linearity/linearity.toml``, outside ``signoff/``, so CI does not run
+it. LINEARITY_SUMMARY
+
+Planted fault
+-------------
 
 The planted fault ``tests/faults/coarse_line_tied_off.patch`` ties coarse line
-3 of the core to vss. On a patched copy at tt the same command gave 3.91% at
-the interior point and 4.23% at the corner's own point, so model_interior
-and model_agreement both fail.
+3 of the core to vss in ``analog/ring_monitor_analog.sp``. The AC deck loads
+the core alone, so its table keeps the healthy array, while every ring
+transient runs the faulty top. On a patched copy of commit 5647ef5 at tt, the
+same command gave 200.94 MHz on the transistors at code 64 against 192.30 MHz
+from the model, an error of 4.30% (model_agreement missed), and 3.98% at the
+interior point (model_interior missed).
