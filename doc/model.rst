@@ -95,8 +95,8 @@ this gives 214.4 fF at code 0, 336.3 fF at code 64 and 451.0 fF at code 127.
 We chose this over ring transients at the codes that trim_steps measures for
 three reasons:
 
-- One AC run of all 128 codes took 40 s of CPU time on this machine at tt,
-  against 16 to 24 s for each ring transient. The 30 transients of the other
+- One AC run of all 128 codes took about 40 s on this machine at tt (from
+  its deck's file times), against 9 to 24 s for each ring transient deck. The 30 transients of the other
   way would have taken the bench past its budget.
 - Every code gets its own load, where the other way would have carried the
   lowest-load segment's pattern into the other six segments.
@@ -363,7 +363,23 @@ time, and compares each with the model as the model bench fits it at tt. The
 record is ``doc/linearity.rst``, which the script
 ``benches/linearity/linearity.py`` writes. Its configuration is
 ``benches/linearity/linearity.toml``, outside ``signoff/``, so CI does not run
-it. LINEARITY_SUMMARY
+it. We ran it once, on commit c1934f5. The 128 code runs took 2943 s of CPU
+time (about 18 minutes on three cores), and the model bench in it 220 s.
+
+- The transistors' steps run from 0.292% (code 125 to 126) to 0.846% (code 0
+  to 1), with no reversal. The largest steps are fine 0 to 6 of the
+  lowest-load segment (0.78% to 0.85%), and the coarse boundaries lie
+  between 0.57% and 0.71%. Fine 7 to 13 give the smallest step of each
+  segment.
+- The model is within 0.135% of the transistors at every code (worst at code
+  55), against an aim of 0.3%.
+- Each model step is within 0.057 percentage point of the transistors' (worst
+  at code 15 to 16), against an aim of 0.1. The model's boundary steps run
+  0.003 to 0.057 point above the transistors', largest at the first three
+  boundaries.
+
+Codes 0 and 127 differ by up to 0.03% because the model bench measures from
+rise 2 to 4 and the linearity runs from rise 4 to 10.
 
 Planted fault
 -------------
