@@ -114,13 +114,14 @@ CODE_STYLES = {0: "-", 127: "--"}
 
 def fits(folder):
     """The model of each corner, refitted from the transistor points that the
-    model bench of the run fitted."""
+    model bench of the run fitted, with the array load that it measured."""
     found = {}
     for path in sorted(glob.glob(os.path.join(folder, "spec", "model", "*", "fit_points.csv"))):
         corner = os.path.basename(os.path.dirname(path)).split("_")[0]
         try:
             points = ring_law.read_points(path)
-            found[corner] = (ring_law.fit(points)[0], points)
+            loads = ring_law.load_fractions(ring_law.read_loads(os.path.join(os.path.dirname(path), "ring_load.csv")))
+            found[corner] = (ring_law.fit(points)[0], loads, points)
         except ring_law.FitError as error:
             raise DatasheetError(str(error)) from None
     if sorted(found) != sorted(CORNERS):
@@ -166,8 +167,8 @@ def curves(folder, values, output):
 
     # AGAINST CODE
     axes = figure(pyplot, "Trim code")
-    for corner, (params, _) in models.items():
-        axes.plot(codes, [ring_law.frequency(params, code, 1.2, 27.0) * 1e-6 for code in codes],
+    for corner, (params, loads, _) in models.items():
+        axes.plot(codes, [ring_law.frequency(params, loads, code, 1.2, 27.0) * 1e-6 for code in codes],
                   color=COLOURS[corner], label="model, {}".format(corner))
         for row, code in [("trim_coverage_slow", 0), ("trim_coverage_fast", 127)]:
             for value in values:
@@ -184,14 +185,14 @@ def curves(folder, values, output):
             ("frequency_supply.png", "Supply (V)", [1.08 + 0.01 * step for step in range(25)], 27.0, "27 C"),
             ("frequency_temperature.png", "Junction temperature (C)", list(range(-40, 126, 5)), 1.08, "1.08 V")]:
         axes = figure(pyplot, label)
-        for corner, (params, points) in models.items():
+        for corner, (params, loads, points) in models.items():
             for code, style in CODE_STYLES.items():
                 if name == "frequency_supply.png":
-                    line = [ring_law.frequency(params, code, vdd, fixed) * 1e-6 for vdd in sweep]
+                    line = [ring_law.frequency(params, loads, code, vdd, fixed) * 1e-6 for vdd in sweep]
                     shown = [(vdd, value * 1e-6) for vdd, temp, point_code, value in points
                              if temp == fixed and point_code == code]
                 else:
-                    line = [ring_law.frequency(params, code, fixed, temp) * 1e-6 for temp in sweep]
+                    line = [ring_law.frequency(params, loads, code, fixed, temp) * 1e-6 for temp in sweep]
                     shown = [(temp, value * 1e-6) for vdd, temp, point_code, value in points
                              if vdd == fixed and point_code == code]
                 axes.plot(sweep, line, style, color=COLOURS[corner],
@@ -201,12 +202,12 @@ def curves(folder, values, output):
         save(pyplot, axes, os.path.join(output, name), source)
 
     # KEY FIGURES
-    for corner, (params, _) in models.items():
-        nominal = ring_law.frequency(params, 64, 1.2, 27.0)
-        low = ring_law.frequency(params, 64, 1.08, 27.0)
-        high = ring_law.frequency(params, 64, 1.32, 27.0)
-        cold = ring_law.frequency(params, 64, 1.2, -40.0)
-        hot = ring_law.frequency(params, 64, 1.2, 125.0)
+    for corner, (params, loads, _) in models.items():
+        nominal = ring_law.frequency(params, loads, 64, 1.2, 27.0)
+        low = ring_law.frequency(params, loads, 64, 1.08, 27.0)
+        high = ring_law.frequency(params, loads, 64, 1.32, 27.0)
+        cold = ring_law.frequency(params, loads, 64, 1.2, -40.0)
+        hot = ring_law.frequency(params, loads, 64, 1.2, 125.0)
         print("{} code 64: {:.1f} MHz at 1.2 V 27 C, supply {:.1f} %/V, 1.08 V {:+.1f} %, "
               "1.32 V {:+.1f} %, -40 C {:+.1f} %, 125 C {:+.1f} %, temperature {:+.3f} %/K".format(
                   corner, nominal * 1e-6, 100 * (high - low) / (0.24 * nominal), 100 * (low / nominal - 1),

@@ -298,3 +298,37 @@ Fourth review: every analog block drawn, one macro
        holds the straps' connectivity and capacitance: DRC clean, LVS match,
        LEF check, row ``macro_lowest_load`` (269.69, 232.96 and 311.06 MHz at tt, ss and ff, 1.2 V, 27 C), and the planted fault
        ``tests/faults/macro_vdd_ring_on_vdd.patch`` fails the macro's lvs.
+
+Fifth review: the model's trim steps
+------------------------------------
+
+The model was read against the drawn array. Its figures come from the runs
+named in the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The model's period was linear in code, so its 127 steps were not
+       those of the drawn array, and its reversal count could not fail
+       whatever the array did. On the extracted core at tt, fine 7 to 13
+       are worth less than fine 0 to 6, and the coarse boundary steps grow
+       along the code. The straight line's steps were 0.78 to 1.81 times the
+       array's.
+     - serious
+     - The model bench reads the extracted array's load at all 128 codes
+       from one AC run with the ring stopped, at the corner's own process
+       and cap corner, and scales the measured code 0 and code 127 periods
+       between them (``doc/model.rst``). A reversal in the array's load is a
+       reversal in the model (``tests/test_model.py``).
+     - ``make linearity`` at commit c1934f5 (every code at tt on the
+       extracted core, ``doc/linearity.rst``): the model within 0.135% of
+       the transistors at every code and each model step within 0.057
+       percentage point. The model bench at every corner in CI (rows
+       ``model_trim_step``, ``model_monotonic``, ``model_agreement``).
