@@ -7,8 +7,8 @@ that push it the same way: ss at 1.08 V and 125 C with wcs passives, and ff at
 -40 to 125 C junction, the PDK's process and passive corners) also allow
 crossings, in which one extreme works against another. We run each block's
 shortest bench once at each crossing, outside CI, with ``make crossings``.
-Every figure here simulates the drawn ring core from its extracted layout,
-with the divider and the supply filter as schematics, as the sign-off then did.
+Every figure here simulates the drawn ring core, divider and supply filter
+from their extracted layouts, as the sign-off does.
 
 Crossings
 ---------
@@ -148,34 +148,43 @@ there.
 Results
 -------
 
-``make crossings`` ran once, whole, at commit 7f7c800b9f2e with a clean tree,
-with three ngspice processes at most. It took 167.8 CPU-minutes and ended with
-every row met at every crossing, stretch rows included.
+``make crossings`` ran once, whole, at commit c1c3e1643d43 with a clean tree,
+with three ngspice processes at most. It took 160.6 CPU-minutes and ended with
+every row met at every crossing, stretch rows included. The machine ran other
+single-thread simulations at the same time, so the CPU times are those of a
+loaded machine.
 
 - No block stopped working. The divider divides by 4.000 everywhere, the
   counter is within 0.36 LSB, no code changes inside a window and no node
   toggles with en low.
-- ``disabled_current`` at ``slow_cold`` is 0.37 nA. The bench's
+- ``disabled_current`` at ``slow_cold`` is 0.38 nA. The bench's
   ``as_printed`` lets the sign-off take a figure that far under its limit.
 - Start-up is the later of the tap buffer's output and ring node n1.
 - The benches carry a 1 Tohm shunt on every node (``benches/common/conditioning.inc``),
   without which the cold runs took four to six times longer
   (``doc/benches.rst``).
 
-The first cut's run on the schematic (commit e5d3a04f2e45) is replaced by
-this one. Its only misses, ``disabled_current`` not measured at ``slow_cold``
-and the stretch step at ``slow_nominal`` (1.007%), are gone: the first by
-``as_printed``, the second because the drawn core's trim ratio is lower.
+This run replaces the one at commit 7f7c800b9f2e, which simulated the divider
+and the supply filter as schematics with estimated wiring. The ring's
+frequencies, the trimmed codes and the filter drop are the same at the
+printed digits. The drawn divider's wiring raised the enabled current at
+the trimmed code from 87.5 to 91.9 uA at ``slow_bcs`` and from 116.6 to
+120.8 uA at ``fast_wcs``. The drawn filter's time constant is 1 to 2 ps
+longer, start-up after enable up to 0.02 ns later, and the count error moved
+by less than 0.001 LSB. Matching moved by less than 0.002% of the mean, and
+the largest steps of the NAND skew and of ``trim_steps`` at ss and ff by
+less than 0.001 percentage point.
 
 The tables below are written by ``benches/crossings/collect.py`` from the
 run folders. Values are as the sign-off prints them, and Conditions is where
 each row ran. The sign-off's table calls them "on the schematic" because the
-divider and filter are.
+benches include the analog top's schematic, ``analog/ring_monitor_analog.sp``,
+in which each of the three leaves is its extracted netlist.
 
 slow_cold
 ~~~~~~~~~
 
-``signoff sim benches/crossings/crossings.toml span startup_enable startup_supply disabled filter counting --corner slow_cold --at vdd=1.08 --at temp=-40 -j 3 --out build/crossings/slow_cold`` at commit 7f7c800b9f2e, 20.0 CPU-minutes, exit status 0.
+``signoff sim benches/crossings/crossings.toml span startup_enable startup_supply disabled filter counting --corner slow_cold --at vdd=1.08 --at temp=-40 -j 3 --out build/crossings/slow_cold`` at commit c1c3e1643d43, 14.2 CPU-minutes, exit status 0.
 
 .. list-table::
    :header-rows: 1
@@ -201,13 +210,13 @@ slow_cold
    * - ``counting``
      - ``counting.count_error``
      - at least -1, at most 1 LSB
-     - -0.3313 LSB
+     - -0.3315 LSB
      - slow_cold temp=-40.0 vdd=1.08
      - met
    * - ``counting_typical``
      - ``counting.count_error``
      - at least -1, at most 1 LSB
-     - -0.3313 LSB
+     - -0.3315 LSB
      - slow_cold temp=-40.0 vdd=1.08
      - met
    * - ``code_stable``
@@ -219,19 +228,19 @@ slow_cold
    * - ``startup_enable``
      - ``startup_enable.t_start_ns``
      - at most 20 ns
-     - 10.585 ns
+     - 10.604 ns
      - slow_cold temp=-40.0 vdd=1.08
      - met
    * - ``startup_supply``
      - ``startup_supply.t_start_ns``
      - at most 20 ns
-     - 12.72 ns
+     - 12.719 ns
      - slow_cold temp=-40.0 vdd=1.08
      - met
    * - ``disabled_current``
      - ``disabled.i_disabled_ua``
      - at most 1 uA
-     - 0.00036833 uA
+     - 0.00037828 uA
      - slow_cold temp=-40.0 vdd=1.08
      - met
    * - ``disabled_quiet``
@@ -249,7 +258,7 @@ slow_cold
    * - ``filter_tau``
      - ``filter.tau_ns``
      - at most 1 ns
-     - 0.31578 ns
+     - 0.31737 ns
      - slow_cold temp=-40.0 vdd=1.08
      - met
    * - ``ceiling``
@@ -274,7 +283,7 @@ slow_cold
 fast_hot_low
 ~~~~~~~~~~~~
 
-``signoff sim benches/crossings/crossings.toml span startup_enable startup_supply disabled filter counting --corner fast_hot_low --at vdd=1.08 --at temp=125 -j 3 --out build/crossings/fast_hot_low`` at commit 7f7c800b9f2e, 15.6 CPU-minutes, exit status 0.
+``signoff sim benches/crossings/crossings.toml span startup_enable startup_supply disabled filter counting --corner fast_hot_low --at vdd=1.08 --at temp=125 -j 3 --out build/crossings/fast_hot_low`` at commit c1c3e1643d43, 12.0 CPU-minutes, exit status 0.
 
 .. list-table::
    :header-rows: 1
@@ -300,13 +309,13 @@ fast_hot_low
    * - ``counting``
      - ``counting.count_error``
      - at least -1, at most 1 LSB
-     - -0.3583 LSB
+     - -0.3575 LSB
      - fast_hot_low temp=125.0 vdd=1.08
      - met
    * - ``counting_typical``
      - ``counting.count_error``
      - at least -1, at most 1 LSB
-     - -0.3583 LSB
+     - -0.3575 LSB
      - fast_hot_low temp=125.0 vdd=1.08
      - met
    * - ``code_stable``
@@ -318,19 +327,19 @@ fast_hot_low
    * - ``startup_enable``
      - ``startup_enable.t_start_ns``
      - at most 20 ns
-     - 9.5923 ns
+     - 9.6094 ns
      - fast_hot_low temp=125.0 vdd=1.08
      - met
    * - ``startup_supply``
      - ``startup_supply.t_start_ns``
      - at most 20 ns
-     - 11.69 ns
+     - 11.692 ns
      - fast_hot_low temp=125.0 vdd=1.08
      - met
    * - ``disabled_current``
      - ``disabled.i_disabled_ua``
      - at most 1 uA
-     - 0.2542 uA
+     - 0.25415 uA
      - fast_hot_low temp=125.0 vdd=1.08
      - met
    * - ``disabled_quiet``
@@ -342,13 +351,13 @@ fast_hot_low
    * - ``filter_drop``
      - ``filter.drop_mv``
      - at most 20 mV
-     - 3.0027 mV
+     - 3.0028 mV
      - fast_hot_low temp=125.0 vdd=1.08
      - met
    * - ``filter_tau``
      - ``filter.tau_ns``
      - at most 1 ns
-     - 0.21927 ns
+     - 0.22063 ns
      - fast_hot_low temp=125.0 vdd=1.08
      - met
    * - ``ceiling``
@@ -373,7 +382,7 @@ fast_hot_low
 slow_bcs
 ~~~~~~~~
 
-``signoff sim benches/crossings/crossings.toml span filter trimmed --corner slow_bcs -j 3 --out build/crossings/slow_bcs`` at commit 7f7c800b9f2e, 5.8 CPU-minutes, exit status 0.
+``signoff sim benches/crossings/crossings.toml span filter trimmed --corner slow_bcs -j 3 --out build/crossings/slow_bcs`` at commit c1c3e1643d43, 6.1 CPU-minutes, exit status 0.
 
 .. list-table::
    :header-rows: 1
@@ -411,19 +420,19 @@ slow_bcs
    * - ``enabled_current``
      - ``trimmed.i_enabled_ua``
      - at most 600 uA
-     - 87.507 uA
+     - 91.91 uA
      - slow_bcs temp=27 vdd=1.2
      - met
    * - ``filter_drop``
      - ``filter.drop_mv``
      - at most 20 mV
-     - 2.1165 mV
+     - 2.1166 mV
      - slow_bcs
      - met
    * - ``filter_tau``
      - ``filter.tau_ns``
      - at most 1 ns
-     - 0.21797 ns
+     - 0.21933 ns
      - slow_bcs
      - met
    * - ``ceiling``
@@ -448,7 +457,7 @@ slow_bcs
 fast_wcs
 ~~~~~~~~
 
-``signoff sim benches/crossings/crossings.toml span filter trimmed --corner fast_wcs -j 3 --out build/crossings/fast_wcs`` at commit 7f7c800b9f2e, 4.0 CPU-minutes, exit status 0.
+``signoff sim benches/crossings/crossings.toml span filter trimmed --corner fast_wcs -j 3 --out build/crossings/fast_wcs`` at commit c1c3e1643d43, 4.3 CPU-minutes, exit status 0.
 
 .. list-table::
    :header-rows: 1
@@ -486,19 +495,19 @@ fast_wcs
    * - ``enabled_current``
      - ``trimmed.i_enabled_ua``
      - at most 600 uA
-     - 116.55 uA
+     - 120.81 uA
      - fast_wcs temp=27 vdd=1.2
      - met
    * - ``filter_drop``
      - ``filter.drop_mv``
      - at most 20 mV
-     - 8.0496 mV
+     - 8.0494 mV
      - fast_wcs
      - met
    * - ``filter_tau``
      - ``filter.tau_ns``
      - at most 1 ns
-     - 0.31723 ns
+     - 0.31881 ns
      - fast_wcs
      - met
    * - ``ceiling``
@@ -523,7 +532,7 @@ fast_wcs
 nand_narrow
 ~~~~~~~~~~~
 
-``signoff sim benches/crossings/nand_skew.toml trim_steps --corner tt -D core=build/crossings/ring_core_nand_narrow.spice -j 3 --out build/crossings/nand_narrow`` at commit 7f7c800b9f2e, 9.2 CPU-minutes, exit status 0.
+``signoff sim benches/crossings/nand_skew.toml trim_steps --corner tt -D core=build/crossings/ring_core_nand_narrow.spice -j 3 --out build/crossings/nand_narrow`` at commit c1c3e1643d43, 9.7 CPU-minutes, exit status 0.
 
 .. list-table::
    :header-rows: 1
@@ -537,13 +546,13 @@ nand_narrow
    * - ``trim_step``
      - ``trim_steps.max_step_pct``
      - at most 1.5 %
-     - 0.91245 %
+     - 0.9121 %
      - tt
      - met
    * - ``trim_step_stretch``
      - ``trim_steps.max_step_pct``
      - at most 1 %
-     - 0.91245 %
+     - 0.9121 %
      - tt
      - met (stretch)
    * - ``trim_monotonic``
@@ -556,7 +565,7 @@ nand_narrow
 nand_wide
 ~~~~~~~~~
 
-``signoff sim benches/crossings/nand_skew.toml trim_steps --corner tt -D core=build/crossings/ring_core_nand_wide.spice -j 3 --out build/crossings/nand_wide`` at commit 7f7c800b9f2e, 9.3 CPU-minutes, exit status 0.
+``signoff sim benches/crossings/nand_skew.toml trim_steps --corner tt -D core=build/crossings/ring_core_nand_wide.spice -j 3 --out build/crossings/nand_wide`` at commit c1c3e1643d43, 9.8 CPU-minutes, exit status 0.
 
 .. list-table::
    :header-rows: 1
@@ -570,13 +579,13 @@ nand_wide
    * - ``trim_step``
      - ``trim_steps.max_step_pct``
      - at most 1.5 %
-     - 0.84072 %
+     - 0.8409 %
      - tt
      - met
    * - ``trim_step_stretch``
      - ``trim_steps.max_step_pct``
      - at most 1 %
-     - 0.84072 %
+     - 0.8409 %
      - tt
      - met (stretch)
    * - ``trim_monotonic``
@@ -589,7 +598,7 @@ nand_wide
 slow_nominal
 ~~~~~~~~~~~~
 
-``signoff sim benches/crossings/crossings.toml trim_steps matching --corner ss --at vdd=1.2 --at temp=27 -j 3 --out build/crossings/slow_nominal`` at commit 7f7c800b9f2e, 19.5 CPU-minutes, exit status 0.
+``signoff sim benches/crossings/crossings.toml trim_steps matching --corner ss --at vdd=1.2 --at temp=27 -j 3 --out build/crossings/slow_nominal`` at commit c1c3e1643d43, 18.8 CPU-minutes, exit status 0.
 
 .. list-table::
    :header-rows: 1
@@ -603,13 +612,13 @@ slow_nominal
    * - ``trim_step``
      - ``trim_steps.max_step_pct``
      - at most 1.5 %
-     - 0.92584 %
+     - 0.92607 %
      - ss temp=27.0 vdd=1.2
      - met
    * - ``trim_step_stretch``
      - ``trim_steps.max_step_pct``
      - at most 1 %
-     - 0.92584 %
+     - 0.92607 %
      - ss temp=27.0 vdd=1.2
      - met (stretch)
    * - ``trim_monotonic``
@@ -621,22 +630,22 @@ slow_nominal
    * - ``matching``
      - ``matching.f_mhz, sigma/mean``
      - at most 0.01
-     - 0.003726
+     - 0.0037383
      - ss temp=27.0 vdd=1.2, sigma/mean of 30 samples
      - met
    * - ``matching_stretch``
      - ``matching.f_mhz, sigma/mean``
      - at most 0.005
-     - 0.003726
+     - 0.0037383
      - ss temp=27.0 vdd=1.2, sigma/mean of 30 samples
      - met (stretch)
 
-95% interval of sigma/mean from 30 samples (chi-square): 0.002967 to 0.005009.
+95% interval of sigma/mean from 30 samples (chi-square): 0.002977 to 0.005025.
 
 fast_nominal
 ~~~~~~~~~~~~
 
-``signoff sim benches/crossings/crossings.toml trim_steps matching --corner ff --at vdd=1.2 --at temp=27 -j 3 --out build/crossings/fast_nominal`` at commit 7f7c800b9f2e, 15.7 CPU-minutes, exit status 0.
+``signoff sim benches/crossings/crossings.toml trim_steps matching --corner ff --at vdd=1.2 --at temp=27 -j 3 --out build/crossings/fast_nominal`` at commit c1c3e1643d43, 14.6 CPU-minutes, exit status 0.
 
 .. list-table::
    :header-rows: 1
@@ -650,13 +659,13 @@ fast_nominal
    * - ``trim_step``
      - ``trim_steps.max_step_pct``
      - at most 1.5 %
-     - 0.76657 %
+     - 0.76575 %
      - ff temp=27.0 vdd=1.2
      - met
    * - ``trim_step_stretch``
      - ``trim_steps.max_step_pct``
      - at most 1 %
-     - 0.76657 %
+     - 0.76575 %
      - ff temp=27.0 vdd=1.2
      - met (stretch)
    * - ``trim_monotonic``
@@ -668,22 +677,22 @@ fast_nominal
    * - ``matching``
      - ``matching.f_mhz, sigma/mean``
      - at most 0.01
-     - 0.0034455
+     - 0.0034585
      - ff temp=27.0 vdd=1.2, sigma/mean of 30 samples
      - met
    * - ``matching_stretch``
      - ``matching.f_mhz, sigma/mean``
      - at most 0.005
-     - 0.0034455
+     - 0.0034585
      - ff temp=27.0 vdd=1.2, sigma/mean of 30 samples
      - met (stretch)
 
-95% interval of sigma/mean from 30 samples (chi-square): 0.002744 to 0.004632.
+95% interval of sigma/mean from 30 samples (chi-square): 0.002754 to 0.004649.
 
 typical_300
 ~~~~~~~~~~~
 
-``signoff sim benches/crossings/crossings.toml matching --corner tt --samples 300 -j 3 --out build/crossings/typical_300`` at commit 7f7c800b9f2e, 68.6 CPU-minutes, exit status 0.
+``signoff sim benches/crossings/crossings.toml matching --corner tt --samples 300 -j 3 --out build/crossings/typical_300`` at commit c1c3e1643d43, 71.1 CPU-minutes, exit status 0.
 
 .. list-table::
    :header-rows: 1
@@ -697,17 +706,17 @@ typical_300
    * - ``matching``
      - ``matching.f_mhz, sigma/mean``
      - at most 0.01
-     - 0.0036188
+     - 0.0036283
      - tt, sigma/mean of 300 samples
      - met
    * - ``matching_stretch``
      - ``matching.f_mhz, sigma/mean``
      - at most 0.005
-     - 0.0036188
+     - 0.0036283
      - tt, sigma/mean of 300 samples
      - met (stretch)
 
-95% interval of sigma/mean from 300 samples (chi-square): 0.003351 to 0.003934.
+95% interval of sigma/mean from 300 samples (chi-square): 0.003359 to 0.003944.
 
 Observations
 ------------
@@ -719,17 +728,17 @@ Observations
 - The NAND skew changes how strongly node n0 sets the period. The code 0 to 1
   step, which adds a unit on n0, is 0.912% with the NMOS narrower and 0.801%
   with it wider. The coarse boundary steps are 0.505% to 0.696% narrower and
-  0.609% to 0.732% wider, with no reversal. The largest steps are 0.912% and
+  0.609% to 0.731% wider, with no reversal. The largest steps are 0.912% and
   0.841%, against 1.5% and the 1.0% stretch.
 - ``trim_steps`` at ss and ff at 1.2 V and 27 C keep the same shape: largest
-  step 0.926% at ss and 0.767% at ff, boundary steps 0.51% to 0.74%.
+  step 0.926% at ss and 0.766% at ff, boundary steps 0.51% to 0.74%.
 - The filter is worst with wcs rppd and ff current (``fast_wcs``): 8.05 mV
-  drop and 0.317 ns, against 20 mV and 1 ns.
+  drop and 0.319 ns, against 20 mV and 1 ns.
 - The trimmed code is 26 at ``slow_bcs`` and 70 at ``fast_wcs``, inside the
   range, with 200.46 MHz and 200.24 MHz.
-- Matching at ss and ff at 1.2 V and 27 C is close to tt (0.373% and
-  0.345%). The 300-sample run at tt gives 0.362% with a 95% interval of
-  0.335% to 0.393%, so both the 1.0% limit and the 0.5% stretch hold at the
+- Matching at ss and ff at 1.2 V and 27 C is close to tt (0.374% and
+  0.346%). The 300-sample run at tt gives 0.363% with a 95% interval of
+  0.336% to 0.394%, so both the 1.0% limit and the 0.5% stretch hold at the
   upper end of the interval.
 
 Run time
@@ -743,26 +752,27 @@ User and system time of each ``signoff sim`` call (GNU time):
    * - Crossing
      - CPU-minutes
    * - ``slow_cold``
-     - 20.0
+     - 14.2
    * - ``fast_hot_low``
-     - 15.6
+     - 12.0
    * - ``slow_bcs``
-     - 5.8
+     - 6.1
    * - ``fast_wcs``
-     - 4.0
+     - 4.3
    * - ``nand_narrow``
-     - 9.2
+     - 9.7
    * - ``nand_wide``
-     - 9.3
+     - 9.8
    * - ``slow_nominal``
-     - 19.5
+     - 18.8
    * - ``fast_nominal``
-     - 15.7
+     - 14.6
    * - ``typical_300``
-     - 68.6
+     - 71.1
    * - Total (``make crossings``)
-     - 167.8
+     - 160.6
 
+The run at commit 7f7c800b9f2e took 167.8 CPU-minutes.
 The first cut's run took 251 CPU-minutes, 56.9 of them at ``slow_cold``.
 
 Not run
