@@ -173,13 +173,29 @@ same run. The lines are the model of each corner, refitted from the
 transistor points that the run's ``model`` bench fitted, and the points are
 transistor runs on the extracted layouts: codes 0 and 127 at 1.2 V and 27 C from
 ``span``, code 64 at tt from ``model``, and the model's own fitting points.
-The period is linear in code, so the frequency falls as 1/(a + b x code).
+The model's period grows with the extracted array's load at each code, so
+the curve against code carries the array's own steps.
 
 .. image:: figures/frequency_code.png
 
 .. image:: figures/frequency_supply.png
 
 .. image:: figures/frequency_temperature.png
+
+Trim steps
+----------
+
+Every adjacent step lowers the frequency, by 0.292% (code 125 to 126) to
+0.846% (code 0 to 1) at tt, 1.2 V and 27 C. The largest steps are fine units
+0 to 6 of the lowest-load segment (0.78% to 0.85%), where the ring's own load
+is smallest. Fine units 7 to 13 switch on beside an already-on neighbour and
+give the smallest step of each segment. The seven coarse boundaries step by
+0.57% to 0.71%. These figures are from ``make linearity`` at commit c1934f5,
+which ran all 128 codes on the extracted core (``doc/linearity.rst``). The
+sign-off holds the lowest-load segment and the coarse boundaries on the
+transistors at tt (``trim_step``, ``trim_monotonic``), and all 127 steps in
+the model (``model_trim_step``, ``model_monotonic``). The model is within
+0.14% of the transistors at every code.
 
 Effects of the 1.2 V core
 -------------------------
@@ -202,8 +218,8 @@ Effects of the single threshold
 SG13G2's core devices have one threshold (sg13_lv), so the ring cannot weigh
 NMOS and PMOS apart. Each stage delay is the mean of a falling edge set by the
 NMOS and a rising edge set by the PMOS, and the skewed corners move the two in
-opposite directions. Run once outside CI, before the divider and the filter
-were drawn (``make datasheet-runs``, commit 7f7c800b9f2e, ``signoff sim benches/crossings/crossings.toml span trimmed
+opposite directions. Run once outside CI on the three extracted leaves
+(``make datasheet-runs``, commit c1c3e1643d43, ``signoff sim benches/crossings/crossings.toml span trimmed
 counting --corner skew_sf``, and the same with ``skew_fs``, 1.2 V, 27 C):
 
 .. list-table::
@@ -272,8 +288,8 @@ Start-up after the supply ramp
 Start-up is the later of the tap buffer's output and ring node n1 reaching
 its third full-swing transition, after the supply passes 1.08 V with en tied
 high. The 1 us ramp is a sign-off row (``startup_supply`` in the whole ``.ci/run`` of commit a134c62), and the
-10 ns ramp was run once outside CI, before the divider and the filter were
-drawn (``make datasheet-runs`` at commit 7f7c800b9f2e, ``signoff sim benches/crossings/crossings.toml
+10 ns ramp was run once outside CI on the three extracted leaves (``make
+datasheet-runs`` at commit c1c3e1643d43, ``signoff sim benches/crossings/crossings.toml
 startup_ramp_10ns --corner CORNER``):
 
 .. list-table::
@@ -296,3 +312,7 @@ After a 10 ns ramp the ring at ss and 125 C needs 19.8 ns, close to the
 20 ns that the specification sets for the 1 us ramp alone. On a fast ramp
 the ring starts from rest as the supply rises, while on a slow ramp it is
 already running at low swing when the supply passes 1.08 V.
+
+The skewed-corner and 10 ns ramp figures are the same at the printed digits
+as in the earlier run at commit 7f7c800b9f2e, in which the divider and the
+filter were schematics.
