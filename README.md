@@ -74,13 +74,15 @@ to 143.3 MHz, after the ring was resized on the drawn load
 (`doc/failures/drawn_load_slowed_code0.rst`).
 
 The crossings of process, supply, temperature and passive corners, the NAND
-skew and 300 matching samples were run once outside CI (`make crossings`),
-with the divider and the filter still schematics, and met every row
-(`doc/crossings.rst`). They were not rerun on the drawn divider and filter.
-The skewed corners and a 10 ns supply ramp were also run once outside CI for
-the datasheet (`make datasheet-runs`), also before the divider and filter
-were drawn. `doc/cpu_time.rst` gives each bench's and each fault's time in
-the CI run.
+skew and 300 matching samples were run once outside CI on the three
+extracted leaves (`make crossings` at commit c1c3e16), and met every row
+(`doc/crossings.rst`). The skewed corners and a 10 ns supply ramp were run
+once outside CI for the datasheet at the same commit (`make
+datasheet-runs`). All 128 trim codes were run once on the extracted core at
+tt against the model (`make linearity` at commit c1934f5,
+`doc/linearity.rst`). Steps run from 0.29% to 0.85%, with no reversal, and
+the model is within 0.14% of the transistors at every code.
+`doc/cpu_time.rst` gives each bench's and each fault's time in the CI run.
 
 Sign-off's own table calls the transistor figures of `ring_monitor` "on the
 schematic", because its benches include the analog top's schematic,
@@ -104,11 +106,12 @@ One bench at one corner while working, for example:
     make logic logic_reset
     make flow
 
-Runs outside CI, whose results are recorded in `doc/crossings.rst` and
-`doc/datasheet.rst`:
+Runs outside CI, whose results are recorded in `doc/crossings.rst`,
+`doc/datasheet.rst` and `doc/linearity.rst`:
 
     make crossings
     make datasheet-runs
+    make linearity
 
 The thermal noise of the drawn filter at VDD_RING, recorded in
 `doc/supply_filter.rst`:
@@ -133,7 +136,9 @@ failed is listed in `signoff/pending`, and is not a sign-off.
 Other tools used: ngspice 45 with its Icarus Verilog bridge (d_cosim, ivlng),
 Icarus Verilog, Yosys with read_slang, Magic and Netgen (through `signoff
 extract`), KLayout, OpenROAD with the stock OpenROAD flow scripts under
-`$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`.
+`$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. The layout steps
+also need `$PYTHON_EXE`, a Python with the klayout module. A target that
+needs one of these variables stops with its name when it is unset.
 
 ## Ports
 
