@@ -3,20 +3,14 @@ filter_noise: thermal noise of the drawn supply filter at VDD_RING
 * The core is disabled, so the rppd carries only leakage and its flicker term
 * stays far under its thermal one at 1 MHz, where the plates are still 32 kOhm.
 .param code=0
-.include analog/supply_filter.sp
 .include benches/common/conditioning.inc
-.include analog/divider.sp
-.include analog/ring_core.sp
 .include benches/common/trim_lines.inc
 
 Vdd vdd 0 dc {vdd} ac 1
 Ven en_drive 0 0
 Ren en_drive en 2.5k
 Itest vdd_ring 0 dc 0
-Xfilter vdd vdd_ring 0 supply_filter
-Xcore en c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14
-+ tap vdd vdd_ring 0 ring_core
-Xdivider tap en clk_div vdd 0 divider
+.include benches/common/blocks.inc
 
 * Circuit temperature as a voltage, for kT.
 Btemperature temperature 0 v={temper}
