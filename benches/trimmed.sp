@@ -11,15 +11,18 @@ Ren en_drive en 2.5k
 
 .control
 * SEARCH
-* Frequency falls with code, and the period is close to linear in code. After
-* both ends, each run takes the code that a straight line through the period
-* at low and high gives for 200 MHz, so the search keeps low above and high at
-* or below 200 MHz as a bisection would, in fewer runs. Every run also
-* averages the supply current over its own ring periods.
+* Frequency falls with code, and the period is close to linear in code. Code 0
+* runs first. Each later code comes from a straight line in period through the
+* closest codes above and at or below 200 MHz, or, until both are known,
+* through the last two codes run. After code 0 alone the period is taken to
+* grow by 0.7% of its code-0 value per code, as it does at tt. The search
+* keeps low above and high at or below 200 MHz as a bisection would, in fewer
+* runs. Every run also averages the supply current over its own ring periods.
 let freqs = vector(128)*0
 let currents = vector(128)*0
 let low = -1
 let high = -1
+let previous = -1
 let next = 0
 let trim_code = -1
 let failed = 0
@@ -52,25 +55,34 @@ while trim_code < 0 and failed = 0
     if low = 127
       let trim_code = 127
     end
+    if trim_code < 0 and low >= 0 and high - low = 1
+      let trim_code = high
+      if abs(freqs[low] - 200) <= abs(freqs[high] - 200)
+        let trim_code = low
+      end
+    end
     if trim_code < 0
-      if high < 0
-        let next = 127
+      if previous < 0
+        let guess = (freqs[0]/200 - 1)/0.007
       else
-        if high - low = 1
-          let trim_code = high
-          if abs(freqs[low] - 200) <= abs(freqs[high] - 200)
-            let trim_code = low
-          end
-        else
-          let guess = low + (high - low)*(1/200 - 1/freqs[low])/(1/freqs[high] - 1/freqs[low])
-          let next = floor(guess)
-          if next <= low
-            let next = low + 1
-          end
-          if next >= high
-            let next = high - 1
-          end
+        let first = previous
+        let second = next
+        if high >= 0
+          let first = low
+          let second = high
         end
+        let guess = first + (second - first)*(1/200 - 1/freqs[first])/(1/freqs[second] - 1/freqs[first])
+      end
+      let previous = next
+      let next = floor(guess)
+      if next <= low
+        let next = low + 1
+      end
+      if high >= 0 and next >= high
+        let next = high - 1
+      end
+      if next > 127
+        let next = 127
       end
     end
   end
