@@ -26,12 +26,15 @@ save v(xdut.tap) v(ref_clk) v(window) v(done) v(vdd)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15)
 
-* The run stops 60 ns after done rises, once the reference has sampled the
-* first code. Enable rises 10 ns before a reference edge, as it did at 100 ns.
+* The run stops 1 ns after the first fall of ref_clk once done has risen,
+* where the reference samples the first code. ref_clk falls through vdd/2 at
+* 35.05 ns and every 50 ns after, as Vref gives. Enable rises 10 ns before a
+* reference edge, as it did at 100 ns.
 stop when v(done) > $&vdd_half
 tran 20p 2.5u
 if time[length(time) - 1] < 2.5u
-  let sample_end = time[length(time) - 1] + 60n
+  let done_time = time[length(time) - 1]
+  let sample_end = 35.05n + 50n*ceil((done_time - 35.05n)/50n) + 1n
   delete all
   stop when time > $&sample_end
   resume

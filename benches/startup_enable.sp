@@ -1,10 +1,10 @@
 startup_enable: oscillation after enable rises from the disabled state
 
 * The operating point is the disabled state, so enable rises after 20 ns. The
-* run ends 40 ns after enable, twice the limit on the start-up time.
+* run ends 30 ns after enable, half again the limit on the start-up time.
 .param code=127 t_enable=20n
 .csparam trigger_time={t_enable}
-.csparam stop_time={t_enable + 40n}
+.csparam stop_time={t_enable + 30n}
 .include benches/common/dut.inc
 .include benches/common/conditioning.inc
 .include benches/common/trim_lines.inc

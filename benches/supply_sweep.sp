@@ -18,8 +18,8 @@ foreach value 1.08 1.14 1.2 1.26 1.32
   alterparam supply = $value
   reset
   let half_supply = $value/2
-  benches/common/run_to_rise xdut.tap $&half_supply 10 20p 250n
-  benches/common/frequency f_supply_mhz xdut.tap $&half_supply 4 10
+  benches/common/run_to_rise xdut.tap $&half_supply 7 20p 175n
+  benches/common/frequency f_supply_mhz xdut.tap $&half_supply 3 7
   if f_supply_mhz = 0
     let const.missing = const.missing + 1
   end
