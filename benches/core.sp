@@ -5,6 +5,7 @@ core: drawn ring core alone at the lowest-load code
 .param code=0
 .csparam vdd_half={vdd/2}
 .include benches/common/conditioning.inc
+.include benches/common/solver.inc
 .include benches/common/trim_lines.inc
 
 Vdd vdd 0 {vdd}

@@ -2,6 +2,7 @@ disabled: supply current and node activity after enable falls, at code 0
 
 .param code=0 t_disable=60n
 .include benches/common/dut.inc
+.include benches/common/solver.inc
 .include benches/common/trim_lines.inc
 
 Vdd vdd 0 {vdd}

@@ -5,6 +5,7 @@ macro: assembled analog macro at the lowest-load code
 .param code=0 en_level={vdd}
 .include benches/common/dut.inc
 .include benches/common/conditioning.inc
+.include benches/common/solver.inc
 .include benches/common/trim_lines.inc
 
 Vdd vdd 0 {vdd}

@@ -3,6 +3,7 @@ matching: ring frequency at mid code, one mismatch sample a run
 .param code=64
 .include benches/common/dut.inc
 .include benches/common/conditioning.inc
+.include benches/common/solver.inc
 .include benches/common/trim_lines.inc
 
 Vdd vdd 0 {vdd}

@@ -3,6 +3,7 @@ span: ring frequency at the lowest- and highest-load codes
 .param code=0 en_level={vdd}
 .include benches/common/dut.inc
 .include benches/common/conditioning.inc
+.include benches/common/solver.inc
 .include benches/common/trim_lines.inc
 
 Vdd vdd 0 {vdd}

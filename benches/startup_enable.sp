@@ -7,6 +7,7 @@ startup_enable: oscillation after enable rises from the disabled state
 .csparam stop_time={t_enable + 30n}
 .include benches/common/dut.inc
 .include benches/common/conditioning.inc
+.include benches/common/solver.inc
 .include benches/common/trim_lines.inc
 
 Vdd vdd 0 {vdd}

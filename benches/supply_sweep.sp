@@ -3,6 +3,7 @@ supply_sweep: ring frequency over the supply range at mid code
 .param code=64 supply={vdd}
 .include benches/common/dut.inc
 .include benches/common/conditioning.inc
+.include benches/common/solver.inc
 .include benches/common/trim_lines.inc
 
 Vdd vdd 0 {supply}

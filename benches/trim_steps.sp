@@ -3,6 +3,7 @@ trim_steps: adjacent steps over the lowest-load segment and the coarse boundarie
 .param code=0
 .include benches/common/dut.inc
 .include benches/common/conditioning.inc
+.include benches/common/solver.inc
 .include benches/common/trim_lines.inc
 
 Vdd vdd 0 {vdd}

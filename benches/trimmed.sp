@@ -3,6 +3,7 @@ trimmed: code nearest 200 MHz, its frequency and supply current
 .param code=64
 .include benches/common/dut.inc
 .include benches/common/conditioning.inc
+.include benches/common/solver.inc
 .include benches/common/trim_lines.inc
 
 Vdd vdd 0 {vdd}
