@@ -2,13 +2,16 @@ Benches
 =======
 
 Every bench is a plain ngspice deck on ``ring_monitor_analog``, which
-``signoff`` runs at each corner. This note covers how the benches measure the
-ring, how long their runs last and what they cost.
+``signoff`` runs at each corner. The benches of the drawn blocks (``core``,
+``divider_alone``, ``filter_alone`` and the filter's noise run) join the
+filter, core and divider through ``benches/common/blocks.inc`` instead, which
+a deck includes after its own sources. This note covers how the benches
+measure the ring, how long their runs last and what they cost.
 
 Frequency
 ---------
 
-Six benches measure the ring through two control scripts in
+The frequency benches measure the ring through two control scripts in
 ``benches/common/``. ngspice runs a script as a command and finds it on its
 sourcepath, which ``signoff`` points at the project root.
 
@@ -43,19 +46,48 @@ schematic.
 
 ``span`` stops at tap rise 18. clk_div rises on every fourth tap rise from the
 first, so its rise 5 follows tap rise 17 by the divider's delay and lies in
-the run.
+the run. ``core`` and ``macro`` measure the same window, rises 6 to 18, and
+stop at the same edge. ``divider_alone`` divides tap rises 5 to 17 by clk_div
+rises 2 to 5, which span the same twelve ring periods, and stops at tap rise
+18.
 
-The start-up benches end 40 ns after their trigger, twice the 20 ns limit.
+At code 0 the ring's frequency still creeps up after enable, by 0.6e-4 to
+2e-4 from rises 5 to 9 to rises 9 to 17. A figure printed to four digits
+moves with it where it lies near a rounding edge, as ``core`` does at ss
+(232.956 MHz). The windows behind absolute frequencies, trim steps, matching
+and the filter drop therefore stay where they are, and shorter ones were
+dropped (``doc/failures/short_frequency_windows.rst``). A window was shortened only
+where its figure does not follow the creep. ``divider_alone`` divides two
+windows over the same edges, and ``supply_sweep`` measures rises 3 to 7 at
+each step, because its figure counts steps in which the frequency fails to
+rise, and each 60 mV step raises it by several percent.
+
 ``startup_enable`` raises enable after 20 ns, because the operating point is
-already the disabled state. ``counting`` raises enable at 50 ns, 10 ns before
-a reference edge as at 100 ns before, and stops 60 ns after done rises, when
-the reference has sampled the first code. It gives up at 2.5 us.
+already the disabled state, and ends 30 ns later, half again the 20 ns limit,
+so a start-up up to 30 ns is still measured and fails its row.
+``startup_supply`` ends 40 ns after its trigger. Its ring runs through most
+of the 1 us ramp and its figure depends on the ring's phase at the trigger,
+so neither the ramp nor its step can change, and the 40 ns are 4% of the
+run.
 
-``trimmed`` measures codes 0 and 127, and then each code that a straight line
-through the periods of the closest codes above and below 200 MHz gives. The
-period is close to linear in code, so two more runs usually bracket 200 MHz,
-against seven for a bisection and one to repeat the trimmed code. The
-current comes from the run that measured the trimmed code.
+``counting`` raises enable at 50 ns, 10 ns before a reference edge as at
+100 ns before. It stops 1 ns after the first fall of ref_clk once done has
+risen, where ``benches/counting.py`` reads the first code (near 1236 ns at
+tt, against 1270 ns when it ran 60 ns past done), and gives up at 2.5 us.
+The stop time is computed in the control block, because the count error
+follows any change to the netlist, down to how the reference period is
+written (``doc/failures/counting_step_grid.rst``).
+
+``trimmed`` measures code 0 first. Each later code comes from a straight line
+in period through the closest codes above and at or below 200 MHz, or, until
+both are known, through the last two codes run. After code 0 alone the
+period is taken to grow by 0.7% of its code-0 value per code, as it does at
+tt. The search ends when two adjacent codes bracket 200 MHz, which took three
+runs at tt and four at ss and ff, against five, five and four when codes 0
+and 127 came first. Every run starts from a reset, so the trimmed code's run,
+and with it the trimmed frequency and the current, is the same whichever
+codes ran before. ``tests/test_trimmed.py`` runs the deck's search on a
+stand-in tap whose period is linear in code.
 
 Time step
 ---------
@@ -74,6 +106,11 @@ Time step
    * - 50 ps
      - ``startup_enable``, ``disabled``
 
+Most benches run at their maximum step nearly throughout (``core`` at tt
+made 10,016 points in 100 ns at 10 ps), so a run's cost follows its
+simulated time. The cuts above shorten that alone and leave every step as it
+was.
+
 At 20 ps the ring runs about 0.13% slow. At tt (``signoff sim``) this moved
 the matching sigma over mean from 0.3373% to 0.3368%, the filter drop from
 3.806 to 3.805 mV, and left supply_sweep without a fall. ``startup_supply``
@@ -81,68 +118,374 @@ keeps 20 ps because its ring runs through most of the ramp, and a coarser
 step shifts its phase at the trigger by up to half a period. ``counting`` is
 slower at 50 ps than at 20 ps.
 
+Solver
+------
+
+Every transient bench except ``counting`` includes
+``benches/common/solver.inc``, which selects KLU in place of Sparse 1.3
+(``.option klu``). Method, tolerances and steps stay as they were. Where a
+bench's steps are all at its maximum step, the two solvers give the same
+figures to the eleven digits that ngspice prints: ``core`` at ss (1.2 V,
+27 C) gave 232.9558801 MHz in 32.0 s with KLU and 40.2 s without, and
+``span`` at tt gave the same five figures in 64.7 s a run against 80.9 s.
+
+``counting`` stays on Sparse 1.3. Its window reaches the logic at analog time
+points, so its count error follows the step grid, and with KLU it moved by
+1e-4 LSB at ff (``doc/failures/counting_step_grid.rst``). KLU breaks
+``.noise``, so the filter's noise run goes without it, as does
+``filter_alone``, an AC run of 3 s.
+
 CPU time
 --------
 
-CPU time of one bench at one corner, with every run on one thread, before
-and after the changes above (``signoff sim signoff/ring_monitor.toml BENCH
---corner CORNER -j 1``, schematic). The start-up benches ran their three temperatures two at a time (``-j 2``).
-Before is the first cut's decks (commit 6e6d7b6).
+CI's clean-clone run of a134c62 spent 131 CPU-minutes over all
+configurations and faults (``doc/cpu_time.rst``). The table gives every bench
+that changed at each corner that CI runs it, with the figures of its rows
+as recorded from that run (``doc/datasheet_rows.rst``) and after the changes,
+and its CPU time over all its runs at that corner.
+
+- CI: the clean-clone run, eight runs side by side.
+- Before: the decks of c1c3e16 alone on this machine, where they were run.
+- Cut: the shorter run or search alone, still on Sparse 1.3.
+- After: the decks as committed, with KLU where they include
+  ``benches/common/solver.inc``.
+
+Every local run is ``signoff sim CONFIG BENCH --corner CORNER --out
+build/ct/NAME`` (``-j 1`` where a corner has several runs), with at most one
+other run of this project beside it, on a machine shared with other work, so the times
+hold to perhaps 15%. Before, Cut and After ran on the tree of c1c3e16 with
+the changes of this note, committed or not, and After's figures were read from
+the same runs. Where a row gives several runs at a corner (start-up at three
+temperatures) the figure is the worst, as in the datasheet.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Corner
+     - Recorded
+     - After
+     - CI (s)
      - Before (s)
+     - Cut (s)
      - After (s)
-   * - ``span``
-     - tt
-     - 209
-     - 118
-   * - ``trim_steps``
-     - tt
-     - 525
-     - 375
-   * - ``matching`` (30 samples)
-     - tt
-     - 641
-     - 281
-   * - ``trimmed``
-     - tt
-     - 216
-     - 57
-   * - ``supply_sweep``
-     - tt
-     - 223
-     - 46
-   * - ``filter``
-     - tt
-     - 66
-     - 19
-   * - ``startup_enable`` (three temperatures)
-     - tt
-     - 63
-     - 30
-   * - ``startup_supply`` (three temperatures)
-     - tt
-     - 407
-     - 340
    * - ``counting``
      - tt
-     - 487
-     - 375
+     - -0.1187
+     - -0.1187
+     - 496
+     - 
+     - 470
+     - 470
    * - ``counting``
      - ss
-     - 322
-     - 285
-   * - All of the above at tt
+     - 0.4869
+     - 0.4869
+     - 372
+     - 
+     - 374
+     - 374
+   * - ``counting``
+     - ff
+     - -0.4695
+     - -0.4695
+     - 727
+     - 728
+     - 720
+     - 720
+   * - ``startup_supply``
      - tt
-     - 2836
-     - 1641
+     - 10.91
+     - 10.91
+     - 479
+     - 
+     - 
+     - 427
+   * - ``startup_supply``
+     - ss
+     - 16.72
+     - 16.72
+     - 521
+     - 
+     - 
+     - 491
+   * - ``startup_supply``
+     - ff
+     - 12.79
+     - 12.79
+     - 479
+     - 
+     - 
+     - 429
+   * - ``span``
+     - tt
+     - 269.7, 143.3, 4, 4
+     - same
+     - 221
+     - 162
+     - 
+     - 129
+   * - ``span``
+     - ss
+     - 233, 117.8, 161.3, 4, 4
+     - same
+     - 281
+     - 
+     - 
+     - 207
+   * - ``span``
+     - ff
+     - 311.1, 174.1, 417.3, 4, 4
+     - same
+     - 181
+     - 
+     - 
+     - 121
+   * - ``trim_steps``
+     - tt
+     - 0.8465, 0
+     - same
+     - 561
+     - 
+     - 
+     - 483
+   * - ``matching`` (30 samples)
+     - tt
+     - 0.003586
+     - 0.003586
+     - 412
+     - 
+     - 
+     - 357
+   * - ``trimmed``
+     - tt
+     - 199.8, 104.8
+     - same
+     - 167
+     - 102
+     - 67
+     - 64
+   * - ``trimmed``
+     - ss
+     - 199.6
+     - 199.6
+     - 170
+     - 116
+     - 88
+     - 80
+   * - ``trimmed``
+     - ff
+     - 200.2
+     - 200.2
+     - 137
+     - 85
+     - 87
+     - 67
+   * - ``core``
+     - tt
+     - 269.7
+     - 269.7
+     - 102
+     - 43
+     - 28
+     - 32
+   * - ``core``
+     - ss
+     - 233
+     - 233
+     - 100
+     - 43
+     - 33
+     - 35
+   * - ``core``
+     - ff
+     - 311.1
+     - 311.1
+     - 101
+     - 42
+     - 25
+     - 25
+   * - ``divider_alone``
+     - tt
+     - 4
+     - 4
+     - 101
+     - 43
+     - 31
+     - 30
+   * - ``divider_alone``
+     - ss
+     - 4
+     - 4
+     - 129
+     - 67
+     - 49
+     - 45
+   * - ``divider_alone``
+     - ff
+     - 4
+     - 4
+     - 79
+     - 32
+     - 26
+     - 21
+   * - ``macro``
+     - tt
+     - 269.7
+     - 269.7
+     - 74
+     - 
+     - 
+     - 32
+   * - ``macro``
+     - ss
+     - 233
+     - 233
+     - 80
+     - 
+     - 
+     - 37
+   * - ``macro``
+     - ff
+     - 311.1
+     - 311.1
+     - 68
+     - 
+     - 
+     - 24
+   * - ``supply_sweep``
+     - tt
+     - 0
+     - 0
+     - 69
+     - 71
+     - 50
+     - 42
+   * - ``supply_sweep``
+     - ss
+     - 0
+     - 0
+     - 87
+     - 92
+     - 64
+     - 61
+   * - ``supply_sweep``
+     - ff
+     - 0
+     - 0
+     - 53
+     - 54
+     - 40
+     - 32
+   * - ``startup_enable``
+     - tt
+     - 10.05
+     - 10.05
+     - 23
+     - 27
+     - 21
+     - 20
+   * - ``startup_enable``
+     - ss
+     - 14.37
+     - 14.37
+     - 19
+     - 22
+     - 19
+     - 18
+   * - ``startup_enable``
+     - ff
+     - 7.464
+     - 7.464
+     - 31
+     - 36
+     - 29
+     - 23
+   * - ``filter``
+     - tt
+     - 4.314, 0.268
+     - same
+     - 28
+     - 32
+     - 
+     - 26
+   * - ``filter``
+     - ss
+     - 2.421, 0.3065
+     - same
+     - 40
+     - 
+     - 
+     - 37
+   * - ``filter``
+     - ff
+     - 7.101, 0.2311
+     - same
+     - 21
+     - 
+     - 
+     - 20
+   * - ``disabled``
+     - tt
+     - 0
+     - 0
+     - 36
+     - 74
+     - 
+     - 65
+   * - ``disabled``
+     - ss
+     - 0
+     - 0
+     - 32
+     - 
+     - 
+     - 56
+   * - ``disabled``
+     - ff
+     - 0.2876, 0
+     - 0.2876, 0
+     - 84
+     - 
+     - 
+     - 71
+   * - ``filter_alone``
+     - tt
+     - 0.2613
+     - 0.2613
+     - 5
+     - 3
+     - 
+     - 3
+   * - ``filter_alone``
+     - ss
+     - 0.2999
+     - 0.2999
+     - 4
+     - 3
+     - 
+     - 4
+   * - ``filter_alone``
+     - ff
+     - 0.2247
+     - 0.2247
+     - 4
+     - 3
+     - 
+     - 3
 
-We measured these on a machine shared with other runs, so they hold to
-perhaps 10%. They are on the schematic, before the core was drawn.
+Two pairs were run back to back for the solver alone: ``startup_supply``
+at tt and 27 C took 186 s on Sparse 1.3 and 141 s with KLU, both at
+9.5723 ns. ``filter`` at tt took 32 s and 26 s,
+both at 4.314 mV and 0.2680 ns. ``span`` at tt made 81 s for its one run of
+the recorded deck, so Before counts the corner's two runs at 162 s.
+
+The filter's noise run (``make filter-noise``) gave the same four figures to
+all printed digits on both decks, among them a noise ratio of 0.99999985682.
+
+An earlier cut (commit 6e6d7b6, on the schematic) set the time steps above and
+stopped every frequency run at its last edge, which took the benches at tt
+from 2836 to 1641 s.
 
 Cold runs
 ---------
