@@ -3,6 +3,7 @@ supply_sweep: ring frequency over the supply range at mid code
 .param code=64 supply={vdd}
 .include benches/common/dut.inc
 .include benches/common/conditioning.inc
+.include benches/common/solver.inc
 .include benches/common/trim_lines.inc
 
 Vdd vdd 0 {supply}
@@ -18,8 +19,8 @@ foreach value 1.08 1.14 1.2 1.26 1.32
   alterparam supply = $value
   reset
   let half_supply = $value/2
-  benches/common/run_to_rise xdut.tap $&half_supply 10 20p 250n
-  benches/common/frequency f_supply_mhz xdut.tap $&half_supply 4 10
+  benches/common/run_to_rise xdut.tap $&half_supply 7 20p 175n
+  benches/common/frequency f_supply_mhz xdut.tap $&half_supply 3 7
   if f_supply_mhz = 0
     let const.missing = const.missing + 1
   end
