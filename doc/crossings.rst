@@ -5,8 +5,8 @@ The sign-off corners pair each process extreme with the supply and temperature
 that push it the same way: ss at 1.08 V and 125 C with wcs passives, and ff at
 1.32 V and -40 C with bcs passives. The specification's ranges (1.08 to 1.32 V,
 -40 to 125 C junction, the PDK's process and passive corners) also allow
-crossings, in which one extreme works against another. We run each block's
-shortest bench once at each crossing, outside CI, with ``make crossings``.
+crossings, in which one extreme works against another. Each block's
+shortest bench runs once at each crossing, outside CI, with ``make crossings``.
 Every figure here simulates the drawn ring core, divider and supply filter
 from their extracted layouts, as the sign-off does.
 

@@ -188,8 +188,8 @@ because such a netlist shows nothing after reset.
 The kit's flip-flop models clock their primitives through the delayed
 signals of ``$setuphold`` and ``$recrem``. Icarus 13 makes these signals
 copies of the pins, with or without ``-gspecify``, and runs no timing check,
-so the notifiers never change and the models act as zero-delay cells. We
-compile without ``-gspecify``. Icarus prints 68 "sorry" messages for ifnone
+so the notifiers never change and the models act as zero-delay cells. The
+benches compile without ``-gspecify``. Icarus prints 68 "sorry" messages for ifnone
 on edge-sensitive paths, which only drop zero path delays. A simulator that
 left the delayed signals undriven would show every flop unknown, and the
 test would fail.

@@ -92,7 +92,7 @@ leaves out the drivers, whose conductance is real, and the coupling between
 ring nodes, which does not change with the code. On the drawn core at tt
 this gives 214.4 fF at code 0, 336.3 fF at code 64 and 451.0 fF at code 127.
 
-We chose this over ring transients at the codes that trim_steps measures for
+This way was chosen over ring transients at the codes that trim_steps measures for
 three reasons:
 
 - One AC run of all 128 codes took about 40 s on this machine at tt (from
@@ -187,7 +187,7 @@ The decks used to set ``.option klu`` against the slow cold runs that the
 floating bottom plates cause. They now include
 ``benches/common/conditioning.inc`` (a 1 Tohm shunt from every node) like the
 other benches, because KLU breaks .noise, which
-``benches/noise/filter_noise.sp`` uses. We ran the bench at tt and ff before
+``benches/noise/filter_noise.sp`` uses. The bench ran at tt and ff before
 (KLU, commit c1c3e16) and after (shunt, commit 5647ef5). The transistor
 frequencies of all 14 ring transients agreed to 7.3e-6 at tt and 6.1e-6 at
 ff. No -40 C deck was slow with either.
@@ -363,7 +363,7 @@ time, and compares each with the model as the model bench fits it at tt. The
 record is ``doc/linearity.rst``, which the script
 ``benches/linearity/linearity.py`` writes. Its configuration is
 ``benches/linearity/linearity.toml``, outside ``signoff/``, so CI does not run
-it. We ran it once, on commit c1934f5. The 128 code runs took 2943 s of CPU
+it. It ran once, on commit c1934f5. The 128 code runs took 2943 s of CPU
 time (about 18 minutes on three cores), and the model bench in it 220 s.
 
 - The transistors' steps run from 0.292% (code 125 to 126) to 0.846% (code 0

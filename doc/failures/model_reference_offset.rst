@@ -21,8 +21,8 @@ the offset at the one code the row judges.
 A fit of the four drive numbers alone, with the reference periods held at
 their measured values, was tried on the same runs' fitting periods. At tt it
 settled at a threshold of 0.97 V with alpha 0.37 and a threshold slope of
--1.6 mV/K, which leaves 3 mV of overdrive at 1.08 V and -40 C, so we dropped
-it.
+-1.6 mV/K, which leaves 3 mV of overdrive at 1.08 V and -40 C, so it was
+dropped.
 
 Fix
 ---

@@ -15,7 +15,7 @@ Magic's GDS reader, which the LVS extraction uses, only makes a ``pres``
 where PolyRes or poly meets EXTBlock, SalBlock and pSD. Magic's GDS writer
 derives EXTBlock from the resistor types, but its IHP output carries none.
 
-We also tried the route that Magic's output rules offer, a
+The route that Magic's output rules offer was tried too, a
 ``MASKHINTS_EXTBLOCK`` property on the cell. The GDS then held one EXTBlock
 rectangle from the origin to about 45.6 um whatever coordinates were given,
 in an empty test cell too, so it cannot place a rectangle on the resistor.
