@@ -45,22 +45,31 @@ def frequency(params, loads, code, vdd, temp):
     return 1.0 / (scale * (params["base_period_s"] + params["span_period_s"] * loads[code]))
 
 
-# LOADS
-def read_loads(path):
-    """The array's capacitance at every code, in code order."""
+# TABLES
+def read_table(path, columns):
+    """The rows of a CSV file with the given header, each with its line number."""
     try:
         with open(path, newline="") as handle:
             rows = list(csv.reader(handle))
     except OSError as error:
         raise FitError("cannot read {}: {}".format(path, error.strerror))
-    if not rows or tuple(cell.strip() for cell in rows[0]) != LOAD_COLUMNS:
-        raise FitError("{}: the first line must be {}".format(path, ",".join(LOAD_COLUMNS)))
-    capacitances = []
+    if not rows or tuple(cell.strip() for cell in rows[0]) != columns:
+        raise FitError("{}: the first line must be {}".format(path, ",".join(columns)))
+    table = []
     for number, row in enumerate(rows[1:], start=2):
         if not row:
             continue
-        if len(row) != len(LOAD_COLUMNS):
-            raise FitError("{} line {}: {} fields, {} expected".format(path, number, len(row), len(LOAD_COLUMNS)))
+        if len(row) != len(columns):
+            raise FitError("{} line {}: {} fields, {} expected".format(path, number, len(row), len(columns)))
+        table.append((number, row))
+    return table
+
+
+# LOADS
+def read_loads(path):
+    """The array's capacitance at every code, in code order."""
+    capacitances = []
+    for number, row in read_table(path, LOAD_COLUMNS):
         try:
             code, value = int(row[0]), float(row[1])
         except ValueError:
@@ -85,19 +94,8 @@ def load_fractions(capacitances):
 
 # POINTS
 def read_points(path):
-    try:
-        with open(path, newline="") as handle:
-            rows = list(csv.reader(handle))
-    except OSError as error:
-        raise FitError("cannot read {}: {}".format(path, error.strerror))
-    if not rows or tuple(cell.strip() for cell in rows[0]) != COLUMNS:
-        raise FitError("{}: the first line must be {}".format(path, ",".join(COLUMNS)))
     points = []
-    for number, row in enumerate(rows[1:], start=2):
-        if not row:
-            continue
-        if len(row) != len(COLUMNS):
-            raise FitError("{} line {}: {} fields, {} expected".format(path, number, len(row), len(COLUMNS)))
+    for number, row in read_table(path, COLUMNS):
         try:
             vdd, temp, code, value = (float(cell) for cell in row)
         except ValueError:
