@@ -60,6 +60,20 @@ def table(times, corners):
     return "\n".join(lines)
 
 
+def longest(times, corners):
+    """The longest single run at each corner: it sets the wall time when runs go side by side."""
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Corner", "     - Bench", "     - Run", "     - Time (s)"]
+    for corner in corners:
+        runs = [(seconds, bench, where) for bench in times for where, seconds in times[bench].items()
+                if corner_of(where) == corner]
+        if runs:
+            seconds, bench, where = max(runs)
+            lines += ["   * - {}".format(corner), "     - {}".format(bench), "     - {}".format(where),
+                      "     - {:.0f}".format(seconds)]
+    return "\n".join(lines)
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(description="Time of every run in sign-off run folders, as rst tables")
     parser.add_argument("folders", nargs="+", help="sign-off run folders, such as build/signoff/ring_monitor")
@@ -77,7 +91,12 @@ def main(arguments):
                 print()
             print("Benches")
             print()
-            print(table(bench_runs(os.path.join(folder, "spec")), corners))
+            times = bench_runs(os.path.join(folder, "spec"))
+            print(table(times, corners))
+            print()
+            print("Longest single run at each corner")
+            print()
+            print(longest(times, corners))
             faults = os.path.join(folder, "faults")
             for fault in sorted(os.listdir(faults)) if os.path.isdir(faults) else []:
                 print()

@@ -29,6 +29,9 @@ class CpuTime(unittest.TestCase):
             self.assertIn("   * - span\n     - 100\n     - 280\n     - \n     - 3\n     - 380", text)
             self.assertIn("   * - model\n     - \n     - \n     - 60\n     - 1\n     - 60", text)
             self.assertIn("Total 440 s", text)
+            text = cpu_time.longest(times, ["tt", "ss", "ff"])
+            self.assertIn("   * - ss\n     - span\n     - ss_temp_27_vdd_1.2\n     - 250", text)
+            self.assertIn("   * - ff\n     - model\n     - ff\n     - 60", text)
 
     def test_missing_log_or_runs_fail(self):
         with tempfile.TemporaryDirectory() as spec:
