@@ -474,6 +474,26 @@ temperatures) the figure is the worst, as in the datasheet.
      - 
      - 3
 
+The whole ``.ci/run`` in a fresh clone of commit e8841c8, with every change
+above, took 18.8 minutes on 8 cores against 16.9 minutes for a134c62, and
+its runs 123.6 CPU-minutes against 122.2 (``doc/cpu_time.rst``). Under
+full load the cuts saved about 560 s: ``trimmed`` 474 to 332 s,
+``core`` 303 to 193 s, ``divider_alone`` 309 to 205 s, ``startup_supply``
+1480 to 1383 s, ``supply_sweep`` 209 to 144 s. Two benches took more: the
+model bench 619 s against 306 s, since it now runs the AC load of the
+extracted array besides its ring transients (``doc/model.rst``), and
+``counting`` 1801 s against 1595 s, although its deck changed only in
+stopping 34 ns earlier, which points at the load of the machine rather than
+the deck. The longest single runs were ``counting`` at ff (830 s),
+``trim_steps`` at tt (578 s) and ``counting`` at ss (418 s). On a machine
+2.3 times slower under full load, the first alone would take 32 minutes and
+the whole run about 43, beyond the 30-minute aim. ``counting`` keeps its
+length because its window, its reset and the edge at which it reads the
+code make its row, and both the solver and the step grid move its count
+error (``doc/failures/counting_step_grid.rst``). ``startup_supply`` keeps its
+1 us ramp and 20 ps step, and ``trim_steps`` its windows
+(``doc/failures/short_frequency_windows.rst``).
+
 Two pairs were run back to back for the solver alone: ``startup_supply``
 at tt and 27 C took 186 s on Sparse 1.3 and 141 s with KLU, both at
 9.5723 ns. ``filter`` at tt took 32 s and 26 s,

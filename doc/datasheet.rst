@@ -72,7 +72,7 @@ Analog macro
 
 ``ring_monitor_analog`` is 163.4 x 76.3 um, 12,462 um2
 (``ring_monitor_analog.area_um2`` in the whole ``.ci/run`` of commit
-a134c62). Its LEF (class BLOCK, pins and
+e8841c8). Its LEF (class BLOCK, pins and
 obstructions) is written by Magic with the GDS. The signal pins face the
 logic on the left edge. The supplies are wide Metal1 pins, VDD on the top
 edge over the feed to the filter and VSS along the bottom edge.
@@ -153,7 +153,7 @@ at the typical corner (tt, 1.2 V, 27 C), the slow corner (ss, 1.08 V,
 125 C, rppd and cap_cmim wcs) and the fast corner (ff, 1.32 V, -40 C,
 bcs), except where a row names one corner. A row with a temperature list
 shows its worst value over the list. The figures are from the whole
-``.ci/run`` in a fresh clone of commit a134c62 with an empty HOME (SIGNOFF
+``.ci/run`` in a fresh clone of commit e8841c8 with an empty HOME (SIGNOFF
 PASS on all five configurations). The first table is ``ring_monitor``, and
 the four after it are the drawn blocks' own configurations: the core, the
 divider, the filter and the macro.
@@ -287,7 +287,7 @@ Start-up after the supply ramp
 
 Start-up is the later of the tap buffer's output and ring node n1 reaching
 its third full-swing transition, after the supply passes 1.08 V with en tied
-high. The 1 us ramp is a sign-off row (``startup_supply`` in the whole ``.ci/run`` of commit a134c62), and the
+high. The 1 us ramp is a sign-off row (``startup_supply`` in the whole ``.ci/run`` of commit e8841c8), and the
 10 ns ramp was run once outside CI on the three extracted leaves (``make
 datasheet-runs`` at commit c1c3e1643d43, ``signoff sim benches/crossings/crossings.toml
 startup_ramp_10ns --corner CORNER``):

@@ -330,5 +330,8 @@ named in the row.
      - ``make linearity`` at commit c1934f5 (every code at tt on the
        extracted core, ``doc/linearity.rst``): the model within 0.135% of
        the transistors at every code and each model step within 0.057
-       percentage point. The model bench at every corner in CI (rows
-       ``model_trim_step``, ``model_monotonic``, ``model_agreement``).
+       percentage point. The model bench at every corner in the whole
+       ``.ci/run`` of commit e8841c8: ``model_agreement`` 0.075%, 0.56% and
+       0.49% at tt, ss and ff, ``model_trim_step`` 0.85% at tt (the
+       transistors' own largest step, code 0 to 1), no reversal,
+       ``model_interior`` 0.25%.

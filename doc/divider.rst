@@ -152,27 +152,48 @@ Results
 ``signoff run signoff/divider.toml`` in the whole ``.ci/run`` of commit
 a134c62 ended with SIGNOFF PASS: KLayout DRC clean, LVS match and 32.97 fF of
 extracted wiring in the whole divider. Row ``divider_fastest_input`` at each
-corner's own supply and temperature:
+corner's own supply and temperature, in that run (tap rises 6 to 18 against
+clk_div rises 2 to 5) and in the whole ``.ci/run`` of commit e8841c8, which
+divides tap rises 5 to 17 by clk_div rises 2 to 5, the same twelve ring
+periods, and stops at tap rise 18 (``doc/benches.rst``):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Tap (MHz)
-     - clk_div (MHz)
-     - Ring periods per clk_div period (3.98 to 4.02)
+     - Tap (MHz), a134c62
+     - clk_div (MHz), a134c62
+     - Ring periods per clk_div period (3.98 to 4.02), a134c62
+     - Tap (MHz), e8841c8
+     - clk_div (MHz), e8841c8
+     - Ring periods per clk_div period, e8841c8
    * - tt, 1.2 V, 27 C
      - 269.71
      - 67.427
      - 4.000006
+     - 269.69
+     - 67.423
+     - 3.999996
    * - ss, 1.08 V, 125 C
      - 161.31
      - 40.329
      - 4.000002
+     - 161.29
+     - 40.323
+     - 3.999999
    * - ff, 1.32 V, -40 C
      - 417.32
      - 104.33
      - 4.000001
+     - 417.30
+     - 104.33
+     - 4.000000
+
+The ratio moved in its sixth decimal with the window, because the frequency
+at code 0 still creeps up after enable and the two windows end at different
+edges (``doc/failures/short_frequency_windows.rst``). Printed to four
+significant digits, as ``doc/datasheet_rows.rst`` prints it, it is 4.000 in
+both runs.
 
 With the divider's layout key set in ``signoff/ring_monitor.toml``, one run
 each of ``signoff sim signoff/ring_monitor.toml disabled --corner ff -j 1``

@@ -355,6 +355,12 @@ tt went from 0.69% to 0.85%, which is the transistors' own largest step (code
 small only because the line's 0.6% bow at code 64 cancelled the fitted law's
 0.58% offset at the reference.
 
+The whole ``.ci/run`` in a fresh clone of commit e8841c8 gave the same
+figures at the digits of the table above (error_pct 0.075%, 0.56% and 0.49%,
+error_interior_pct 0.25%, max_step_pct 0.85% and no reversal at tt,
+long_window_error -0.15, -0.66 and -0.64), and the model bench took 198,
+229 and 191 s there with eight runs side by side (``doc/cpu_time.rst``).
+
 Linearity
 ~~~~~~~~~
 

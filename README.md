@@ -26,15 +26,15 @@ the logic is SystemVerilog for sg13g2_stdcell.
 
 ## Results
 
-The whole `.ci/run`, in a fresh clone of commit a134c62 with an empty HOME,
-ended with SIGNOFF PASS on all five configurations in 16.9 minutes on 8
+The whole `.ci/run`, in a fresh clone of commit e8841c8 with an empty HOME,
+ended with SIGNOFF PASS on all five configurations in 18.8 minutes on 8
 cores:
 
 | Configuration | What it holds | Result |
 |---|---|---|
 | `ring_monitor` | every row of the specification and of the project on the three extracted leaves, the model, the logic and the routed logic | 33 of 33 rows, all three planted faults caught |
 | `ring_core` | the drawn core alone: kit DRC, LVS, code 0 | 232.96 MHz at ss (>= 210), planted layout fault caught by lvs |
-| `divider` | the drawn divider driven by the drawn core at code 0, own supply and temperature | 4.000006, 4.000002, 4.000001 ring periods per clk_div period at tt, ss, ff (3.98 to 4.02) |
+| `divider` | the drawn divider driven by the drawn core at code 0, own supply and temperature | 3.999996, 3.999999, 4.000000 ring periods per clk_div period at tt, ss, ff (3.98 to 4.02) |
 | `supply_filter` | the drawn filter loaded by the disabled drawn core | time constant 0.261, 0.300, 0.225 ns at tt, ss, ff (<= 1 ns) |
 | `ring_monitor_analog` | the assembled macro with its straps, LEF, code 0 at 1.2 V, 27 C | 269.69, 232.96, 311.06 MHz at tt, ss, ff (>= 210), 12,462 um2, planted strap slip caught by lvs |
 
@@ -56,13 +56,19 @@ marked:
 | Analog current at the trimmed code | <= 600 uA | 104.8 uA | | |
 | Disabled current, 1.32 V, 125 C | <= 1 uA | | | 0.288 uA |
 | Filter drop, time constant | <= 20 mV, <= 1 ns | 4.3 mV, 0.27 ns | 2.4 mV, 0.31 ns | 7.1 mV, 0.23 ns |
-| Model against transistors, code 64 (model) | <= 2% | 0.05% | 0.56% | 0.70% |
-| Model's largest step over 127 steps (model) | <= 1.5% | 0.69%, no reversal | | |
+| Model against transistors, code 64 (model) | <= 2% | 0.08% | 0.56% | 0.49% |
+| Model's largest step over 127 steps (model) | <= 1.5% | 0.85%, no reversal | | |
 | Logic bench failures (RTL), unknown outputs after reset (mapped netlist) | 0 | 0, 0 | | |
-| Route violations, setup and hold slack at slow and fast (routed logic) | 0, >= 0 ns | 0; setup 5.32 / 6.82 ns, hold 0.37 / 0.13 ns | | |
+| Route violations, setup and hold slack at slow and fast (routed logic) | 0, >= 0 ns | 0; setup 5.37 / 6.84 ns, hold 0.37 / 0.13 ns | | |
 
-Against the last run with the divider and the filter as schematics (commit
-e149358), the drawn divider and filter moved the analog current at the
+Against the run of commit a134c62, the model's figures moved because the
+model now carries the drawn array's load at every code (`doc/model.rst`): its
+largest step at tt is now the transistors' own, code 0 to 1. The routed
+logic's slacks moved by up to 0.05 ns after attributes were added to three
+registers for the logic bench (`doc/logic.rst`), and the divider's ratio in
+its sixth decimal with its shorter window (`doc/divider.rst`). Every other
+figure in the table is unchanged at the rounding shown. Against the last run
+with the divider and the filter as schematics (commit e149358), the drawn divider and filter moved the analog current at the
 trimmed code from 100.5 to 104.8 uA, the count error at ff from 0.53 to
 -0.47 LSB, the filter's time constant at ss from 0.30 to 0.31 ns and the
 start-up after enable at tt and ff from 10.0 and 7.4 ns to 10.1 and 7.5 ns.
@@ -160,7 +166,7 @@ starts, but code and done mean nothing until one window period has passed.
 
 The analog blocks form one drawn macro, `ring_monitor_analog`, of 163.4 x
 76.3 um (12,462 um2, `ring_monitor_analog.area_um2` in the `.ci/run` of
-commit a134c62), with
+commit e8841c8), with
 its LEF in `build/layout/ring_monitor_analog.lef` after `make layout`. The
 core sits at the left, the divider under it and the supply filter's four
 plates to its right. The signal pins face the logic on the left edge, and the
