@@ -190,7 +190,11 @@ other benches, because KLU breaks .noise, which
 ``benches/noise/filter_noise.sp`` uses. The bench ran at tt and ff before
 (KLU, commit c1c3e16) and after (shunt, commit 5647ef5). The transistor
 frequencies of all 14 ring transients agreed to 7.3e-6 at tt and 6.1e-6 at
-ff. No -40 C deck was slow with either.
+ff. No -40 C deck was slow with either. The shunt is thus the one fix for
+the floating plates in every deck. Most transistor benches later also
+selected KLU through ``benches/common/solver.inc``, for speed alone and with
+the same figures (``doc/benches.rst``, Solver); the model's decks stay on
+Sparse 1.3, on which every model figure here was made.
 
 .. list-table::
    :header-rows: 1
