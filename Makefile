@@ -40,7 +40,7 @@ build/synth/ring_monitor_logic.json: $(wildcard rtl/*.sv)
 # script runs in a clean folder of its own. The generator names a device cell
 # by its parameters, so leaves that share a device size share its cell when
 # the macro reads their GDS into one session.
-LEAVES := ring_core divider supply_filter
+LEAVES := ring_core divider supply_filter supply_switch
 LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(LEAVES)))
 MACRO := build/layout/ring_monitor_analog
 
