@@ -4,7 +4,8 @@
 
 # FLOORPLAN
 # The divider sits under the core with its clk under the core's tap, and the
-# filter to the core's right, on the core's y axis.
+# filter to the core's right, on the core's y axis. The switch sits over the
+# filter's pins, in the gap that the filter's plates leave above them.
 set core_box {-2.2 -19.2 78.8 48.065}
 set divider_y -26.2
 set filter_x 84.8
@@ -32,9 +33,19 @@ set filter_vdd_ring {-11.4 -6.345}
 set filter_vss_bottom -16.4
 set filter_vss_top -12.0
 set filter_vss_strap 11.4
+set filter_vdd_strap 6.0
+set switch_x 81.0
+set switch_y -2.0
+set switch_width 15.06
+set switch_off_y 1.75
+set switch_vss_y 0.565
+set switch_vdd {6.7 7.9}
+set switch_out {2.3 0.0 15.06 1.2}
 
 # Straps
-set vdd_strap [list [expr {[lindex $core_box 2] + 0.5}] $filter_x]
+set vdd_strap [list [expr {[lindex $core_box 2] + 0.5}] [expr {$switch_x + $switch_width}]]
+set vdd_finger_right 80.45
+set switch_vss_x [expr {$switch_x + 0.3}]
 set divider_supply_x {-4.2 -3.2}
 set enable_x -5.05
 
@@ -45,7 +56,7 @@ source [file join [file dirname [info script]] primitives.tcl]
 # LEAVES
 # Read-only, so that each leaf's GDS goes out as it came in, EXTBlock included.
 gds readonly true
-foreach leaf {ring_core divider supply_filter} {
+foreach leaf {ring_core divider supply_filter supply_switch} {
     gds read ../$leaf.gds
 }
 load ring_monitor_analog
@@ -56,6 +67,7 @@ proc place {leaf x y} {
 place ring_core 0 0
 place divider 0 $divider_y
 place supply_filter $filter_x 0
+place supply_switch $switch_x $switch_y
 
 # VSS
 # One Metal1 band under the divider, which its rail abuts, with risers to
@@ -71,10 +83,12 @@ rect m1 [lindex $core_box 2] [lindex $core_vss 0] [expr {$filter_x + 1.0}] [lind
 rect m1 80.85 $filter_vss_bottom [expr {$filter_x + 1.0}] $filter_vss_top
 
 # VDD
-# The filter's feed stays on Metal1 from the pin at the top edge, because a
-# via cut is 20 ohm. The core's tap buffer and the divider draw little and
-# branch off on Metal2 through four cuts at each end, and on the left.
-rect m1 [lindex $vdd_strap 0] [lindex $filter_vdd 0] [expr {$filter_x + 1.0}] $top_edge
+# The ring's feed stays on Metal1 from the pin at the top edge down to the
+# switch, because a via cut is 20 ohm. The core's tap buffer and the divider
+# draw little and branch off ahead of the switch, down a Metal1 finger in the
+# gap, on Metal2 through four cuts at each end, and on the left.
+rect m1 [lindex $vdd_strap 0] [expr {$switch_y + [lindex $switch_vdd 0]}] [lindex $vdd_strap 1] $top_edge
+rect m1 [lindex $vdd_strap 0] [lindex $filter_vdd 0] $vdd_finger_right $top_edge
 set branch_x {79.6 80.2}
 set branch_top [expr {[lindex $filter_vdd 0] + 0.4}]
 set branch_bottom [expr {[lindex $core_vdd 0] - 0.5}]
@@ -92,6 +106,23 @@ rect m1 [lindex $divider_supply_x 0] [expr {$divider_y + [lindex $divider_vdd 0]
 rect m1 [lindex $divider_supply_x 0] [lindex $core_vdd 0] [lindex $core_box 0] [lindex $core_vdd 1]
 rect m1 [lindex $divider_supply_x 0] [expr {$divider_y + [lindex $divider_vdd 0]}] \
     [lindex $core_box 0] [expr {$divider_y + [lindex $divider_vdd 1]}]
+
+# VDD_SWITCHED
+# The switch's bottom bus meets the filter's vdd strap at its full width.
+lassign $switch_out x1 y1 x2 y2
+rect m1 $filter_x [lindex $filter_vdd 0] [expr {$filter_x + $filter_vdd_strap}] [expr {$switch_y + $y2}]
+box [expr {$filter_x + 1.0}]um [lindex $filter_vdd 1]um [expr {$filter_x + 1.5}]um [expr {$switch_y + $y1}]um
+label vdd_switched c m1
+
+# The header stays on, so its gate and the clamp's source go to vss, on
+# Metal2 over the VDD_RING straps down to the ring's ground strap.
+set off_y [expr {$switch_y + $switch_off_y}]
+set clamp_vss_y [expr {$switch_y + $switch_vss_y}]
+set vss_drop_y [expr {$filter_vss_top - 0.5}]
+via_stack $switch_vss_x $off_y 1 2
+via_stack $switch_vss_x $clamp_vss_y 1 2
+via_stack $switch_vss_x $vss_drop_y 1 2
+rect m2 [expr {$switch_vss_x - 0.15}] $vss_drop_y [expr {$switch_vss_x + 0.15}] $off_y
 
 # VDD_RING
 # As wide as the filter's pin wherever the gap allows.
