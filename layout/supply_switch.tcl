@@ -6,8 +6,8 @@
 set header_w 86.0
 set header_l 0.3
 set header_fingers 20
-set clamp_w 1.0
-set clamp_l 0.5
+set clamp_w 0.3
+set clamp_l 2.0
 
 # FLOORPLAN
 # The header's fingers stand in one row between two buses: vdd on Metal1 at
@@ -20,10 +20,10 @@ set header_y 4.2
 set finger_pitch 0.68
 set first_contact [expr {$header_x - 6.8}]
 set top_bus [list [expr {$header_y + 2.5}] [expr {$header_y + 3.7}]]
-set bottom_bus {2.3 0.0 15.06 1.2}
+set bottom_bus {4.2 0.0 15.06 1.2}
 set gate_bar [list 0.0 1.5 [expr {$header_x + 6.59}] 2.005]
-set vss_pad {0.0 0.1 1.28 1.03}
-set clamp_x 1.0
+set vss_pad {0.0 0.1 1.0 1.03}
+set clamp_x 1.3
 set clamp_y 0.1
 set left_edge 0.0
 set right_edge [expr {$header_x + 7.26}]
@@ -71,11 +71,12 @@ rect m1 {*}$gate_bar
 # CLAMP
 set clamp [device nmos $clamp_w $clamp_l top $clamp_x $clamp_y]
 set gate [dict get $clamp gate]
-rect m1 [expr {$gate - 0.23}] [lindex [dict get $clamp head] 0] [expr {$gate + 0.23}] [lindex $gate_bar 1]
+rect m1 [expr {$gate - 0.13}] [lindex [dict get $clamp head] 0] [expr {$gate + 0.13}] [lindex $gate_bar 1]
 rect m1 {*}$vss_pad
+lassign [dict get $clamp strip] y1 y2
+rect m1 [lindex $vss_pad 0] $y1 [expr {[dict get $clamp left] + 0.13}] $y2
 rect psd 0.15 0.3 0.75 0.8
 rect psc 0.22 0.47 0.68 0.63
-lassign [dict get $clamp strip] y1 y2
 set drain [dict get $clamp right]
 rect m1 [expr {$drain - 0.13}] $y1 [lindex $bottom_bus 0] $y2
 
