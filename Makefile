@@ -82,6 +82,7 @@ figures: $(LAYOUTS) $(MACRO).gds
 	$(PYTHON_EXE) layout/render.py build/layout/ring_core.gds doc/figures/ring_core.png
 	$(PYTHON_EXE) layout/render.py build/layout/divider.gds doc/figures/divider.png 800
 	$(PYTHON_EXE) layout/render.py build/layout/supply_filter.gds doc/figures/supply_filter.png 600
+	$(PYTHON_EXE) layout/render.py build/layout/supply_switch.gds doc/figures/supply_switch.png 600
 	$(PYTHON_EXE) layout/render.py $(MACRO).gds doc/figures/ring_monitor_analog.png 1000
 
 # TESTS
@@ -201,6 +202,14 @@ crossings: build/cosim/ring_monitor_cosim.vvp $(CROSSINGS)/ring_core_nand_narrow
 
 filter-noise: layout
 	signoff sim benches/noise/filter_noise.toml filter_noise --corner tt -j 1
+
+# SWITCH LEAKAGE
+# Outside CI: the drawn switch alone at ff, 1.32 V and 125 C, on as in ring A
+# and off as in an idle ring B.
+.PHONY: switch-leakage
+
+switch-leakage: layout
+	signoff sim benches/leakage/switch_leakage.toml switch_leakage --corner ff --at vdd=1.32 --at temp=125 -j 1
 
 # DATASHEET RUNS
 # Outside CI, like the crossings: the skewed process corners sf and fs, and the
