@@ -5,7 +5,9 @@ Every bench is a plain ngspice deck on ``ring_monitor_analog``, which
 ``signoff`` runs at each corner. The benches of the drawn blocks (``core``,
 ``divider_alone``, ``filter_alone`` and the filter's noise run) join the
 filter, core and divider through ``benches/common/blocks.inc`` instead, which
-a deck includes after its own sources. This note covers how the benches
+a deck includes after its own sources. ``switch_alone`` and the switch's
+leakage run (``doc/supply_switch.rst``) place their blocks in the deck
+itself, because the switch sits ahead of the filter. This note covers how the benches
 measure the ring, how long their runs last and what they cost.
 
 Frequency

@@ -27,6 +27,11 @@ Every analog block is drawn by a Magic script under ``layout/``, run by
      - 72.4 x 62.4
      - ``signoff/supply_filter.toml``
      - ``doc/supply_filter.rst``
+   * - ``supply_switch``
+     - ``layout/supply_switch.tcl``
+     - 15.06 x 8.23
+     - ``signoff/supply_switch.toml``
+     - this note, ``doc/supply_switch.rst``
    * - ``ring_monitor_analog``
      - ``layout/ring_monitor_analog.tcl``
      - 163.4 x 76.3
@@ -45,7 +50,7 @@ and are never committed. ``make figures`` renders the pictures
 Analog macro
 ------------
 
-``ring_monitor_analog`` places the three drawn leaves and draws only the
+``ring_monitor_analog`` places the four drawn leaves and draws only the
 straps between them and the ports. The leaves are read from their own GDS in
 read-only mode, so each goes out exactly as it came in, the filter's EXTBlock
 included. Magic writes the macro's GDS and its LEF
@@ -66,6 +71,9 @@ in the whole ``.ci/run`` of commit a134c62), against the budget of
   (x 33.26 um), so the tap strap is 1 um of Metal2;
 - the filter 6 um to the core's right, on the core's y axis, so its
   vdd_ring and vss pins face the core's rails of the same name;
+- ring A's supply switch at x 81.0 um and y -2.0 um, right over the
+  filter's pins, in the column that the filter's plates leave free above
+  them. Its vdd_switched bus sits 1 um over the filter's vdd pin;
 - a Metal1 ground band along the bottom edge, which the divider's rail abuts,
   with risers to the core's lower ground rail and to the filter's vss strap.
 
@@ -103,7 +111,7 @@ LEF origin 6.2, 28.2).
    * - vdd
      - top
      - Metal1
-     - x 79.3 to 84.8
+     - x 79.3 to 96.06
      - power
    * - vss
      - bottom
@@ -115,10 +123,12 @@ Straps
 ~~~~~~
 
 The extraction is capacitance only, so the straps' resistance is computed
-from their drawn widths, with Metal1 at 0.135 ohm/sq, Metal2 at 0.103 ohm/sq
-and 20 ohm a Via1 cut (Magic's extraction file for the kit). The ring's
-current never leaves Metal1 between the pins and the core. Each length is
-counted to the far edge of the pin or rail that it meets, which bounds it.
+from their drawn widths, at the high-resistance corner of Magic's extraction
+file for the kit: Metal1 0.135 ohm/sq, Metal2 0.103 ohm/sq, 20 ohm a Via1 cut
+and 22 ohm a diffusion contact. The ring's current stays on Metal1 between
+the pins, the switch and the core, and leaves it only inside the switch. Each
+length is counted to the far edge of the pin or rail that it meets, which
+bounds it.
 
 .. list-table::
    :header-rows: 1
@@ -128,11 +138,16 @@ counted to the far edge of the pin or rail that it meets, which bounds it.
      - Squares
      - Resistance
      - Drop at 150 uA
-   * - VDD, top pin to the filter's vdd pin
-     - Metal1, 5.5 um wide, 53.7 um long
-     - 9.8
-     - 1.32 ohm
-     - 0.20 mV
+   * - VDD, top pin to the switch's vdd bus
+     - Metal1, 16.76 um wide, 43.37 um long
+     - 2.6
+     - 0.35 ohm
+     - 0.05 mV
+   * - Switch's vdd_switched bus to the filter's vdd pin
+     - Metal1, 6.0 um wide over 4.86 um, and up to 4.2 um along the 1.2 um bus
+     - 4.3
+     - 0.58 ohm
+     - 0.09 mV
    * - VDD_RING, filter to the core's rail
      - Metal1, 0.6 x 0.5 um, then 5.055 um wide over 5.5 um
      - 1.9
@@ -144,17 +159,26 @@ counted to the far edge of the pin or rail that it meets, which bounds it.
      - 0.70 ohm
      - 0.11 mV
 
-The filter's own wiring adds 0.40 ohm (``doc/supply_filter.rst``), so the
-VDD_RING strap and the filter's wiring together drop 0.10 mV at 150 uA,
-under the 1 mV budget, and the whole path from pin to pin 0.40 mV. The
-ring's own ground rail meets the core's lower rail only through single cuts
-at the core's ends, so it has its own strap to the filter's vss.
+The bus's share is a bound: it takes the whole current along the 4.2 um of
+the bus that lie past the strap, where only part of it flows. Inside the
+leaves, the switch's wiring adds 1.2 ohm (below) and the filter's 0.40 ohm
+(``doc/supply_filter.rst``). The whole path from the vdd pin to the core's
+VDD_RING rail, besides the header's channel and the rppd, is 2.8 ohm and
+drops 0.42 mV at 150 uA. Every strap stays under the 1 mV budget. The ring's
+own ground rail meets the core's lower rail only through single cuts at the
+core's ends, so it has its own strap to the filter's vss.
 
-The tap buffer and the divider draw little and are fed off the main path:
-the core's vdd rail from the VDD strap on Metal2 (1.15 um wide, 10.9 um
-long, four Via1 cuts at each end, 11 ohm in all), and the divider's rail
-from the core's vdd rail's left end (the rail itself is 0.6 um of Metal1
-over 81 um, 18 ohm).
+The switch's gate and its clamp's source go to vss on one Metal2 run 0.3 um
+wide, over the VDD_RING straps down to the ring's ground strap. Ring A's
+header is always on, so the run carries only leakage (29 nA at ff, 1.32 V
+and 125 C, ``doc/supply_switch.rst``).
+
+The tap buffer and the divider draw little and are fed off the main path,
+ahead of the switch: the core's vdd rail from the VDD strap down a Metal1
+finger in the gap (1.15 um wide, 10.4 um long, 1.2 ohm), then on Metal2
+(1.15 um wide, 10.9 um long, four Via1 cuts at each end, 11 ohm), and the
+divider's rail from the core's vdd rail's left end (the rail itself is
+0.6 um of Metal1 over 81 um, 18 ohm).
 
 Signals: tap is one Metal2 run of 1 um; en reaches the core on Metal2 and the
 divider through one Metal3 riser in the left margin; clk_div leaves the
@@ -163,32 +187,87 @@ divider's left edge on Metal2.
 Leaves in the models configuration
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff/ring_monitor.toml`` lists the three leaves (``ring_core``,
-``divider``, ``supply_filter``) with their layout keys, and every bench still
-includes the analog top's schematic, ``analog/ring_monitor_analog.sp``, so
-every row is held on the three extracted leaves. The macro itself is not
-listed there, for two reasons:
+``signoff/ring_monitor.toml`` lists the four leaves (``ring_core``,
+``divider``, ``supply_switch``, ``supply_filter``) with their layout keys,
+and every bench still includes the analog top's schematic,
+``analog/ring_monitor_analog.sp``, so every row is held on the four
+extracted leaves. The macro itself is not listed there, for two reasons:
 
 - a listed parent hides its children's layout, and the macro's netlist is
   flat, so the inner nets that the disabled bench probes by hierarchy
   (``xdut.xdivider.enb`` and the rest) would no longer exist;
 - the straps carry no resistance in a capacitance-only extraction, and their
   capacitance is small against the leaves'. In the whole ``.ci/run`` of
-  commit a134c62, code 0 at 1.2 V and 27 C was 269.69, 232.96 and
-  311.06 MHz at tt, ss and ff on the extracted macro (``macro`` in
-  ``signoff/ring_monitor_analog.toml``) and 269.69, 232.96 and 311.06 MHz on
-  the three extracted leaves without the straps (``span`` in
-  ``signoff/ring_monitor.toml``).
+  commit a134c62, before the switch, code 0 at 1.2 V and 27 C was 269.69,
+  232.96 and 311.06 MHz at tt, ss and ff both on the extracted macro
+  (``macro`` in ``signoff/ring_monitor_analog.toml``) and on the three
+  extracted leaves without the straps (``span`` in
+  ``signoff/ring_monitor.toml``). With the switch, at commit 8e9c3e6, the
+  macro gave 268.08, 231.55 and 309.27 MHz, and ``span`` at ss alone
+  231.55 MHz on the four leaves.
 
-The macro's extraction holds 804.7 fF of wiring against 765.1 fF in the
-three leaves extracted alone (701.4, 33.0 and 30.7 fF, ``CELL.wiring_fF`` in
-the same run), so the straps and the leaves' coupling across the gaps add
-39.6 fF.
+The macro's extraction at commit 8e9c3e6 holds 840.1 fF of wiring against
+787.4 fF in the four leaves extracted alone (701.4, 33.0, 30.7 and 22.3 fF,
+``CELL.wiring_fF``; the divider's from the run of commit a134c62, the others
+from ``signoff run signoff/supply_switch.toml`` at commit 8e9c3e6), so the
+straps and the leaves' coupling across the gaps add 52.7 fF.
 
 The straps are therefore held by the macro's configuration alone: DRC, the
 LVS match, the LEF and its row ``macro_lowest_load``. Its planted fault
-(``tests/faults/macro_vdd_ring_on_vdd.patch``) draws the VDD strap down over
-the VDD_RING strap, and the macro's lvs must fail.
+(``tests/faults/macro_vdd_ring_on_vdd.patch``) draws the VDD finger in the
+gap down over the VDD_RING strap, and the macro's lvs must fail.
+
+Supply switch
+-------------
+
+``layout/supply_switch.tcl`` draws ``supply_switch``, and ``signoff run
+signoff/supply_switch.toml`` holds it to the kit's DRC, the LVS match and
+the row ``switch_drop`` (``doc/supply_switch.rst``). The cell is
+15.06 x 8.23 um, 123.9 um2 (``supply_switch.area_um2``).
+
+.. image:: figures/supply_switch.png
+
+The header's 20 fingers of 4.3/0.3 um stand in one row from Magic's
+generator, with their gate contacts below the row. Their contact columns
+alternate between the two supplies:
+
+- the 11 even columns run up on Metal1 into the vdd bus, a Metal1 bar
+  1.2 um tall over the well tie along the top;
+- the 10 odd columns reach a Metal2 sheet over the whole row through 9 Via1
+  cuts each, and the sheet runs down past the gate bar to a field of 46 cuts
+  on the vdd_switched bus, a Metal1 bar 1.2 um tall along the bottom;
+- the gate contacts meet on one Metal1 bar under the row, which runs on to
+  the off pin at the left edge.
+
+The clamp (0.3/2 um) sits under the gate bar's left end, its gate joined to
+the bar, its drain to the vdd_switched bus and its source to the vss pad,
+which holds the substrate tie. The pins are Metal1: vdd over the top bus,
+vdd_switched over the bottom bus, and off and vss at the left edge.
+
+The wiring inside the cell, from the vdd bus to the vdd_switched bus, at the
+sheet resistances above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Drawn
+     - Resistance
+   * - Diffusion contacts
+     - 132 on vdd, 120 on vdd_switched
+     - 0.35 ohm
+   * - Via1 on the drains
+     - 90 cuts
+     - 0.22 ohm
+   * - Via1 field to the bottom bus
+     - 46 cuts
+     - 0.43 ohm
+   * - Metal1 columns and Metal2 sheet
+     - 0.26 um columns of 4.16 um, sheet 12.6 um wide
+     - 0.18 ohm
+   * - Total
+     -
+     - 1.2 ohm, 0.18 mV at 150 uA
 
 Ring core
 ---------

@@ -92,7 +92,7 @@ the model is within 0.14% of the transistors at every code.
 
 Sign-off's own table calls the transistor figures of `ring_monitor` "on the
 schematic", because its benches include the analog top's schematic,
-`analog/ring_monitor_analog.sp`. Each of the three leaves in it is the
+`analog/ring_monitor_analog.sp`. Each of the four leaves in it is the
 extracted netlist of its layout (`doc/layout.rst`).
 
 ## Set-up
@@ -123,6 +123,11 @@ The thermal noise of the drawn filter at VDD_RING, recorded in
 `doc/supply_filter.rst`:
 
     make filter-noise
+
+The leakage of the drawn supply switch, on and off, at ff, 1.32 V and 125 C,
+recorded in `doc/supply_switch.rst`:
+
+    make switch-leakage
 
 The datasheet's table and curves from the last whole sign-off run (needs
 matplotlib from PyPI):
@@ -168,8 +173,8 @@ The analog blocks form one drawn macro, `ring_monitor_analog`, of 163.4 x
 76.3 um (12,462 um2, `ring_monitor_analog.area_um2` in the `.ci/run` of
 commit e8841c8), with
 its LEF in `build/layout/ring_monitor_analog.lef` after `make layout`. The
-core sits at the left, the divider under it and the supply filter's four
-plates to its right. The signal pins face the logic on the left edge, and the
+core sits at the left, the divider under it, and ring A's supply switch and
+the supply filter's four plates to its right. The signal pins face the logic on the left edge, and the
 supplies are wide Metal1 pins on the top and bottom edges (`doc/layout.rst`).
 
 | Pin | Edge | Metal | Place (um, macro axes) |
@@ -177,7 +182,7 @@ supplies are wide Metal1 pins on the top and bottom edges (`doc/layout.rst`).
 | en | left | Metal2 | y -7.3 |
 | c0 to c6, f0 to f14 | left | Metal4 | y 35.215 to 47.815, 0.6 pitch |
 | clk_div | left | Metal2 | y -24.15 |
-| vdd | top | Metal1 | x 79.3 to 84.8 |
+| vdd | top | Metal1 | x 79.3 to 96.06 |
 | vss | bottom | Metal1 | x -6.2 to 96.2 |
 
 ![The drawn analog macro](doc/figures/ring_monitor_analog.png)
@@ -189,12 +194,12 @@ GDS.
 
 | Folder | Contents |
 |---|---|
-| `analog/` | One SPICE subcircuit a block: `ring`, `trim_array`, `tap_buffer`, `divider`, `supply_filter`, and the levels `ring_core` and `ring_monitor_analog` |
+| `analog/` | One SPICE subcircuit a block: `ring`, `trim_array`, `tap_buffer`, `divider`, `supply_switch`, `supply_filter`, and the levels `ring_core` and `ring_monitor_analog` |
 | `rtl/` | The window counter logic, one module a file |
 | `model/` | The real-number model of the ring and its divided clock |
 | `flow/` | The OpenROAD flow's configuration, constraints, script and figure reader |
-| `benches/` | One ngspice deck a bench, their shared control scripts in `common/`, the measurement scripts, the model and logic benches, the crossing and filter-noise configurations, the d_cosim wrapper and the one-stage design run |
+| `benches/` | One ngspice deck a bench, their shared control scripts in `common/`, the measurement scripts, the model and logic benches, the crossing, filter-noise and switch-leakage configurations, the d_cosim wrapper and the one-stage design run |
 | `signoff/` | The configuration, the copy of the locked limits and the pending list |
 | `tests/` | Tests of the measurement scripts, and the planted faults |
-| `layout/` | The Magic scripts that draw `ring_core`, `divider`, `supply_filter` and the macro `ring_monitor_analog`, their shared procedures, the step that adds EXTBlock to the filter's GDS, and the script that renders their pictures |
+| `layout/` | The Magic scripts that draw `ring_core`, `divider`, `supply_switch`, `supply_filter` and the macro `ring_monitor_analog`, their shared procedures, the step that adds EXTBlock to the filter's GDS, and the script that renders their pictures |
 | `doc/` | The datasheet, design notes, the layout, model, logic and flow notes, the crossing runs, the design review and a note on each design failure |
