@@ -13,6 +13,8 @@ Rref ref_source ref_clk 1k
 Ven en_source 0 pwl(0 0 {t_enable} 0 {t_enable + 100p} {vdd})
 Ren en_source en 1k
 Vwin win_long 0 0
+Vratio ratio 0 0
+Vclk_b clk_div_b_buffered 0 0
 Vc0 coarse0 0 {vdd*(code_coarse - 2*floor(code_coarse/2))}
 Vc1 coarse1 0 {vdd*(floor(code_coarse/2) - 2*floor(code_coarse/4))}
 Vc2 coarse2 0 {vdd*floor(code_coarse/4)}

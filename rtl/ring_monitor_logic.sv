@@ -2,17 +2,23 @@
 module ring_monitor_logic (
     input  logic        ref_clk,
     input  logic        clk_div,
+    input  logic        clk_div_b,
     input  logic        en,
+    input  logic        ratio,         // static, changed only while en is low
     input  logic        win_long,
     input  logic [2:0]  coarse,
     input  logic [3:0]  fine,
     output logic [6:0]  trim_coarse,
     output logic [14:0] trim_fine,
     output logic [15:0] code,
-    output logic        done
+    output logic        done,
+    output logic        ref_en,
+    output logic        ref_off
 );
 
     logic ref_clk_gated;
+    logic window_clk;
+    logic window_reset_n;
     (* bench_role = "reference_reset" *) logic ref_reset_n;
     logic ring_reset_n;
     logic long_select;
@@ -20,12 +26,27 @@ module ring_monitor_logic (
     logic [15:0] hold_count;
     logic ready_toggle;
 
+    // REFERENCE RING
+    assign ref_en  = en & ratio;
+    assign ref_off = ~ref_en;
+
     // CLOCK GATE
     // A plain AND stops the reference domain while en is low. The runt pulse
     // that can appear when en rises reaches only flops still held in reset.
     assign ref_clk_gated = ref_clk & en;
 
+    // WINDOW CLOCK SELECT
+    // ratio changes only while en is low, when the gated ref_clk is held low
+    // and ring B is stopped with clk_div_b low, so a plain mux cannot glitch.
+    assign window_clk = ratio ? clk_div_b : ref_clk_gated;
+
     // RESETS
+    reset_synchronizer window_reset_synchronizer (
+        .clk           (window_clk),
+        .async_reset_n (en),
+        .reset_n       (window_reset_n)
+    );
+
     reset_synchronizer ref_reset_synchronizer (
         .clk           (ref_clk_gated),
         .async_reset_n (en),
@@ -38,18 +59,21 @@ module ring_monitor_logic (
         .reset_n       (ring_reset_n)
     );
 
-    // REFERENCE DOMAIN
+    // WINDOW DOMAIN
+    // The win_long synchronizer and the generator share one clock and one
+    // reset, so the sampled win_long is valid when the first window opens.
     bit_synchronizer long_synchronizer (
-        .clk      (ref_clk_gated),
-        .reset_n  (ref_reset_n),
+        .clk      (window_clk),
+        .reset_n  (window_reset_n),
         .data_in  (win_long),
         .data_out (long_select)
     );
 
     window_generator generator (
-        .clk         (ref_clk_gated),
-        .reset_n     (ref_reset_n),
+        .clk         (window_clk),
+        .reset_n     (window_reset_n),
         .long_select (long_select),
+        .long_gap    (ratio),
         .window      (window)
     );
 

@@ -1,19 +1,30 @@
-// Reference-domain measurement window of 16 or 8192 cycles with an 8-cycle gap.
+// Measurement window of 16 or 8192 cycles with a gap of 8 or 64 cycles.
 module window_generator (
     input  logic clk,
     input  logic reset_n,
     input  logic long_select,   // synchronized win_long
+    input  logic long_gap,      // static ratio pin
     output logic window
 );
 
     localparam logic [12:0] SHORT_LAST = 13'd15;
     localparam logic [12:0] LONG_LAST  = 13'd8191;
     localparam logic [12:0] GAP_LAST   = 13'd7;
+    localparam logic [12:0] LONG_GAP_LAST = 13'd63;
 
     // The counter leaves reset two counts short of the gap end, so the first
     // window opens on the third clock after reset release. By then the
     // win_long synchronizer holds the real input instead of its reset value.
+    // With the long gap the first window opens on the 59th clock, which also
+    // lets ring A's counter leave reset before it can miss a window.
     localparam logic [12:0] START_COUNT = GAP_LAST - 13'd2;
+
+    // On clk_div_b at 125 MHz eight cycles are 64 ns, while the code loads
+    // up to about 232 ns after a window falls. The ratio mode takes 64, so
+    // that no code changes inside the next window.
+    logic [12:0] gap_last;
+
+    assign gap_last = long_gap ? LONG_GAP_LAST : GAP_LAST;
 
     logic [12:0] count;
     (* bench_role = "long_window" *) logic long_window;
@@ -24,7 +35,7 @@ module window_generator (
             count       <= START_COUNT;
             long_window <= 1'b0;
         end else if (!window) begin
-            if (count >= GAP_LAST) begin
+            if (count >= gap_last) begin
                 window      <= 1'b1;
                 count       <= '0;
                 long_window <= long_select;

@@ -4,8 +4,8 @@
 `timescale 100ps/100ps
 
 module ring_monitor_cosim (
-    input  logic [10:0] digital_in,   // win_long, fine[3:0], coarse[2:0], en, clk_div, ref_clk
-    output logic [17:0] status_out,   // window, done, code[15:0]
+    input  logic [12:0] digital_in,   // ratio, clk_div_b, win_long, fine[3:0], coarse[2:0], en, clk_div, ref_clk
+    output logic [19:0] status_out,   // ref_off, ref_en, window, done, code[15:0]
     output logic [21:0] trim_out      // trim_fine[14:0], trim_coarse[6:0]
 );
 
@@ -13,6 +13,8 @@ module ring_monitor_cosim (
     // split in two. d_cosim numbers bits across ports in declaration order,
     // MSB first, so the instance still lists one flat output vector.
 
+    logic        ratio;
+    logic        clk_div_b;
     logic        win_long;
     logic [3:0]  fine;
     logic [2:0]  coarse;
@@ -23,12 +25,14 @@ module ring_monitor_cosim (
     logic        done;
     logic [14:0] trim_fine;
     logic [6:0]  trim_coarse;
+    logic        ref_off;
+    logic        ref_en;
 
-    assign {win_long, fine, coarse, en, clk_div, ref_clk} = digital_in;
+    assign {ratio, clk_div_b, win_long, fine, coarse, en, clk_div, ref_clk} = digital_in;
 
     ring_monitor_logic dut (.*);
 
-    assign status_out = {dut.window, done, code};
+    assign status_out = {ref_off, ref_en, dut.window, done, code};
     assign trim_out   = {trim_fine, trim_coarse};
 
 endmodule
