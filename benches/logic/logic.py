@@ -26,6 +26,14 @@ CASES = [
     "win_long_first_window",
     "win_long_switch",
     "random_start",
+    "ratio_short_15_125mhz",
+    "ratio_short_125_15mhz",
+    "ratio_long_15_125mhz",
+    "ratio_long_124_125mhz",
+    "ratio_long_15_15mhz",
+    "ratio_code_in_gap_125mhz",
+    "ratio_code_in_gap_15mhz",
+    "ratio_round_trip",
 ]
 
 # The reference clock input keeps running while en is low. Every other net

@@ -7,6 +7,7 @@ module logic_bench;
     localparam int  SHORT_CYCLES  = 16;
     localparam int  LONG_CYCLES   = 8192;
     localparam int  GAP_CYCLES    = 8;
+    localparam int  RATIO_GAP_CYCLES = 64;      // clk_div_b cycles
     localparam real SLOW_HZ       = 15.0e6;
     localparam real FAST_HZ       = 125.0e6;
     localparam int  QUIET_CYCLES  = 64;
@@ -20,19 +21,31 @@ module logic_bench;
     logic        ref_clk = 1'b0;
     logic        en;                // unknown until the bench drives it low
     logic        win_long = 1'b0;
+    logic        ratio = 1'b0;
     logic [2:0]  coarse = 3'd5;
     logic [3:0]  fine = 4'd9;
     real         frequency_hz = SLOW_HZ;
+    real         frequency_b_hz = FAST_HZ;
     logic        clk_div;
+    logic        clk_div_b;
     logic [6:0]  trim_coarse;
     logic [14:0] trim_fine;
     logic [15:0] code;
     logic        done;
+    logic        ref_en;
+    logic        ref_off;
 
     ring_clock ring (
         .en           (en),
         .frequency_hz (frequency_hz),
         .clk_div      (clk_div)
+    );
+
+    // Ring B runs on the logic's own ref_en, as on the chip.
+    ring_clock ring_b (
+        .en           (ref_en),
+        .frequency_hz (frequency_b_hz),
+        .clk_div      (clk_div_b)
     );
 
     ring_monitor_logic dut (.*);
@@ -95,70 +108,131 @@ module logic_bench;
 
     always @(negedge ref_clk) begin
         sample_cycle++;
+        if (ratio !== 1'b1) begin
 
-        // WINDOW EDGES
-        if (state_window() === 1'b1 && window_before !== 1'b1) begin
-            if (record_windows && window_starts.size() > 0)
-                gap_lengths.push_back(gap_cycles);
-            window_open_ns = $realtime - REF_PERIOD_NS / 2.0;
-            window_cycles = 0;
-            if (check_codes && code_pending) begin
-                codes_checked++;
-                codes_seen = {codes_seen, $sformatf(" %0d", code)};
-                if (done !== 1'b1 || !within_one(code, pending_expected))
-                    code_misses++;
+            // WINDOW EDGES
+            if (state_window() === 1'b1 && window_before !== 1'b1) begin
+                if (record_windows && window_starts.size() > 0)
+                    gap_lengths.push_back(gap_cycles);
+                window_open_ns = $realtime - REF_PERIOD_NS / 2.0;
+                window_cycles = 0;
+                if (check_codes && code_pending) begin
+                    codes_checked++;
+                    codes_seen = {codes_seen, $sformatf(" %0d", code)};
+                    if (done !== 1'b1 || !within_one(code, pending_expected))
+                        code_misses++;
+                end
+                code_pending = 1'b0;
+                if (alternate) begin
+                    alternate_index = 1 - alternate_index;
+                    frequency_hz = alternate_hz[alternate_index];
+                end
             end
-            code_pending = 1'b0;
-            if (alternate) begin
-                alternate_index = 1 - alternate_index;
-                frequency_hz = alternate_hz[alternate_index];
+            if (state_window() === 1'b1)
+                window_cycles++;
+            if (state_window() !== 1'b1 && window_before === 1'b1) begin
+                pending_expected = frequency_hz * window_cycles * REF_PERIOD_NS * 1.0e-9;
+                code_pending = 1'b1;
+                gap_cycles = 0;
+                windows_closed++;
+                if (window_cycles >= LONG_CYCLES)
+                    long_windows_closed++;
+                if (record_windows) begin
+                    window_starts.push_back(window_open_ns);
+                    window_lengths.push_back(window_cycles);
+                end
             end
-        end
-        if (state_window() === 1'b1)
-            window_cycles++;
-        if (state_window() !== 1'b1 && window_before === 1'b1) begin
-            pending_expected = frequency_hz * window_cycles * REF_PERIOD_NS * 1.0e-9;
-            code_pending = 1'b1;
-            gap_cycles = 0;
-            windows_closed++;
-            if (window_cycles >= LONG_CYCLES)
-                long_windows_closed++;
-            if (record_windows) begin
-                window_starts.push_back(window_open_ns);
-                window_lengths.push_back(window_cycles);
+            if (state_window() !== 1'b1)
+                gap_cycles++;
+
+            // OUTPUT CHANGES
+            if (watch_changes && (code !== code_before || done !== done_before)) begin
+                if (state_window() === 1'b1 || window_before === 1'b1)
+                    changes_in_window++;
+                else
+                    changes_in_gap++;
+                if (state_window() !== 1'b1 && gap_cycles > latest_landing)
+                    latest_landing = gap_cycles;
             end
-        end
-        if (state_window() !== 1'b1)
-            gap_cycles++;
 
-        // OUTPUT CHANGES
-        if (watch_changes && (code !== code_before || done !== done_before)) begin
-            if (state_window() === 1'b1 || window_before === 1'b1)
-                changes_in_window++;
-            else
-                changes_in_gap++;
-            if (state_window() !== 1'b1 && gap_cycles > latest_landing)
-                latest_landing = gap_cycles;
-        end
+            // From any state no window outlasts the length that it latched, and
+            // no gap outlasts eight cycles, because every terminal count is a
+            // lower bound.
+            if (track_right) begin
+                if (done !== 1'b1 || !within_one(code, right_expected))
+                    last_wrong_cycle = sample_cycle;
+                if (state_window() === 1'b1 && window_cycles > (state_long_window() ? LONG_CYCLES : SHORT_CYCLES))
+                    overlong_samples++;
+                if (state_window() !== 1'b1 && gap_cycles > GAP_CYCLES)
+                    overlong_samples++;
+            end
 
-        // From any state no window outlasts the length that it latched, and
-        // no gap outlasts eight cycles, because every terminal count is a
-        // lower bound.
-        if (track_right) begin
-            if (done !== 1'b1 || !within_one(code, right_expected))
-                last_wrong_cycle = sample_cycle;
-            if (state_window() === 1'b1 && window_cycles > (state_long_window() ? LONG_CYCLES : SHORT_CYCLES))
-                overlong_samples++;
-            if (state_window() !== 1'b1 && gap_cycles > GAP_CYCLES)
-                overlong_samples++;
+            window_before = state_window();
         end
-
-        window_before = state_window();
         code_before = code;
         done_before = done;
     end
 
+    // RATIO SAMPLER
+    // In ratio mode the window changes on a rising clk_div_b, so the same
+    // records are kept at its falling edge, in clk_div_b cycles. The two
+    // clocks are unrelated, so a change of code or done is judged by the
+    // window at the instant of the change.
+    always @(negedge clk_div_b) begin
+        if (ratio === 1'b1) begin
+            if (state_window() === 1'b1 && window_before !== 1'b1) begin
+                if (record_windows && window_starts.size() > 0)
+                    gap_lengths.push_back(gap_cycles);
+                window_open_ns = $realtime;
+                window_cycles = 0;
+                if (check_codes && code_pending) begin
+                    codes_checked++;
+                    codes_seen = {codes_seen, $sformatf(" %0d", code)};
+                    if (done !== 1'b1 || !within_one(code, pending_expected))
+                        code_misses++;
+                end
+                code_pending = 1'b0;
+                if (alternate) begin
+                    alternate_index = 1 - alternate_index;
+                    frequency_hz = alternate_hz[alternate_index];
+                end
+            end
+            if (state_window() === 1'b1)
+                window_cycles++;
+            if (state_window() !== 1'b1 && window_before === 1'b1) begin
+                pending_expected = frequency_hz * window_cycles / frequency_b_hz;
+                code_pending = 1'b1;
+                gap_cycles = 0;
+                windows_closed++;
+                if (window_cycles >= LONG_CYCLES)
+                    long_windows_closed++;
+                if (record_windows) begin
+                    window_starts.push_back(window_open_ns);
+                    window_lengths.push_back(window_cycles);
+                end
+            end
+            if (state_window() !== 1'b1)
+                gap_cycles++;
+            window_before = state_window();
+        end
+    end
+
+    always @(code or done) begin
+        if (ratio === 1'b1 && watch_changes) begin
+            if (state_window() === 1'b1) begin
+                changes_in_window++;
+            end else begin
+                changes_in_gap++;
+                if (gap_cycles > latest_landing)
+                    latest_landing = gap_cycles;
+            end
+        end
+    end
+
+    // clk_div_b stops while en is low, so the ratio sampler's last record
+    // of the window is refreshed here.
     task automatic clear_records;
+        window_before = state_window();
         check_codes = 1'b0;
         code_pending = 1'b0;
         codes_checked = 0;
@@ -204,8 +278,24 @@ module logic_bench;
     task automatic restart(input real hz, input logic long_window);
         disable_logic();
         clear_records();
+        ratio = 1'b0;
         enable_logic(hz, long_window);
     endtask
+
+    // ratio changes only while en is low, as the pin must.
+    task automatic restart_ratio(input real hz, input real hz_b, input logic long_window);
+        disable_logic();
+        clear_records();
+        ratio = 1'b1;
+        frequency_b_hz = hz_b;
+        enable_logic(hz, long_window);
+    endtask
+
+    // Reference cycles for a number of ratio windows with their gaps, the
+    // first gap and a margin.
+    function automatic int ratio_limit(input real hz_b, input int windows, input int cycles_each);
+        return int'((windows * cycles_each + RATIO_GAP_CYCLES) / hz_b / (REF_PERIOD_NS * 1.0e-9)) + 16;
+    endfunction
 
     task automatic wait_codes(input int wanted, input int limit);
         int cycles;
@@ -507,6 +597,117 @@ module logic_bench;
                          long_first, overlong_trials));
     endtask
 
+    // CASE RATIO CODES
+    // Every code is read when the next window opens, against clk_div edges
+    // in 16 or 8192 clk_div_b cycles. win_long is set before en rises, so
+    // every window must have the selected length from the first one on.
+    task automatic case_ratio_codes(input string name, input real hz, input real hz_b,
+                                    input logic long_window, input int wanted);
+        int cycles;
+        int wrong_length;
+        int wrong_gap;
+        cycles = long_window ? LONG_CYCLES : SHORT_CYCLES;
+        restart_ratio(hz, hz_b, long_window);
+        check_codes = 1'b1;
+        record_windows = 1'b1;
+        watch_changes = 1'b1;
+        wait_codes(wanted, ratio_limit(hz_b, wanted + 2, cycles + RATIO_GAP_CYCLES));
+        wrong_length = 0;
+        foreach (window_lengths[index])
+            if (window_lengths[index] != cycles)
+                wrong_length++;
+        wrong_gap = 0;
+        foreach (gap_lengths[index])
+            if (gap_lengths[index] != RATIO_GAP_CYCLES)
+                wrong_gap++;
+        report(name, code_misses + (wanted - codes_checked) + wrong_length + wrong_gap + changes_in_window,
+               wanted + window_lengths.size() + gap_lengths.size() + 1,
+               $sformatf(" codes%s, expected %.2f, %0d windows with %0d not %0d cycles, %0d gaps not %0d, %0d output changes in a window",
+                         codes_seen, hz * cycles / hz_b, window_lengths.size(), wrong_length, cycles,
+                         wrong_gap, RATIO_GAP_CYCLES, changes_in_window));
+    endtask
+
+    // CASE RATIO CODE IN GAP
+    // As in the monitor mode, clk_div alternates at every window opening so
+    // that each code differs from the one before.
+    task automatic case_ratio_code_in_gap(input string name, input real hz, input real other_hz,
+                                          input real hz_b, input int wanted);
+        restart_ratio(hz, hz_b, 1'b0);
+        alternate_hz[0] = hz;
+        alternate_hz[1] = other_hz;
+        alternate_index = 0;
+        alternate = 1'b1;
+        watch_changes = 1'b1;
+        wait_windows(wanted + 1, ratio_limit(hz_b, wanted + 3, SHORT_CYCLES + RATIO_GAP_CYCLES));
+        @(posedge ref_clk);
+        alternate = 1'b0;
+        watch_changes = 1'b0;
+        report(name, changes_in_window
+                     + (changes_in_gap + changes_in_window < wanted ? wanted - changes_in_gap - changes_in_window : 0),
+               wanted,
+               $sformatf(" %0d changes in the gap and %0d in a window, latest landing %0d of %0d gap cycles",
+                         changes_in_gap, changes_in_window, latest_landing, RATIO_GAP_CYCLES));
+    endtask
+
+    // CASE RATIO ROUND TRIP
+    // Monitor mode, ratio mode and monitor mode again, with ratio changed
+    // while en is low, and ref_en and ref_off checked in all four states.
+    task automatic check_reference_pins(inout int misses, inout int checks);
+        logic expected_en;
+        expected_en = (en === 1'b1 && ratio === 1'b1);
+        checks += 2;
+        if (ref_en !== expected_en)
+            misses++;
+        if (ref_off !== !expected_en)
+            misses++;
+    endtask
+
+    task automatic case_ratio_round_trip;
+        int    misses;
+        int    checks;
+        string seen;
+        misses = 0;
+        checks = 0;
+        seen = "";
+
+        // MONITOR
+        restart(SLOW_HZ, 1'b0);
+        #1 check_reference_pins(misses, checks);
+        check_codes = 1'b1;
+        wait_codes(2, 4 * (SHORT_CYCLES + GAP_CYCLES) + 16);
+        misses += code_misses + (2 - codes_checked);
+        checks += 2;
+        seen = {seen, " monitor", codes_seen};
+
+        // RATIO
+        disable_logic();
+        check_reference_pins(misses, checks);
+        clear_records();
+        ratio = 1'b1;
+        frequency_b_hz = SLOW_HZ;
+        #1 check_reference_pins(misses, checks);
+        enable_logic(FAST_HZ, 1'b0);
+        #1 check_reference_pins(misses, checks);
+        check_codes = 1'b1;
+        wait_codes(2, ratio_limit(SLOW_HZ, 4, SHORT_CYCLES + RATIO_GAP_CYCLES));
+        misses += code_misses + (2 - codes_checked);
+        checks += 2;
+        seen = {seen, ", ratio", codes_seen};
+
+        // MONITOR AGAIN
+        restart(FAST_HZ, 1'b0);
+        check_codes = 1'b1;
+        wait_codes(2, 4 * (SHORT_CYCLES + GAP_CYCLES) + 16);
+        misses += code_misses + (2 - codes_checked);
+        checks += 2;
+        seen = {seen, ", monitor", codes_seen};
+
+        report("ratio_round_trip", misses, checks,
+               $sformatf(" codes%s, expected %.1f, %.1f and %.1f", seen,
+                         SLOW_HZ * SHORT_CYCLES * REF_PERIOD_NS * 1.0e-9, FAST_HZ * SHORT_CYCLES / SLOW_HZ,
+                         FAST_HZ * SHORT_CYCLES * REF_PERIOD_NS * 1.0e-9));
+    endtask
+
     // CASE QUIET WHEN DISABLED
     // en falls while a long window counts at the fastest clk_div. The dump
     // of every net in the design starts two reference cycles later, and the
@@ -544,6 +745,14 @@ module logic_bench;
         case_first_long_window();
         case_win_long_switch();
         case_random_start(24);
+        case_ratio_codes("ratio_short_15_125mhz", SLOW_HZ, FAST_HZ, 1'b0, 6);
+        case_ratio_codes("ratio_short_125_15mhz", FAST_HZ, SLOW_HZ, 1'b0, 6);
+        case_ratio_codes("ratio_long_15_125mhz", SLOW_HZ, FAST_HZ, 1'b1, 2);
+        case_ratio_codes("ratio_long_124_125mhz", 0.99 * FAST_HZ, FAST_HZ, 1'b1, 2);
+        case_ratio_codes("ratio_long_15_15mhz", 0.99 * SLOW_HZ, SLOW_HZ, 1'b1, 2);
+        case_ratio_code_in_gap("ratio_code_in_gap_125mhz", SLOW_HZ, 60.0e6, FAST_HZ, 12);
+        case_ratio_code_in_gap("ratio_code_in_gap_15mhz", SLOW_HZ, 20.0e6, SLOW_HZ, 12);
+        case_ratio_round_trip();
         case_quiet_disabled();
 
         $display("logic bench finished after %0d reference cycles", bench_cycles);

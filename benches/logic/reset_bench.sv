@@ -5,29 +5,41 @@ module reset_bench;
 
     localparam real REF_PERIOD_NS = 50.0;
     localparam real RING_HZ       = 125.0e6;
+    localparam real RING_B_HZ     = 100.0e6;
     localparam int  RESET_CYCLES  = 4;
     localparam int  RUN_CYCLES    = 64;        // two short windows and their codes
-    localparam int  OUTPUT_BITS   = 7 + 15 + 16 + 1;
+    localparam int  OUTPUT_BITS   = 7 + 15 + 16 + 1 + 2;
 
     logic        ref_clk = 1'b0;
     logic        en;                // unknown until the bench drives it low
     logic        ring_en = 1'b0;
     logic        win_long = 1'b0;
+    logic        ratio = 1'b0;
     logic [2:0]  coarse = 3'd5;
     logic [3:0]  fine = 4'd9;
     real         ring_hz = RING_HZ;
+    real         ring_b_hz = RING_B_HZ;
     logic        clk_div;
+    logic        clk_div_b;
     logic [6:0]  trim_coarse;
     logic [14:0] trim_fine;
     logic [15:0] code;
     logic        done;
+    logic        ref_en;
+    logic        ref_off;
 
-    // The ring model runs on its own enable, so that clk_div toggles through
-    // the reset as well.
+    // The ring models run on their own enable, so that clk_div and clk_div_b
+    // toggle through the reset as well.
     ring_clock ring (
         .en           (ring_en),
         .frequency_hz (ring_hz),
         .clk_div      (clk_div)
+    );
+
+    ring_clock ring_b (
+        .en           (ring_en),
+        .frequency_hz (ring_b_hz),
+        .clk_div      (clk_div_b)
     );
 
     ring_monitor_logic dut (.*);
@@ -40,7 +52,7 @@ module reset_bench;
     bit                     sampling = 1'b0;
     int                     samples = 0;
 
-    assign outputs = {trim_coarse, trim_fine, code, done};
+    assign outputs = {trim_coarse, trim_fine, code, done, ref_en, ref_off};
 
     always @(negedge ref_clk)
         if (sampling) begin
@@ -50,8 +62,12 @@ module reset_bench;
                     ever_unknown[bit_index] = 1'b1;
         end
 
+    // The monitor mode runs first, then the ratio mode with the window
+    // domain on clk_div_b. ratio changes while en is low.
     initial begin
-        int unknown;
+        int   unknown;
+        logic monitor_done;
+        int   monitor_code;
 
         #1 en = 1'b0;
         #1 ring_en = 1'b1;
@@ -63,7 +79,19 @@ module reset_bench;
         #18.5;
         en = 1'b1;
 
-        // RUN
+        // MONITOR MODE
+        repeat (RUN_CYCLES) @(posedge ref_clk);
+        @(negedge ref_clk);
+        monitor_done = done;
+        monitor_code = code;
+
+        // RATIO MODE
+        #1 en = 1'b0;
+        repeat (RESET_CYCLES) @(posedge ref_clk);
+        ratio = 1'b1;
+        @(posedge ref_clk);
+        #18.5;
+        en = 1'b1;
         repeat (RUN_CYCLES) @(posedge ref_clk);
         @(negedge ref_clk);
         #1;
@@ -72,11 +100,11 @@ module reset_bench;
         unknown = 0;
         for (int bit_index = 0; bit_index < OUTPUT_BITS; bit_index++)
             unknown += ever_unknown[bit_index];
-        $display("samples %0d, done %b, code %0d after %0d reference cycles with en high",
-                 samples, done, code, RUN_CYCLES);
+        $display("samples %0d, done %b, code %0d in the monitor mode and done %b, code %0d in the ratio mode, each after %0d reference cycles with en high",
+                 samples, monitor_done, monitor_code, done, code, RUN_CYCLES);
 
         // A netlist that never completes a window shows nothing after reset.
-        if (unknown == 0 && done !== 1'b1)
+        if (unknown == 0 && (monitor_done !== 1'b1 || done !== 1'b1))
             $fatal(1, "reset test: done never rose");
         $display("unknown_outputs = %0d", unknown);
         $finish;

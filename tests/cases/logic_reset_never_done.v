@@ -8,4 +8,6 @@
   assign trim_fine = {15{zero}};
   assign code = {16{zero}};
   assign done = zero;
+  assign ref_en = zero;
+  assign ref_off = zero;
 endmodule

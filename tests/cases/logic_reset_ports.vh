@@ -1,7 +1,9 @@
-module ring_monitor_logic (ref_clk, clk_div, en, win_long, coarse, fine, trim_coarse, trim_fine, code, done);
+module ring_monitor_logic (ref_clk, clk_div, clk_div_b, en, ratio, win_long, coarse, fine, trim_coarse, trim_fine, code, done, ref_en, ref_off);
   input ref_clk;
   input clk_div;
+  input clk_div_b;
   input en;
+  input ratio;
   input win_long;
   input [2:0] coarse;
   input [3:0] fine;
@@ -9,3 +11,5 @@ module ring_monitor_logic (ref_clk, clk_div, en, win_long, coarse, fine, trim_co
   output [14:0] trim_fine;
   output [15:0] code;
   output done;
+  output ref_en;
+  output ref_off;

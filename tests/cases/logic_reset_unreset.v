@@ -13,4 +13,6 @@
   assign trim_fine = {15{zero}};
   assign code = {{14{zero}}, held};
   assign done = one;
+  assign ref_en = zero;
+  assign ref_off = one;
 endmodule
