@@ -20,6 +20,12 @@ TRIM_POINT = (1.2, 27.0)
 TRIM_TARGET_HZ = 200e6
 WINDOW_S = 8192 * 50e-9
 
+# The ratio window is 8192 cycles of ring B's clk_div_b. Ring A is slowed by
+# 1% against ring B, as ageing would slow it.
+RATIO_CYCLES = 8192
+RING_A_OFFSET = -0.01
+RING_B_OFFSET = 0.0
+
 # Each run stops at tap rise 4 and measures from rise 2, because the period
 # has settled to 1e-5 by the second rise after enable. STOP only ends a ring
 # that does not start.
@@ -323,19 +329,21 @@ def write_loads(folder, capacitances, loads):
     return path
 
 
-def compile_model(folder, params, load_file):
-    output = folder / "ring_model_bench.vvp"
+def compile_model(folder, params, load_file, offsets=(0.0, 0.0), name="ring_model_bench"):
+    output = folder / (name + ".vvp")
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "ring_model_bench", "-o", str(output)]
     for key, parameter in PARAMETERS.items():
         command += ["-P", "ring_model_bench.{}={!r}".format(parameter, float(params[key]))]
     command += ["-P", 'ring_model_bench.LOAD_FILE="{}"'.format(load_file)]
+    for parameter, offset in zip(("RING_A_OFFSET", "RING_B_OFFSET"), offsets):
+        command += ["-P", "ring_model_bench.{}={!r}".format(parameter, float(offset))]
     command += [str(ROOT / source) for source in SOURCES]
     command += sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                             universal_newlines=True)
-    (folder / "iverilog.log").write_text(" ".join(command) + "\n" + result.stdout)
+    (folder / (name + "_iverilog.log")).write_text(" ".join(command) + "\n" + result.stdout)
     if result.returncode != 0:
-        raise BenchError("iverilog failed, see iverilog.log")
+        raise BenchError("iverilog failed, see {}_iverilog.log".format(name))
     return output
 
 
@@ -394,6 +402,48 @@ def long_window(folder, program, point, code, log):
     error = count - divided * WINDOW_S
     log("long window  code {}  count {}  clk_div {:.6f} MHz  expected {:.3f}  error {:+.3f}".format(
         code, count, divided * 1e-6, divided * WINDOW_S, error))
+    return count, error
+
+
+def divided_frequency(edges, first_ns, last_ns, frequency, name, ring):
+    if edges < 2 or not last_ns > first_ns:
+        raise BenchError("{}: garbled result line".format(name))
+    divided = (edges - 1) / ((last_ns - first_ns) * 1e-9)
+    if abs(divided / (frequency / 4) - 1) > AGREEMENT:
+        raise BenchError("{}: {} runs at {:.9g} Hz, not a quarter of {:.9g} Hz".format(
+            name, ring, divided, frequency))
+    return divided
+
+
+def ratio_window(folder, program, point, code, offsets, log):
+    """Code after one 8192-cycle window of clk_div_b, and its error against 8192 fA/fB."""
+    text = simulate(folder, program, "ratio_window",
+                    {"mode": "ratio", "vdd": repr(point[0]), "temp": repr(point[1]), "code": code})
+    lines = [line.split() for line in text.splitlines() if line.startswith("ratio ")]
+    if len(lines) != 1 or len(lines[0]) != 11:
+        raise BenchError("ratio_window: no single result line")
+    fields = lines[0]
+    try:
+        trim_code, count = int(fields[1]), int(fields[2])
+        edges_a, edges_b = int(fields[3]), int(fields[7])
+        first_a, last_a, frequency_a = (float(value) for value in fields[4:7])
+        first_b, last_b, frequency_b = (float(value) for value in fields[8:11])
+    except ValueError:
+        raise BenchError("ratio_window: garbled result line")
+    if trim_code != code:
+        raise BenchError("ratio_window: garbled result line")
+    divided_a = divided_frequency(edges_a, first_a, last_a, frequency_a, "ratio_window", "clk_div")
+    divided_b = divided_frequency(edges_b, first_b, last_b, frequency_b, "ratio_window", "clk_div_b")
+
+    # The two rings must differ by their offsets alone.
+    wanted = (1 + offsets[0]) / (1 + offsets[1])
+    if abs(divided_a / divided_b / wanted - 1) > AGREEMENT:
+        raise BenchError("ratio_window: fA/fB is {:.9g}, the offsets give {:.9g}".format(
+            divided_a / divided_b, wanted))
+    expected = RATIO_CYCLES * divided_a / divided_b
+    error = count - expected
+    log("ratio window code {}  count {}  clk_div {:.6f} MHz  clk_div_b {:.6f} MHz  expected {:.3f}  error {:+.3f}".format(
+        code, count, divided_a * 1e-6, divided_b * 1e-6, expected, error))
     return count, error
 
 
@@ -458,6 +508,9 @@ def main():
     trim_sweep = sweep(folder, program, TRIM_POINT, params, loads, log)
     trim_code = min(range(128), key=lambda code: abs(trim_sweep[code] - TRIM_TARGET_HZ))
     long_code, long_error = long_window(folder, program, TRIM_POINT, trim_code, log)
+    offsets = (RING_A_OFFSET, RING_B_OFFSET)
+    ratio_program = compile_model(folder, params, load_file, offsets, "ring_model_bench_ratio")
+    ratio_code, ratio_error = ratio_window(folder, ratio_program, TRIM_POINT, trim_code, offsets, log)
     max_step, reversals = steps(own_sweep)
 
     transistors = measured[own + (CHECK_CODE,)]
@@ -474,6 +527,8 @@ def main():
         ("trim_code", str(trim_code)),
         ("long_window_code", str(long_code)),
         ("long_window_error", "{:.4f}".format(long_error)),
+        ("ratio_code", str(ratio_code)),
+        ("ratio_error", "{:.4f}".format(ratio_error)),
     ]
     for name, value in figures:
         log("{} = {}".format(name, value))

@@ -1,4 +1,4 @@
-// Ring model around the window counter logic: code sweep or one long window.
+// Ring models around the window counter logic: code sweep, one long window or one ratio window.
 `timescale 1ns / 1fs
 
 module ring_model_bench #(
@@ -8,7 +8,9 @@ module ring_model_bench #(
     parameter real   ALPHA_SLOPE_PER_K = 0.0,
     parameter real   VT_V              = 0.0,
     parameter real   VT_SLOPE_V_PER_K  = 0.0,
-    parameter        LOAD_FILE         = ""
+    parameter        LOAD_FILE         = "",
+    parameter real   RING_A_OFFSET     = 0.0,
+    parameter real   RING_B_OFFSET     = 0.0
 );
 
     localparam realtime REFERENCE_HALF_NS = 25.0;   // 20 MHz
@@ -18,6 +20,7 @@ module ring_model_bench #(
     logic        ref_clk = 1'b0;
     logic        en;
     logic        win_long = 1'b0;
+    logic        ratio = 1'b0;
     logic [2:0]  coarse = '0;
     logic [3:0]  fine = '0;
     logic [6:0]  trim_coarse;
@@ -25,13 +28,20 @@ module ring_model_bench #(
     logic [15:0] code;
     logic        done;
     logic        clk_div;
+    logic        clk_div_b;
+    logic        ref_en;
+    logic        ref_off;
     real         vdd;
     real         temp_c;
     real         frequency_hz;
+    real         frequency_b_hz;
 
     longint      divided_edges = 0;
     realtime     first_edge_ns;
     realtime     last_edge_ns;
+    longint      divided_b_edges = 0;
+    realtime     first_b_edge_ns;
+    realtime     last_b_edge_ns;
 
     ring_monitor_logic logic_under_test (.*);
 
@@ -42,7 +52,8 @@ module ring_model_bench #(
         .ALPHA_SLOPE_PER_K (ALPHA_SLOPE_PER_K),
         .VT_V              (VT_V),
         .VT_SLOPE_V_PER_K  (VT_SLOPE_V_PER_K),
-        .LOAD_FILE         (LOAD_FILE)
+        .LOAD_FILE         (LOAD_FILE),
+        .FREQUENCY_OFFSET  (RING_A_OFFSET)
     ) ring (
         .en           (en),
         .trim_coarse  (trim_coarse),
@@ -51,6 +62,27 @@ module ring_model_bench #(
         .temp_c       (temp_c),
         .frequency_hz (frequency_hz),
         .clk_div      (clk_div)
+    );
+
+    // Ring B, the reference ring, on the same law and trim lines, enabled
+    // by the logic in ratio mode alone.
+    ring_model #(
+        .BASE_PERIOD_S     (BASE_PERIOD_S),
+        .SPAN_PERIOD_S     (SPAN_PERIOD_S),
+        .ALPHA             (ALPHA),
+        .ALPHA_SLOPE_PER_K (ALPHA_SLOPE_PER_K),
+        .VT_V              (VT_V),
+        .VT_SLOPE_V_PER_K  (VT_SLOPE_V_PER_K),
+        .LOAD_FILE         (LOAD_FILE),
+        .FREQUENCY_OFFSET  (RING_B_OFFSET)
+    ) ring_reference (
+        .en           (ref_en),
+        .trim_coarse  (trim_coarse),
+        .trim_fine    (trim_fine),
+        .vdd          (vdd),
+        .temp_c       (temp_c),
+        .frequency_hz (frequency_b_hz),
+        .clk_div      (clk_div_b)
     );
 
     always #(REFERENCE_HALF_NS) ref_clk = ~ref_clk;
@@ -62,7 +94,14 @@ module ring_model_bench #(
         divided_edges = divided_edges + 1;
     end
 
-    // SWEEP AND LONG WINDOW
+    always @(posedge clk_div_b) begin
+        if (divided_b_edges == 0)
+            first_b_edge_ns = $realtime;
+        last_b_edge_ns  = $realtime;
+        divided_b_edges = divided_b_edges + 1;
+    end
+
+    // SWEEP, LONG WINDOW AND RATIO WINDOW
     initial begin
         string mode;
         int    trim_code;
@@ -71,7 +110,7 @@ module ring_model_bench #(
         en = 1'b0;
 
         if (!$value$plusargs("mode=%s", mode))
-            $fatal(1, "ring_model_bench: no +mode=sweep or +mode=long");
+            $fatal(1, "ring_model_bench: no +mode=sweep, +mode=long or +mode=ratio");
         if (!$value$plusargs("vdd=%f", vdd) || !$value$plusargs("temp=%f", temp_c))
             $fatal(1, "ring_model_bench: no +vdd= or +temp=");
 
@@ -86,21 +125,28 @@ module ring_model_bench #(
             $finish;
         end
 
-        if (mode != "long")
+        if (mode != "long" && mode != "ratio")
             $fatal(1, "ring_model_bench: unknown mode %s", mode);
         if (!$value$plusargs("code=%d", trim_code) || trim_code < 0 || trim_code > 127)
             $fatal(1, "ring_model_bench: no +code= from 0 to 127");
 
         // The window is long from the first one on, because win_long is
-        // high before en rises.
+        // high before en rises. In ratio mode it is 8192 cycles of ring B's
+        // clk_div_b.
         {coarse, fine} = trim_code[6:0];
         win_long = 1'b1;
+        ratio = (mode == "ratio");
         #(ENABLE_NS);
         en = 1'b1;
         @(posedge done);
         @(negedge ref_clk);
-        $display("long %0d %0d %0d %.17e %.17e %.17e", trim_code, code, divided_edges,
-                 first_edge_ns, last_edge_ns, frequency_hz);
+        if (ratio)
+            $display("ratio %0d %0d %0d %.17e %.17e %.17e %0d %.17e %.17e %.17e", trim_code, code,
+                     divided_edges, first_edge_ns, last_edge_ns, frequency_hz,
+                     divided_b_edges, first_b_edge_ns, last_b_edge_ns, frequency_b_hz);
+        else
+            $display("long %0d %0d %0d %.17e %.17e %.17e", trim_code, code, divided_edges,
+                     first_edge_ns, last_edge_ns, frequency_hz);
         $finish;
     end
 

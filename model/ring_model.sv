@@ -8,7 +8,8 @@ module ring_model #(
     parameter real   ALPHA_SLOPE_PER_K = 0.0,
     parameter real   VT_V              = 0.0,  // threshold at 27 C
     parameter real   VT_SLOPE_V_PER_K  = 0.0,
-    parameter        LOAD_FILE         = ""    // array load of every code, 0 at code 0 and 1 at code 127
+    parameter        LOAD_FILE         = "",   // array load of every code, 0 at code 0 and 1 at code 127
+    parameter real   FREQUENCY_OFFSET  = 0.0    // this ring's own relative offset from the law
 ) (
     input  logic        en,
     input  logic [6:0]  trim_coarse,
@@ -46,6 +47,7 @@ module ring_model #(
     end
 
     // LAW
+    // frequency = (1 + FREQUENCY_OFFSET) / period
     // period = scale(V, T) * (BASE_PERIOD_S + SPAN_PERIOD_S * load(code))
     // scale  = (V / 1.2) * drive(1.2, 27) / drive(V, T)
     // drive  = (V - Vt(T)) ** alpha(T)
@@ -68,7 +70,7 @@ module ring_model #(
         code = 16 * $countones(trim_coarse) + $countones(trim_fine);
         if (loaded && vdd > threshold(temp_c) && BASE_PERIOD_S > 0.0 && SPAN_PERIOD_S >= 0.0) begin
             scale        = vdd / REFERENCE_VDD * drive(REFERENCE_VDD, REFERENCE_C) / drive(vdd, temp_c);
-            frequency_hz = 1.0 / (scale * (BASE_PERIOD_S + SPAN_PERIOD_S * load[code]));
+            frequency_hz = (1.0 + FREQUENCY_OFFSET) / (scale * (BASE_PERIOD_S + SPAN_PERIOD_S * load[code]));
         end else begin
             frequency_hz = 0.0;
         end

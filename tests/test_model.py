@@ -242,6 +242,19 @@ class SystemVerilogTest(unittest.TestCase):
         self.assertLess(abs(code - expected), 1.0)
         self.assertAlmostEqual(code - expected, error, places=6)
 
+    def test_ratio_window_within_one_count(self):
+        offsets = (-0.01, 0.004)
+        program = model.compile_model(self.folder, KNOWN, self.load_file, offsets, "ratio")
+        code, error = model.ratio_window(self.folder, program, (1.2, 27.0), 64, offsets, lambda text: None)
+        expected = 8192 * 0.99 / 1.004
+        self.assertLess(abs(code - expected), 1.0)
+        self.assertAlmostEqual(code - expected, error, places=6)
+
+    def test_ratio_window_catches_wrong_offsets(self):
+        program = model.compile_model(self.folder, KNOWN, self.load_file, (-0.01, 0.0), "ratio_wrong")
+        with self.assertRaisesRegex(model.BenchError, "the offsets give"):
+            model.ratio_window(self.folder, program, (1.2, 27.0), 64, (0.0, -0.01), lambda text: None)
+
     def test_supply_below_threshold_fails(self):
         with self.assertRaises(model.BenchError):
             model.sweep(self.folder, self.program, (0.3, 27.0), KNOWN, self.loads, lambda text: None)
