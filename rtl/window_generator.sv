@@ -20,8 +20,9 @@ module window_generator (
     localparam logic [12:0] START_COUNT = GAP_LAST - 13'd2;
 
     // On clk_div_b at 125 MHz eight cycles are 64 ns, while the code loads
-    // up to about 232 ns after a window falls. The ratio mode takes 64, so
-    // that no code changes inside the next window.
+    // up to three clk_div and three ref_clk cycles after a window falls,
+    // 350 ns at 15 MHz and 467 ns with one metastable cycle in each
+    // synchronizer. The ratio mode takes 64 cycles, 512 ns at 125 MHz.
     logic [12:0] gap_last;
 
     assign gap_last = long_gap ? LONG_GAP_LAST : GAP_LAST;

@@ -109,7 +109,6 @@ module logic_bench;
     always @(negedge ref_clk) begin
         sample_cycle++;
         if (ratio !== 1'b1) begin
-
             // WINDOW EDGES
             if (state_window() === 1'b1 && window_before !== 1'b1) begin
                 if (record_windows && window_starts.size() > 0)
