@@ -3,6 +3,7 @@ current_design ring_monitor_logic
 # CLOCKS
 create_clock -name ref_clk -period 50 [get_ports ref_clk]
 create_clock -name clk_div -period 8 [get_ports clk_div]
+create_clock -name clk_div_b -period 8 [get_ports clk_div_b]
 
 # The reference domain runs behind the en gate, a plain AND that takes
 # ref_clk straight from its port. The gate's output gets a combinational
@@ -21,8 +22,32 @@ proc reference_gate_output {} {
   }
   return [get_pins -of_objects $gate -filter "direction == output"]
 }
+set reference_gate [reference_gate_output]
 create_generated_clock -name ref_clk_gated -combinational \
-  -source [get_ports ref_clk] [reference_gate_output]
+  -source [get_ports ref_clk] $reference_gate
+
+# The window domain runs on the gated ref_clk or, in ratio mode, on
+# clk_div_b, through a mux that the static ratio pin selects. Each choice
+# gets its own clock on the mux output, and the two never run together.
+# The mux is found as the one load of clk_div_b.
+proc window_select_output {} {
+  set loads [get_pins -quiet -of_objects [get_nets clk_div_b] -filter "direction == input"]
+  if {[llength $loads] != 1} {
+    error "clk_div_b must drive exactly one mux, found [llength $loads] loads"
+  }
+  set select [get_cells -of_objects [lindex $loads 0]]
+  set master [get_property [get_lib_cells -of_objects $select] name]
+  if {![string match sg13g2_mux2_* $master]} {
+    error "clk_div_b drives $master, not a mux"
+  }
+  return [get_pins -of_objects $select -filter "direction == output"]
+}
+set window_select [window_select_output]
+create_generated_clock -name window_ref -combinational \
+  -source $reference_gate -master_clock ref_clk_gated $window_select
+create_generated_clock -name window_b -combinational \
+  -source [get_ports clk_div_b] -master_clock clk_div_b -add $window_select
+set_clock_groups -physically_exclusive -group window_ref -group window_b
 
 set_clock_uncertainty -setup 0.1 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
@@ -38,17 +63,24 @@ set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
 set_input_transition 0.1 [get_ports ref_clk]
 set_load 0.02 [get_ports {trim_coarse[*] trim_fine[*]}]
 set_load 0.01 [get_ports {code[*] done}]
+set_load 0.02 [get_ports ref_en]
+# ref_off drives the gate of ring B's 86/0.3 um supply header.
+set_load 0.4 [get_ports ref_off]
 
 # OUTPUTS
 set_output_delay -clock ref_clk -max 10 [get_ports {code[*] done}]
 set_output_delay -clock ref_clk -min 0 [get_ports {code[*] done}]
 
 # ASYNCHRONOUS INPUTS
-# en and win_long reach only synchronisers, reset pins and the clock gate.
-# Like the crossings below, they are bounded by one ring period and have no
-# hold check.
+# en and win_long reach only synchronisers, reset pins, the clock gate and
+# ring B's enable and supply switch outputs. Like the crossings below, they
+# are bounded by one ring period and have no hold check.
 set_max_delay 8 -from [get_ports {en win_long}]
 set_false_path -hold -from [get_ports {en win_long}]
+
+# ratio is static like the trim words, changed only while en is low.
+set_max_delay 8 -from [get_ports ratio]
+set_false_path -hold -from [get_ports ratio]
 
 # Static trim words pass straight through the decoders and get the same bound.
 set_max_delay 8 -from [get_ports {coarse[*] fine[*]}] -to [get_ports {trim_coarse[*] trim_fine[*]}]
@@ -59,7 +91,18 @@ set_false_path -hold -from [get_ports {coarse[*] fine[*]}]
 # stays still for at least two reference cycles before code loads it. One
 # ring period bounds each crossing, without clock latency, and hold is not
 # checked.
-set_max_delay 8 -ignore_clock_latency -from [get_clocks clk_div] -to [get_clocks ref_clk_gated]
-set_max_delay 8 -ignore_clock_latency -from [get_clocks ref_clk_gated] -to [get_clocks clk_div]
-set_false_path -hold -from [get_clocks clk_div] -to [get_clocks ref_clk_gated]
-set_false_path -hold -from [get_clocks ref_clk_gated] -to [get_clocks clk_div]
+# The window domain's two clocks are bounded in the same way against clk_div
+# and, for window_b, against the gated reference too.
+set asynchronous_pairs {
+  {clk_div ref_clk_gated}
+  {clk_div window_ref}
+  {clk_div window_b}
+  {ref_clk_gated window_b}
+}
+foreach pair $asynchronous_pairs {
+  lassign $pair first second
+  foreach {from to} [list $first $second $second $first] {
+    set_max_delay 8 -ignore_clock_latency -from [get_clocks $from] -to [get_clocks $to]
+    set_false_path -hold -from [get_clocks $from] -to [get_clocks $to]
+  }
+}
