@@ -27,9 +27,11 @@ create_generated_clock -name ref_clk_gated -combinational \
   -source [get_ports ref_clk] $reference_gate
 
 # The window domain runs on the gated ref_clk or, in ratio mode, on
-# clk_div_b, through a mux that the static ratio pin selects. Each choice
-# gets its own clock on the mux output, and the two never run together.
-# The mux is found as the one load of clk_div_b.
+# clk_div_b, through a mux that the static ratio pin selects. Its clock is
+# the faster one, clk_div_b, generated on the mux output, which also covers
+# the 50 ns choice. A second clock on the same pin would be neater for STA,
+# but clock tree synthesis stops on two clocks of one net (CTS-0114). The
+# mux is found as the one load of clk_div_b.
 proc window_select_output {} {
   set loads [get_pins -quiet -of_objects [get_nets clk_div_b] -filter "direction == input"]
   if {[llength $loads] != 1} {
@@ -42,12 +44,8 @@ proc window_select_output {} {
   }
   return [get_pins -of_objects $select -filter "direction == output"]
 }
-set window_select [window_select_output]
-create_generated_clock -name window_ref -combinational \
-  -source $reference_gate -master_clock ref_clk_gated $window_select
-create_generated_clock -name window_b -combinational \
-  -source [get_ports clk_div_b] -master_clock clk_div_b -add $window_select
-set_clock_groups -physically_exclusive -group window_ref -group window_b
+create_generated_clock -name window_clk -combinational \
+  -source [get_ports clk_div_b] [window_select_output]
 
 set_clock_uncertainty -setup 0.1 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
@@ -91,13 +89,11 @@ set_false_path -hold -from [get_ports {coarse[*] fine[*]}]
 # stays still for at least two reference cycles before code loads it. One
 # ring period bounds each crossing, without clock latency, and hold is not
 # checked.
-# The window domain's two clocks are bounded in the same way against clk_div
-# and, for window_b, against the gated reference too.
+# The window domain is bounded in the same way against both other domains.
 set asynchronous_pairs {
   {clk_div ref_clk_gated}
-  {clk_div window_ref}
-  {clk_div window_b}
-  {ref_clk_gated window_b}
+  {clk_div window_clk}
+  {ref_clk_gated window_clk}
 }
 foreach pair $asynchronous_pairs {
   lassign $pair first second
