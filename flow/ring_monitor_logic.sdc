@@ -62,7 +62,8 @@ set_input_transition 0.1 [get_ports ref_clk]
 set_load 0.02 [get_ports {trim_coarse[*] trim_fine[*]}]
 set_load 0.01 [get_ports {code[*] done}]
 set_load 0.02 [get_ports ref_en]
-# ref_off drives the gate of ring B's 86/0.3 um supply header.
+# ref_off drives the gates of ring B's supply switch, 0.32 pF at tt with
+# the 86/0.3 um header on.
 set_load 0.4 [get_ports ref_off]
 
 # OUTPUTS
