@@ -18,6 +18,69 @@ there needs a signal of the same name and width in each bench, and a bench
 that lacks one fails to compile. The compiled images of the four benches were
 the same as with the written-out port lists, except for source line numbers.
 
+Ratio mode
+----------
+
+The ratio mode reads ring A, the monitor's ring, against ring B, an identical
+reference ring whose supply is cut while it is idle, so that it does not age.
+With ``ratio`` and ``en`` high, ``code`` counts clk_div edges (ring A) over 16
+or 8192 cycles of clk_div_b (ring B's divided clock), as win_long selects. A
+long-window code near 8192 that falls over the life of the part is ring A's
+ageing. code and done are read on ref_clk as in the monitor mode. With
+``ratio`` low the logic counts, times and resets exactly as before the mode
+was added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ratio
+     - in
+     - Static, changed only while en is low. High selects the ratio mode
+   * - clk_div_b
+     - in
+     - Ring B's divided clock, 15 to 125 MHz like clk_div
+   * - ref_en
+     - out
+     - Ring B's enable, high only while en and ratio are both high
+   * - ref_off
+     - out
+     - Input ``off`` of ring B's supply switch, the complement of ref_en
+
+Both outputs are combinational from en and ratio.
+
+The window generator, its reset synchroniser and the win_long synchroniser
+form the window domain. A mux selected by ratio clocks that domain from the
+gated ref_clk or from clk_div_b. ratio changes only while en is low, when the
+gated ref_clk is held low and ring B is stopped with clk_div_b low, so the
+plain mux never cuts or adds a clock pulse. The ring-A counter, the window
+synchroniser into the clk_div domain and the capture into the ref_clk domain
+are the same in both modes, and the capture stays on the gated ref_clk.
+
+The window domain has a reset synchroniser of its own on the selected clock,
+asserted while en is low. The win_long synchroniser and the generator share
+that clock and that reset, so the sampled win_long is valid before the first
+window opens, and a win_long that is high before en rises makes the first
+window long in both modes. The capture keeps the reference reset
+synchroniser. In the monitor mode both synchronisers run on ref_clk and
+release on the same edge.
+
+The capture loads code up to three clk_div and three ref_clk cycles after a
+window falls. That is 350 ns with clk_div at 15 MHz, and 467 ns with one
+metastable cycle in each synchroniser. The monitor mode's gap of 8 cycles is
+400 ns of ref_clk, but only 64 ns of clk_div_b at 125 MHz. The ratio pin
+therefore selects a gap of 64 cycles, 512 ns at 125 MHz. The generator leaves
+reset at the same count in both modes, so in the ratio mode the first window
+opens on the 59th clk_div_b cycle after the window reset is released, not on
+the third. That first gap lasts at least 472 ns, longer than the 267 ns that
+ring A's reset synchroniser and window synchroniser take at 15 MHz, so the
+first window is counted whole even with clk_div_b at eight times clk_div.
+
+The counter saturates at 65535. A long ratio window therefore reads ratios
+fA/fB up to 8, far above the pair's own spread near 1.
+
 Logic bench
 -----------
 
@@ -26,7 +89,9 @@ from the ring model's clock (``model/ring_clock.sv``) at 15 or 125 MHz, the
 stated bounds of the clk_div range. The bench has no corner and shares no
 results with the model bench, so it uses these bounds and not a frequency
 computed from the model. en rises 18.5 ns after a reference edge, so no
-clk_div edge at the bench frequencies falls exactly on one.
+clk_div edge at the bench frequencies falls exactly on one. clk_div_b comes
+from a second ring model clock, enabled by the logic's own ref_en as ring B
+is on the chip, so it stops whenever en or ratio is low.
 
 A sampler on the falling ref_clk sees every reference-domain net settled. It
 measures each window and gap of the logic's own window register in reference
@@ -35,6 +100,12 @@ of the window every change of code or done happened. Each case prints its
 misses and its number of checks, and the script adds the quiet count from the
 dump. ``failures`` is the sum of all misses. A case that misses stays in the
 list and counts.
+
+In the ratio mode a second sampler keeps the same records on the falling
+clk_div_b, in clk_div_b cycles, and each code is judged against clk_div's
+frequency times the window length over clk_div_b's frequency. The two clocks
+are unrelated, so a change of code or done is judged by the window at the
+instant of the change.
 
 .. list-table::
    :header-rows: 1
@@ -73,9 +144,39 @@ list and counts.
      - Two per trial. The code is right and done high from 8248 cycles on (one
        long window and two short ones with their gaps), and no window or gap
        runs past its nominal length
+   * - ``ratio_short_15_125mhz``, ``ratio_short_125_15mhz``
+     - Ratio mode, 16-cycle windows, clk_div at 15 MHz and clk_div_b at
+       125 MHz, and the reverse
+     - 19 each: 6 codes within one count of 16 fA/fB (1.92 and 133.33), every
+       window 16 cycles and every gap 64, no output change in a window
+   * - ``ratio_long_15_125mhz``, ``ratio_long_124_125mhz``,
+       ``ratio_long_15_15mhz``
+     - Ratio mode, win_long high before en rises. clk_div at 15 MHz against
+       clk_div_b at 125 MHz, and clk_div 1% below clk_div_b at 125 and at
+       15 MHz (123.75 and 14.85 MHz)
+     - 7 each: 2 codes within one count of 983.04, 8110.08 and 8110.08, both
+       windows 8192 cycles from the first one on, every gap 64, no output
+       change in a window
+   * - ``ratio_code_in_gap_125mhz``, ``ratio_code_in_gap_15mhz``
+     - Ratio mode, 16-cycle windows, clk_div alternating between 15 and
+       60 MHz (clk_div_b at 125 MHz) or 15 and 20 MHz (clk_div_b at 15 MHz)
+     - 12 landings each, with the window low at the instant of each
+   * - ``ratio_round_trip``
+     - Monitor mode at 15 MHz, ratio mode with clk_div at 125 MHz and
+       clk_div_b at 15 MHz, monitor mode at 125 MHz, with ratio changed while
+       en is low
+     - 14: 2 codes in each mode (12, 133.33 and 100), and ref_en and ref_off
+       in all four states of en and ratio
    * - ``quiet_disabled``
      - en falls during a long window at 125 MHz, then 64 reference cycles
      - No change on any net of the design
+
+The ratio cases hold the bounds of the timing. clk_div_b at 125 MHz gives
+the shortest gap and the earliest first window, and clk_div at 15 MHz the
+latest landing of a code. The long window with clk_div at 125 MHz and
+clk_div_b at 15 MHz is left out, because 8192 times 125/15 is past the
+counter's range. The random start and the win_long switch run in the monitor
+mode alone.
 
 The random start sets the registers by hierarchical assignment in the same
 time step as en rises, before any clock edge. Its bound alone cannot tell an
@@ -84,7 +185,8 @@ count wraps within 8192 cycles and the first right code still comes before
 8248. The case therefore also checks that no gap lasts more than 8 cycles and
 no window more than the length latched in the generator, which every state
 meets when each terminal count is a lower bound. The trials started 11 times
-in reset, 8 times in a gap, 4 times in a short window and once in a long one.
+in reset, 5 times in a gap, 4 times in a short window and 4 times in a long
+one.
 
 For ``quiet_disabled`` the bench dumps every net under the design to a VCD
 file from two reference cycles after en falls. The script counts each bit
@@ -98,7 +200,7 @@ Notes on the bench:
   starts at 0 never resets the logic. en starts unknown and is driven low at
   1 ns, as a supply ramp with en low leaves the hardware.
 - Every wait is bounded in reference cycles, and the whole bench stops with
-  an error after 600000 cycles. It runs 332077.
+  an error after 600000 cycles. It runs 362295.
 - The random start reaches the registers through a list written at every
   run, described below.
 
@@ -115,9 +217,10 @@ hierarchical name, and a function for each of the three registers read. The
 file is built, never committed.
 
 Before opt_clean every flop output drives its own register's net alone, so
-each flop bit must carry exactly one name. The list at 6b672d0 has 15
+each flop bit must carry exactly one name. The list at 6b672d0 had 15
 registers and 77 flop bits, the same registers that the bench once named by
-hand, and the same 77 flops that synthesis maps.
+hand. At c66d6fe it has 16 registers and 79 flop bits, with the window
+domain's reset synchroniser added, the same 79 flops that synthesis maps.
 
 The three registers read cannot be found from the outputs. A first window
 after a random start that latched the long length, and a short one that runs
@@ -132,7 +235,7 @@ because a register that nothing reads would vanish there.
 
    * - Role
      - Net with the attribute
-     - Register at 6b672d0
+     - Register at c66d6fe
      - Use
    * - ``reference_reset``
      - ``ref_reset_n``
@@ -172,18 +275,21 @@ Reset test
 Yosys reads the RTL with read_slang, runs ``synth``, maps the flops with
 ``dfflibmap`` and the logic with ``abc`` to the kit's
 ``sg13g2_stdcell_typ_1p20V_25C.lib``, ties constants with sg13g2_tiehi and
-sg13g2_tielo, and must pass ``check -assert``. The netlist has 246 cells, 77
+sg13g2_tielo, and must pass ``check -assert``. The netlist has 264 cells, 79
 of them sg13g2_dfrbpq_1. ``benches/logic/reset_bench.sv`` simulates it in
 Icarus with the kit's cell and primitive models.
 
-Both clocks run from the start, clk_div at 125 MHz on its own enable. en is
-low from 1 ns for almost five reference cycles and then rises. From the
-first reference cycle of the reset until 64 cycles after en rises, every
-output bit (trim_coarse, trim_fine, code and done, 39 bits) is sampled at
-each falling ref_clk, 69 samples in all.
-``unknown_outputs`` is the number of bits that were ever X or Z. A run in
-which every output is known but done never rises stops with an error,
-because such a netlist shows nothing after reset.
+The clocks run from the start, clk_div at 125 MHz and clk_div_b at 100 MHz,
+both on an enable of their own. en is low from 1 ns for almost five reference
+cycles and then rises, and the monitor mode runs for 64 reference cycles. en
+then falls for five cycles, ratio rises while en is low, and the ratio mode
+runs for 64 cycles with the window domain on clk_div_b. From the first
+reference cycle of the reset to the end, every output bit (trim_coarse,
+trim_fine, code, done, ref_en and ref_off, 41 bits) is sampled at each
+falling ref_clk, 138 samples in all. ``unknown_outputs`` is the number of
+bits that were ever X or Z. A run in which every output is known but done
+does not rise in both modes stops with an error, because such a netlist
+shows nothing after reset.
 
 The kit's flip-flop models clock their primitives through the delayed
 signals of ``$setuphold`` and ``$recrem``. Icarus 13 makes these signals
@@ -198,11 +304,14 @@ Planted fault
 -------------
 
 ``tests/faults/window_gap_equality.patch`` makes the window generator end
-the gap on a count equal to 7 instead of at least 7. Normal operation is
-unchanged, but from a random state a gap count above 7 runs on until the
-counter wraps. On a scratch copy of 6b672d0 with the patch applied, the bench
-printed ``failures = 2``, both in ``random_start`` (two trials with a gap over
-its length).
+the gap on a count equal to its last value instead of at least it. Normal
+operation is unchanged, but from a random state a gap count above 7 runs on
+until the counter wraps. On a scratch copy of 6b672d0 with the patch applied,
+the bench printed ``failures = 2``, both in ``random_start`` (two trials with
+a gap over its length). On a scratch copy of c66d6fe, where the compare is
+against the gap end that ratio selects, it printed ``failures = 1``, in
+``random_start`` (one trial with a gap over its length). The ratio mode
+needs no fault of its own, because the slips below are caught by the bench.
 
 Other slips were tried on scratch copies of 6b672d0, not kept, each caught by
 the case named.
@@ -231,14 +340,46 @@ the case named.
      - ``code_in_gap_15mhz`` (every code lands in the next window),
        ``win_long_switch`` and the 15 MHz code cases
 
+Slips of the ratio mode were tried in the same way on scratch copies of
+c66d6fe.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - Failures
+     - Case
+   * - Ratio gap left at 8 cycles
+     - 35
+     - Every ratio code case, and ``ratio_code_in_gap_125mhz`` (4 of 8
+       landings inside the next window)
+   * - Clock select inputs swapped
+     - 146
+     - Every code case of both modes, ``random_start``
+   * - ref_en not gated by en
+     - 2
+     - ``ratio_round_trip``
+   * - ref_off equal to ref_en
+     - 4
+     - ``ratio_round_trip``
+   * - win_long synchroniser left on the gated ref_clk and its reset
+     - 0
+     - None
+
+The last slip is the one that review finding E2 describes, and it is not
+caught. In the ratio mode the first window opens on the 59th clk_div_b cycle
+after reset, at least 472 ns, and a synchroniser on ref_clk holds win_long
+after four reference edges (200 ns), so the first window is still long. The
+RTL clocks and resets the synchroniser with the generator all the same, so
+that win_long does not depend on that margin.
+
 Results
 -------
 
 From ``signoff sim signoff/ring_monitor.toml logic --corner tt`` and
 ``signoff sim signoff/ring_monitor.toml logic_reset --corner tt`` (``make
-logic`` and ``make logic_reset`` at 6b672d0), with CPU time as user plus
-system time of the whole command. Earlier runs of the bench took 9.5 s and,
-on a busier machine, 12.6 s.
+logic`` and ``make logic_reset``) at c66d6fe, with CPU time as user plus
+system time of the whole command.
 
 .. list-table::
    :header-rows: 1
@@ -250,19 +391,29 @@ on a busier machine, 12.6 s.
    * - ``logic.failures``
      - 0
      - 0
-     - 7.7 s
+     - 11.4 s
    * - ``logic_reset.unknown_outputs``
      - 0
      - 0
-     - 1.5 s
+     - 2.8 s
 
-Every code in the code cases came out exactly on the prediction (12, 6144,
-100 and 51200). At 15 MHz the latest code landed on the seventh of the eight
-gap cycles, so the gap keeps one reference cycle at the slowest clk_div, and
-four cycles at 125 MHz. In ``win_long_switch`` the 24 windows were 11 long
-and 13 short. From a random start the code was right from cycle 8223 at the
-latest, against the bound of 8248. In the reset test the netlist gave code
-100 after its second window.
+Every code in the monitor-mode code cases came out exactly on the prediction
+(12, 6144, 100 and 51200). At 15 MHz the latest code landed on the seventh
+of the eight gap cycles, so the gap keeps one reference cycle at the slowest
+clk_div, and four cycles at 125 MHz. In ``win_long_switch`` the 24 windows
+were 11 long and 13 short. From a random start the code was right from cycle
+7867 at the latest, against the bound of 8248.
+
+In the ratio mode the codes were 2 against 1.92 (clk_div at 15 MHz, clk_div_b
+at 125 MHz), 133 and 134 against 133.33 (the reverse), 983 against 983.04,
+and 8110 against 8110.08 with clk_div 1% below clk_div_b at both 125 and
+15 MHz. Every long window was long from the first one on. With clk_div_b at
+125 MHz and clk_div at 15 MHz the latest code landed on gap cycle 41 of 64
+(328 ns), so the 64-cycle gap keeps about 184 ns. With the 8-cycle gap of
+the slip above, 4 of the 8 changes that the bench saw fell inside the next
+window. In the reset test the
+netlist gave code 100 in the monitor mode and code 20 in the ratio mode
+(125 MHz counted over 16 cycles of 100 MHz).
 
 Neither bench covers timing or metastability, since both are zero-delay. The
 reset test uses the typical Liberty only and no SDF, and its netlist is
