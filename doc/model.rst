@@ -72,10 +72,26 @@ read as device parameters.
    * - LOAD_FILE
      - parameter
      - Text file of 128 lines "code load", read once at time 0
+   * - FREQUENCY_OFFSET
+     - parameter
+     - This ring's own relative offset from the law, 0 by default. The
+       frequency is (1 + FREQUENCY_OFFSET) / period
 
 A supply at or below the threshold gives no frequency, and ring_clock then
 stops the simulation if en is high. A load file that is missing, short or
 garbled stops the simulation at time 0.
+
+Ring B
+------
+
+The ratio mode of the logic counts ring A's clk_div over a window of ring
+B's clk_div_b (``doc/logic.rst``, Ratio mode). In the model bench ring B is a
+second ``ring_model`` instance (``ring_reference``) with the same law, load
+table, supply, temperature and trim lines as ring A. It is enabled by the
+logic's ref_en and drives clk_div_b, so it runs in the ratio mode alone. The
+mismatch between the two rings is each instance's FREQUENCY_OFFSET, set from
+the bench's parameters RING_A_OFFSET and RING_B_OFFSET. Both are 0 for the
+sweeps and the long window, which are therefore those of ring A alone.
 
 Array load
 ----------
@@ -261,11 +277,23 @@ stops the bench with an error.
        clk_div, minus clk_div frequency times 409.6 us, at 1.2 V and 27 C and
        the model's code nearest 200 MHz
      - model_long_window
+   * - ratio_error
+     - Code of the logic after one ratio window of 8192 clk_div_b cycles,
+       with ring A's offset at -1% and ring B's at 0, minus 8192 fA/fB, at
+       1.2 V and 27 C and the model's code nearest 200 MHz
+     - model_ratio
 
-The bench also prints the frequencies behind the two errors, the trimmed code
-and the long-window code under other names. It writes the fitted numbers and
-the load table to ``law.json`` in its run folder, which ``make linearity``
-reads.
+For the ratio window the bench compiles the model a second time with the two
+offsets. win_long and ratio are high before en rises, so the first window is
+the long one. fA and fB are taken from each ring's own clk_div edges in the
+run, and the bench stops unless each is a quarter of its ring's frequency and
+fA/fB is 0.99 to within 1e-9. The expected code, 8110.08, is the same at every
+corner, because the law scales both rings alike.
+
+The bench also prints the frequencies behind the two errors, the trimmed
+code, the long-window code and the ratio code under other names. It writes
+the fitted numbers and the load table to ``law.json`` in its run folder,
+which ``make linearity`` reads.
 
 Results
 -------
@@ -364,6 +392,23 @@ figures at the digits of the table above (error_pct 0.075%, 0.56% and 0.49%,
 error_interior_pct 0.25%, max_step_pct 0.85% and no reversal at tt,
 long_window_error -0.15, -0.66 and -0.64), and the model bench took 198,
 229 and 191 s there with eight runs side by side (``doc/cpu_time.rst``).
+
+Ratio window
+~~~~~~~~~~~~
+
+One run of ``signoff sim signoff/ring_monitor.toml model --corner tt -j 1``
+on commit 0a281f4 gave a ratio code of 8110 against 8110.08, a ratio_error
+of -0.08 (model_ratio, -1 to 1). At the model's trimmed code, 48, clk_div
+ran at 49.3825 MHz and clk_div_b at 49.8813 MHz, so the window lasted
+164 us. The bench took 206 s of wall time and 206 s of CPU time. ss and ff
+were not run with ring B.
+
+The same run includes ring A's supply switch, which came into the analog top
+after the runs of the table above. It gave 184.49 MHz at code 64 on the
+transistors against 184.35 MHz from the model (error_pct 0.08%),
+error_interior_pct 0.25%, max_step_pct 0.85% with no reversal, a trimmed
+code of 48 and a long_window_error of -0.38. Against commit 5647ef5 the
+header's drop slowed code 64 on the transistors by 0.6%.
 
 Linearity
 ~~~~~~~~~
