@@ -78,6 +78,18 @@ The stop time is computed in the control block, because the count error
 follows any change to the netlist, down to how the reference period is
 written (``doc/failures/counting_step_grid.rst``).
 
+``benches/common/logic.inc`` carries the ratio-mode pins of the logic as
+plain nodes, ``ratio`` and ``clk_div_b_buffered`` in and ``ref_off`` and
+``ref_en`` out (``doc/logic.rst``, Ratio mode). ``counting`` ties the two
+inputs low, so the logic runs in the monitor mode, and leaves the two outputs
+unloaded. On commit ca2754b, which added them, ``signoff sim
+signoff/ring_monitor.toml counting --corner tt -j 1`` read the same first
+code as before, 37, with a count_error of 0.11 against -0.12 in the
+clean-clone run of e8841c8. The difference is the ring's own frequency,
+184.47 MHz against about 185.6 MHz, because the netlist now holds ring A's
+supply switch (the model bench's transistors gave 184.49 MHz at code 64 on
+the same netlist). The run took 507 s of wall time.
+
 ``trimmed`` measures code 0 first. Each later code comes from a straight line
 in period through the closest codes above and at or below 200 MHz, or, until
 both are known, through the last two codes run. After code 0 alone the
