@@ -18,6 +18,7 @@ module ring_monitor_logic (
 
     logic ref_clk_gated;
     logic window_clk;
+    logic window_release_n;
     logic window_reset_n;
     (* bench_role = "reference_reset" *) logic ref_reset_n;
     logic ring_reset_n;
@@ -41,9 +42,14 @@ module ring_monitor_logic (
     assign window_clk = ratio ? clk_div_b : ref_clk_gated;
 
     // RESETS
+    // In ratio mode the window domain leaves reset only after ring A's
+    // counter has, so that a fast clk_div_b cannot open the first window
+    // while the counter is still held. ratio is static, like the clock select.
+    assign window_release_n = ratio ? ring_reset_n : en;
+
     reset_synchronizer window_reset_synchronizer (
         .clk           (window_clk),
-        .async_reset_n (en),
+        .async_reset_n (window_release_n),
         .reset_n       (window_reset_n)
     );
 
