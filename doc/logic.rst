@@ -59,24 +59,23 @@ plain mux never cuts or adds a clock pulse. The ring-A counter, the window
 synchroniser into the clk_div domain and the capture into the ref_clk domain
 are the same in both modes, and the capture stays on the gated ref_clk.
 
-The window domain has a reset synchroniser of its own on the selected clock,
-asserted while en is low. The win_long synchroniser and the generator share
-that clock and that reset, so the sampled win_long is valid before the first
-window opens, and a win_long that is high before en rises makes the first
-window long in both modes. The capture keeps the reference reset
-synchroniser. In the monitor mode both synchronisers run on ref_clk and
-release on the same edge.
+The window domain has a reset synchroniser of its own on the selected clock.
+In the monitor mode it is asserted while en is low, and it releases on the
+same ref_clk edge as the capture's. In the ratio mode it is asserted until
+ring A's counter has left reset, so that a clk_div_b much faster than
+clk_div cannot open the first window while the counter is still held. The
+win_long synchroniser and the generator share that clock and that reset, so
+the sampled win_long is valid before the first window opens, and a win_long
+that is high before en rises makes the first window long in both modes.
 
 The capture loads code up to three clk_div and three ref_clk cycles after a
 window falls. That is 350 ns with clk_div at 15 MHz, and 467 ns with one
 metastable cycle in each synchroniser. The monitor mode's gap of 8 cycles is
 400 ns of ref_clk, but only 64 ns of clk_div_b at 125 MHz. The ratio pin
-therefore selects a gap of 64 cycles, 512 ns at 125 MHz. The generator leaves
-reset at the same count in both modes, so in the ratio mode the first window
-opens on the 59th clk_div_b cycle after the window reset is released, not on
-the third. That first gap lasts at least 472 ns, longer than the 267 ns that
-ring A's reset synchroniser and window synchroniser take at 15 MHz, so the
-first window is counted whole even with clk_div_b at eight times clk_div.
+therefore selects a gap of 64 cycles, 512 ns at 125 MHz. The first gap after
+reset has no code to wait for, so it is the short one in both modes, and the
+first window opens on the third clock after the window reset is released.
+This keeps the whole-circuit ratio run short.
 
 The counter saturates at 65535. A long ratio window therefore reads ratios
 fA/fB up to 8, far above the pair's own spread near 1.
@@ -363,22 +362,21 @@ c66d6fe.
      - 4
      - ``ratio_round_trip``
    * - win_long synchroniser left on the gated ref_clk and its reset
-     - 0
-     - None
+     - 1
+     - ``ratio_long_124_125mhz`` (first window 16 cycles, code 16)
 
-The last slip is the one that review finding E2 describes, and it is not
-caught. In the ratio mode the first window opens on the 59th clk_div_b cycle
-after reset, at least 472 ns, and a synchroniser on ref_clk holds win_long
-after four reference edges (200 ns), so the first window is still long. The
-RTL clocks and resets the synchroniser with the generator all the same, so
-that win_long does not depend on that margin.
+The last slip is the one that review finding E2 describes. With c66d6fe's
+first gap of 64 cycles it was not caught, because the first window opened
+late enough for a synchroniser on ref_clk. After the first gap was made the
+short one, the slip was tried again on a scratch copy of cb9f37f, and the bench printed ``failures = 1``.
 
 Results
 -------
 
 From ``signoff sim signoff/ring_monitor.toml logic --corner tt`` and
 ``signoff sim signoff/ring_monitor.toml logic_reset --corner tt`` (``make
-logic`` and ``make logic_reset``) at c66d6fe, with CPU time as user plus
+logic`` and ``make logic_reset``) at cb9f37f,
+where the first ratio gap is the short one, with CPU time as user plus
 system time of the whole command.
 
 .. list-table::
@@ -402,14 +400,14 @@ Every code in the monitor-mode code cases came out exactly on the prediction
 of the eight gap cycles, so the gap keeps one reference cycle at the slowest
 clk_div, and four cycles at 125 MHz. In ``win_long_switch`` the 24 windows
 were 11 long and 13 short. From a random start the code was right from cycle
-7867 at the latest, against the bound of 8248.
+8223 at the latest, against the bound of 8248.
 
 In the ratio mode the codes were 2 against 1.92 (clk_div at 15 MHz, clk_div_b
 at 125 MHz), 133 and 134 against 133.33 (the reverse), 983 against 983.04,
 and 8110 against 8110.08 with clk_div 1% below clk_div_b at both 125 and
 15 MHz. Every long window was long from the first one on. With clk_div_b at
-125 MHz and clk_div at 15 MHz the latest code landed on gap cycle 41 of 64
-(328 ns), so the 64-cycle gap keeps about 184 ns. With the 8-cycle gap of
+125 MHz and clk_div at 15 MHz the latest code landed on gap cycle 40 of 64
+(320 ns), so the 64-cycle gap keeps about 190 ns. With the 8-cycle gap of
 the slip above, 4 of the 8 changes that the bench saw fell inside the next
 window. In the reset test the
 netlist gave code 100 in the monitor mode and code 20 in the ratio mode
