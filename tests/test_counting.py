@@ -59,7 +59,7 @@ def tap_level(instant, segments):
 
 def counting_case(folder, windows=((110 * NS, 910 * NS),), done=960 * NS,
                   codes=((930 * NS, 12), (970 * NS, 40), (995 * NS, 77)), segments=((0.0, 200e6),),
-                  stop=1100 * NS, names=None, supply=1.2, seed=7):
+                  stop=1100 * NS, names=None, supply=1.2, seed=7, taps_b=None, file_name="counting.txt"):
     toggles = {"ref_clk": [], "window": [], "done": [] if done is None else [done]}
     for cycle in range(int(stop / (50 * NS)) + 1):
         toggles["ref_clk"] += [(10 + 50 * cycle) * NS, (35 + 50 * cycle) * NS]
@@ -80,13 +80,17 @@ def counting_case(folder, windows=((110 * NS, 910 * NS),), done=960 * NS,
     columns = {"time": time,
                "tap": [supply * tap_level(instant, segments) for instant in time],
                "vdd": [supply] * len(time)}
+    if taps_b is not None:
+        columns["tap_b"] = [supply * tap_level(instant, taps_b) for instant in time]
     for name, times in toggles.items():
         columns[name] = [supply * logic_level(instant, times) for instant in time]
 
     if names is None:
         names = ["time"] + ["v({})".format(name) for name in ["tap", "ref_clk", "window", "done"] + BITS + ["vdd"]]
+        if taps_b is not None:
+            names.append("tap_b")
     labelled = {name: columns[waveform.column_key(name)] for name in names}
-    write_wrdata(os.path.join(folder, "counting.txt"), labelled)
+    write_wrdata(os.path.join(folder, file_name), labelled)
 
 
 class Folder(unittest.TestCase):
