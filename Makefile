@@ -2,7 +2,7 @@ CONFIG := signoff/ring_monitor.toml
 CORNER ?= tt
 PYTHON ?= python3
 BENCHES := span trim_steps matching startup_enable startup_supply counting trimmed \
-	disabled supply_sweep filter
+	disabled supply_sweep filter pair pair_drift pair_ageing disabled_pair
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
@@ -282,3 +282,23 @@ datasheet:
 		--run signoff/supply_filter.toml=build/signoff/supply_filter \
 		--run signoff/ring_monitor_analog.toml=build/signoff/ring_monitor_analog \
 		--table doc/datasheet_rows.rst --figures doc/figures
+
+# PAIR DRIFT
+# Outside CI: the ratio's drift over supply and temperature for 30 mismatch
+# draws, summed up in doc/pair_drift.rst.
+PAIR_DRIFT := build/pair_drift
+PAIR_DRIFT_JOBS ?= 3
+PAIR_DRIFT_SAMPLES := 30
+
+.PHONY: pair-drift
+
+pair-drift: layout
+	rm -rf $(PAIR_DRIFT)
+	mkdir -p $(PAIR_DRIFT)
+	git describe --always --dirty --abbrev=12 > $(PAIR_DRIFT)/commit
+	/usr/bin/time -f '%U %S' -o $(PAIR_DRIFT)/runs.cpu \
+		signoff sim $(CONFIG) pair_drift --corner tt --samples $(PAIR_DRIFT_SAMPLES) \
+		-j $(PAIR_DRIFT_JOBS) --out $(PAIR_DRIFT)/runs > $(PAIR_DRIFT)/runs.log 2>&1 || true
+	$(PYTHON) benches/pair/drift_summary.py --runs $(PAIR_DRIFT)/runs --commit $(PAIR_DRIFT)/commit \
+		--cpu $(PAIR_DRIFT)/runs.cpu --jobs $(PAIR_DRIFT_JOBS) --samples $(PAIR_DRIFT_SAMPLES) \
+		--output doc/pair_drift.rst
