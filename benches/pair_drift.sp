@@ -88,9 +88,13 @@ print supply_ratio_return temperature_ratio_return
 * DRIFT
 * The largest change of the ratio from its 1.2 V, 27 C value, in percent.
 setplot const
-let measured = ratio_base > 0 and ratio_1v08_m40c > 0 and ratio_1v08_125c > 0
-let measured = measured and ratio_1v32_m40c > 0 and ratio_1v32_125c > 0 and ratio_return > 0
-if measured
+let least = ratio_base
+foreach point ratio_1v08_m40c ratio_1v08_125c ratio_1v32_m40c ratio_1v32_125c ratio_return
+  if $point < least
+    let least = $point
+  end
+end
+if least > 0
   let drift_pct = 0
   foreach end ratio_1v08_m40c ratio_1v08_125c ratio_1v32_m40c ratio_1v32_125c
     let shift = abs($end/ratio_base - 1)*100
