@@ -116,13 +116,35 @@ Ring A's seven ring-stage PMOS are found by their nets in the extracted
 netlist (``benches/pair/ageing.py``) and shifted with ``alter`` after the
 fresh reading. The shift lives in the bench alone.
 
-One mismatch draw of ``pair_drift`` at tt (sample 2, an earlier deck of the
-same points whose drift line did not print) read 0.996395 at 1.2 V and 27 C,
-changed by +0.0024% at 1.08 V and -40 C, -0.0021% at 1.08 V and 125 C,
--0.0019% at 1.32 V and -40 C and -0.0114% at 1.32 V and 125 C, and read
-0.996395 again, to all ten printed digits, on its return to 1.2 V and 27 C.
-The draw made when the deck is parsed is thus kept across alterparam, reset
-and the temperature changes. The 30-draw record is made by
-``make pair-drift`` into ``doc/pair_drift.rst``, which has not been run yet.
+Two mismatch draws of ``pair_drift`` at tt (``--samples 2``, decks of commit
+5a5e909) gave the drifts below, in percent of the 1.2 V, 27 C ratio. Each run
+read its first ratio again, to all ten printed digits, on its return to 1.2 V
+and 27 C (``return_shift_pct`` = 0), so the draw made when the deck is parsed
+is kept across alterparam, reset and the temperature changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Draw
+     - Ratio at 1.2 V, 27 C
+     - 1.08 V, -40 C
+     - 1.08 V, 125 C
+     - 1.32 V, -40 C
+     - 1.32 V, 125 C
+   * - 1
+     - 0.990181
+     - -0.115
+     - -0.077
+     - +0.087
+     - +0.084
+   * - 2
+     - 0.996395
+     - +0.002
+     - -0.002
+     - -0.002
+     - -0.011
+
+The 30-draw record is made by ``make pair-drift`` into ``doc/pair_drift.rst``,
+which has not been run yet.
 
 Not run yet: ``pair`` and ``pair_ageing`` at ss and ff.
