@@ -6,38 +6,26 @@ pair: frequency ratio of ring A to the reference ring B, and ring B's start-up
 .include benches/common/dut.inc
 .include benches/common/reference.inc
 .include benches/common/conditioning.inc
-.include benches/common/solver.inc
-.include benches/common/trim_lines.inc
+.include benches/common/trim_lines_ratio.inc
 .include benches/common/pair_sources.inc
 
 .control
-* Figures kept across runs live in the constant plot, current until the
-* first analysis.
+* RATIO
+* Ring B starts from its clamped supply and both arrays are preconditioned,
+* as in a ratio read of the product.
 let ratio = 0
-let ratio_cold = 0
-
-* RATIO FROM EQUAL STATES
-* Ring B's switch is on in the operating point, so that both rings start from
-* the same disabled state and the ratio holds only what differs between them.
-alterparam b_cold = 0
-reset
 benches/common/ratio ratio 3 11 10p 200n
 let const.ratio = ratio
-
-* RATIO FROM THE CLAMPED STATE
-* Ring B starts from its clamped supply, as it does in the product. The bottom
-* plates of its trim units that are off then start from 0 V under every node,
-* where ring A's sit at 0 V under nodes that rest high, and the two rings load
-* their nodes differently until leakage settles the plates.
-alterparam b_cold = 1
-reset
-benches/common/ratio ratio_cold 3 11 10p 200n
-let const.ratio_cold = ratio_cold
 
 * START-UP OF RING B
 * From ring B's switch turning on (off at half the supply, falling) to the
 * first full-swing rise of its clk_div, the first edge that the logic counts.
-* The run ends 60 ns after the switch turns on, half again the limit.
+* The enable rises with the switch here, without the precondition, which is
+* the hardest case for the switched supply. The run ends 60 ns after the
+* switch turns on, half again the limit.
+alterparam precondition = 0
+alterparam t_power = 10n
+alterparam t_code = 10.5n
 alterparam t_on = 10n
 reset
 benches/common/run_to_rise clk_div_b $&high_level 1 20p 70n v(off_b)
@@ -55,10 +43,9 @@ else
 end
 
 setplot const
-if ratio > 0 and ratio_cold > 0
+if ratio > 0
   let ratio_error_pct = (ratio - 1)*100
-  let ratio_cold_error_pct = (ratio_cold - 1)*100
-  print ratio_error_pct ratio_cold_error_pct
+  print ratio_error_pct
 end
 rusage time
 .endc

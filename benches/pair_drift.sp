@@ -4,17 +4,15 @@ pair_drift: ratio drift from 1.2 V and 27 C to the supply and temperature ends
 .include benches/common/dut.inc
 .include benches/common/reference.inc
 .include benches/common/conditioning.inc
-.include benches/common/solver.inc
-.include benches/common/trim_lines.inc
+.include benches/common/trim_lines_ratio.inc
 .include benches/common/pair_sources.inc
 Btemperature temperature 0 V=temper
 
 .control
-* Both rings start from the same disabled state at every point, so that the
-* drift is that of the run's mismatch draw. The draw is made when the deck is
-* parsed and kept across alterparam and reset. The run returns to 1.2 V and
-* 27 C at the end, and return_shift_pct shows that the draw did not change.
-alterparam b_cold = 0
+* Every point is a ratio read of the product, ring B from its clamped supply
+* after the precondition. The mismatch draw is made when the deck is parsed and
+* kept across alterparam and reset. The run returns to 1.2 V and 27 C at the
+* end, and return_shift_pct shows that the draw did not change.
 
 * POINTS
 * Each point's ratio is kept in the constant plot, current until the first

@@ -1,14 +1,15 @@
 * PAIR SOURCES
-* Ring A's enable and ring B's enable and switch change together at t_on, as
-* the logic drives them when a ratio is read, each behind a stdcell's output
-* resistance. b_cold=1 holds ring B's switch off until then, so that ring B
-* starts from its clamped supply. With b_cold=0 its switch is on from the
-* start and both rings start from the same disabled state.
-.param t_on=1n a_on=1 b_cold=1
+* A ratio read as the logic drives it, each line behind a stdcell's output
+* resistance: ring B's switch turns on at t_power, the trim lines are all high
+* until t_code (trim_lines_ratio.inc), and both rings' enables rise together
+* at t_on. The logic spaces these steps by reference cycles. The bench spaces
+* them by 5 ns, which is far longer than a trim line takes to settle and far
+* shorter than any leakage of a floating plate.
+.param t_power=1n t_code=6n t_on=11n precondition=1
 Vdd vdd 0 {vdd}
-Ven en_drive 0 pwl(0 0 {t_on} 0 {t_on + 100p} {a_on*vdd})
+Ven en_drive 0 pwl(0 0 {t_on} 0 {t_on + 100p} {vdd})
 Ren en_drive en 2.5k
 Ven_b en_b_drive 0 pwl(0 0 {t_on} 0 {t_on + 100p} {vdd})
 Ren_b en_b_drive en_b 2.5k
-Voff_b off_b_drive 0 pwl(0 {b_cold*vdd} {t_on} {b_cold*vdd} {t_on + 100p} 0)
+Voff_b off_b_drive 0 pwl(0 {vdd} {t_power} {vdd} {t_power + 100p} 0)
 Roff_b off_b_drive off_b 2.5k

@@ -21,7 +21,7 @@ LAST_RISE = 11
 MAX_STEP = "10p"
 STOP = "200n"
 
-INCLUDES = ["dut.inc", "reference.inc", "conditioning.inc", "solver.inc", "trim_lines.inc", "pair_sources.inc"]
+INCLUDES = ["dut.inc", "reference.inc", "conditioning.inc", "trim_lines_ratio.inc", "pair_sources.inc"]
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 MEASURED = ("ratio_fresh", "ratio_aged", "f_a_fresh_mhz", "f_a_aged_mhz", "f_b_fresh_mhz", "f_b_aged_mhz")
 
@@ -124,8 +124,6 @@ def deck(header, netlist_path, netlist, devices):
     ]
     lines += ["let {} = 0".format(name) for name in MEASURED]
     lines += [
-        "alterparam b_cold = 0",
-        "reset",
         ratio.format("ratio_fresh"),
         "let const.ratio_fresh = ratio_fresh",
         "let const.f_a_fresh_mhz = f_a_mhz",
