@@ -29,6 +29,7 @@ module ring_model_bench #(
     logic        done;
     logic        clk_div;
     logic        clk_div_b;
+    logic        ring_en;
     logic        ref_en;
     logic        ref_off;
     real         vdd;
@@ -55,7 +56,7 @@ module ring_model_bench #(
         .LOAD_FILE         (LOAD_FILE),
         .FREQUENCY_OFFSET  (RING_A_OFFSET)
     ) ring (
-        .en           (en),
+        .en           (ring_en),
         .trim_coarse  (trim_coarse),
         .trim_fine    (trim_fine),
         .vdd          (vdd),
@@ -65,7 +66,8 @@ module ring_model_bench #(
     );
 
     // Ring B, the reference ring, on the same law and trim lines, enabled
-    // by the logic in ratio mode alone.
+    // by the logic in ratio mode alone. In ratio mode the logic starts both
+    // rings together after the trim lines' precondition.
     ring_model #(
         .BASE_PERIOD_S     (BASE_PERIOD_S),
         .SPAN_PERIOD_S     (SPAN_PERIOD_S),

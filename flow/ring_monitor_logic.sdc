@@ -61,7 +61,7 @@ set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
 set_input_transition 0.1 [get_ports ref_clk]
 set_load 0.02 [get_ports {trim_coarse[*] trim_fine[*]}]
 set_load 0.01 [get_ports {code[*] done}]
-set_load 0.02 [get_ports ref_en]
+set_load 0.02 [get_ports {ring_en ref_en}]
 # ref_off drives the gates of ring B's supply switch, 0.32 pF at tt with
 # the 86/0.3 um header on.
 set_load 0.4 [get_ports ref_off]
@@ -70,10 +70,15 @@ set_load 0.4 [get_ports ref_off]
 set_output_delay -clock ref_clk -max 10 [get_ports {code[*] done}]
 set_output_delay -clock ref_clk -min 0 [get_ports {code[*] done}]
 
+# In ratio mode the reference domain ends the trim precondition and, one
+# cycle later, raises both ring enables. The lines must settle and the
+# enables arrive long before that cycle ends, so they get the same bound.
+set_max_delay 8 -from [get_clocks ref_clk_gated] -to [get_ports {trim_coarse[*] trim_fine[*] ring_en ref_en}]
+
 # ASYNCHRONOUS INPUTS
-# en and win_long reach only synchronisers, reset pins, the clock gate and
-# ring B's enable and supply switch outputs. Like the crossings below, they
-# are bounded by one ring period and have no hold check.
+# en and win_long reach only synchronisers, reset pins, the clock gate, the
+# trim lines and the two rings' enable and supply switch outputs. Like the
+# crossings below, they are bounded by one ring period and have no hold check.
 set_max_delay 8 -from [get_ports {en win_long}]
 set_false_path -hold -from [get_ports {en win_long}]
 

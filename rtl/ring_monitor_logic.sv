@@ -12,6 +12,7 @@ module ring_monitor_logic (
     output logic [14:0] trim_fine,
     output logic [15:0] code,
     output logic        done,
+    output logic        ring_en,
     output logic        ref_en,
     output logic        ref_off
 );
@@ -26,10 +27,24 @@ module ring_monitor_logic (
     (* bench_role = "window" *) logic window;
     logic [15:0] hold_count;
     logic ready_toggle;
+    logic rings_on;
+    logic precondition;
+    logic [6:0]  coarse_lines;
+    logic [14:0] fine_lines;
 
-    // REFERENCE RING
-    assign ref_en  = en & ratio;
-    assign ref_off = ~ref_en;
+    // RING ENABLES
+    // In ratio mode both rings start together one gated ref_clk cycle after
+    // the trim code has replaced the precondition. Ring B is powered from en.
+    always_ff @(posedge ref_clk_gated or negedge ref_reset_n) begin
+        if (!ref_reset_n)
+            rings_on <= 1'b0;
+        else
+            rings_on <= 1'b1;
+    end
+
+    assign ring_en = en & (~ratio | rings_on);
+    assign ref_en  = en & ratio & rings_on;
+    assign ref_off = ~(en & ratio);
 
     // CLOCK GATE
     // A plain AND stops the reference domain while en is low. The runt pulse
@@ -105,12 +120,20 @@ module ring_monitor_logic (
     // TRIM
     thermometer_decoder #(.BITS(3)) coarse_decoder (
         .value       (coarse),
-        .thermometer (trim_coarse)
+        .thermometer (coarse_lines)
     );
 
     thermometer_decoder #(.BITS(4)) fine_decoder (
         .value       (fine),
-        .thermometer (trim_fine)
+        .thermometer (fine_lines)
     );
+
+    // The bottom plates of units that are off float, and the two rings hold
+    // different charge on them after different idle histories. In ratio mode
+    // every unit is switched on until the reference reset releases, so that
+    // every plate is grounded through its switch before the code is driven.
+    assign precondition = en & ratio & ~ref_reset_n;
+    assign trim_coarse  = precondition ? '1 : coarse_lines;
+    assign trim_fine    = precondition ? '1 : fine_lines;
 
 endmodule

@@ -131,7 +131,7 @@ class BenchLogTest(unittest.TestCase):
         self.assertEqual(quiet_cycles, 3)
         self.assertEqual(cases["short_codes_125mhz"][:2], (2, 6))
         lines, failures = logic.summarise(cases, (5, 43, "quiet"))
-        self.assertEqual(failures, 0 + 1 + 0 + 2 + 0 + 3 + 0 + 1 + 4 + 0 + 0 + 2 + 0 + 1 + 0 + 3 + 0 + 1 + 5)
+        self.assertEqual(failures, 0 + 1 + 0 + 2 + 0 + 3 + 0 + 1 + 4 + 0 + 0 + 2 + 0 + 1 + 0 + 3 + 0 + 1 + 2 + 5)
         self.assertEqual(len(lines), len(logic.CASES) + 1)
 
     def test_missing_case(self):

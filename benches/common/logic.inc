@@ -8,18 +8,18 @@ aadc [ratio clk_div_b_buffered win_long fine3 fine2 fine1 fine0 coarse2 coarse1 
 
 alogic [d_ratio d_clk_div_b d_win_long d_fine3 d_fine2 d_fine1 d_fine0 d_coarse2 d_coarse1 d_coarse0 d_en
 + d_clk_div d_ref_clk]
-+ [d_ref_off d_ref_en d_window d_done d_code15 d_code14 d_code13 d_code12 d_code11 d_code10 d_code9 d_code8
++ [d_ring_en d_ref_off d_ref_en d_window d_done d_code15 d_code14 d_code13 d_code12 d_code11 d_code10 d_code9 d_code8
 + d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 + d_tf14 d_tf13 d_tf12 d_tf11 d_tf10 d_tf9 d_tf8 d_tf7 d_tf6 d_tf5 d_tf4 d_tf3 d_tf2 d_tf1 d_tf0
 + d_tc6 d_tc5 d_tc4 d_tc3 d_tc2 d_tc1 d_tc0] ring_monitor_logic
 .model ring_monitor_logic d_cosim simulation="ivlng" delay=10p
 + sim_args=["$ROOT/build/cosim/ring_monitor_cosim.vvp"]
 
-adac [d_ref_off d_ref_en d_window d_done d_code15 d_code14 d_code13 d_code12 d_code11 d_code10 d_code9 d_code8
+adac [d_ring_en d_ref_off d_ref_en d_window d_done d_code15 d_code14 d_code13 d_code12 d_code11 d_code10 d_code9 d_code8
 + d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 + d_tf14 d_tf13 d_tf12 d_tf11 d_tf10 d_tf9 d_tf8 d_tf7 d_tf6 d_tf5 d_tf4 d_tf3 d_tf2 d_tf1 d_tf0
 + d_tc6 d_tc5 d_tc4 d_tc3 d_tc2 d_tc1 d_tc0]
-+ [ref_off ref_en window done code15 code14 code13 code12 code11 code10 code9 code8
++ [ring_en ref_off ref_en window done code15 code14 code13 code12 code11 code10 code9 code8
 + code7 code6 code5 code4 code3 code2 code1 code0
 + f14_drive f13_drive f12_drive f11_drive f10_drive f9_drive f8_drive f7_drive
 + f6_drive f5_drive f4_drive f3_drive f2_drive f1_drive f0_drive

@@ -5,7 +5,7 @@
 
 module ring_monitor_cosim (
     input  logic [12:0] digital_in,   // ratio, clk_div_b, win_long, fine[3:0], coarse[2:0], en, clk_div, ref_clk
-    output logic [19:0] status_out,   // ref_off, ref_en, window, done, code[15:0]
+    output logic [20:0] status_out,   // ring_en, ref_off, ref_en, window, done, code[15:0]
     output logic [21:0] trim_out      // trim_fine[14:0], trim_coarse[6:0]
 );
 
@@ -25,6 +25,7 @@ module ring_monitor_cosim (
     logic        done;
     logic [14:0] trim_fine;
     logic [6:0]  trim_coarse;
+    logic        ring_en;
     logic        ref_off;
     logic        ref_en;
 
@@ -32,7 +33,7 @@ module ring_monitor_cosim (
 
     ring_monitor_logic dut (.*);
 
-    assign status_out = {ref_off, ref_en, dut.window, done, code};
+    assign status_out = {ring_en, ref_off, ref_en, dut.window, done, code};
     assign trim_out   = {trim_fine, trim_coarse};
 
 endmodule

@@ -34,6 +34,7 @@ CASES = [
     "ratio_code_in_gap_125mhz",
     "ratio_code_in_gap_15mhz",
     "ratio_round_trip",
+    "precondition",
 ]
 
 # The reference clock input keeps running while en is low. Every other net

@@ -13,6 +13,8 @@ module logic_bench;
     localparam int  QUIET_CYCLES  = 64;
     localparam int  BENCH_LIMIT   = 600000;     // reference cycles for the whole bench
     localparam int  SEED          = 20240611;
+    localparam real SETTLE_NS     = 0.001;
+    localparam real PRECONDITION_MIN_NS = 10.0;  // every line high in the transistor check
 
     // A random state must give right codes within one long window and two
     // short ones, each window with its gap.
@@ -32,16 +34,17 @@ module logic_bench;
     logic [14:0] trim_fine;
     logic [15:0] code;
     logic        done;
+    logic        ring_en;
     logic        ref_en;
     logic        ref_off;
 
+    // Both rings run on the logic's own enables, as on the chip.
     ring_clock ring (
-        .en           (en),
+        .en           (ring_en),
         .frequency_hz (frequency_hz),
         .clk_div      (clk_div)
     );
 
-    // Ring B runs on the logic's own ref_en, as on the chip.
     ring_clock ring_b (
         .en           (ref_en),
         .frequency_hz (frequency_b_hz),
@@ -227,6 +230,161 @@ module logic_bench;
             end
         end
     end
+
+    // ENABLES AND TRIM LINES
+    // Each time step with a change on these nets is judged once it has
+    // settled. A period runs from one rise of en to the next and follows the
+    // mode in which en rose. With en low ring_en is low and the lines carry
+    // the code. In ratio mode the lines are all ones from en rising, then
+    // the code, and ring_en and ref_en rise together at least one reference
+    // period after the code.
+    typedef enum {PRECONDITION, CODE_DRIVEN, RUNNING} start_phase_t;
+
+    start_phase_t phase = RUNNING;
+    logic         en_settled;
+    bit           period_ratio = 1'b0;
+    bit           follow_wrong = 1'b0;      // monitor mode
+    bit           forced = 1'b0;
+    bit           ones_wrong = 1'b0;        // ratio mode
+    bit           lead_wrong = 1'b0;
+    bit           enables_wrong = 1'b0;
+    bit           idle_wrong = 1'b0;
+    realtime      en_rise_ns = 0.0;
+    realtime      code_ns = 0.0;
+    int           monitor_periods = 0;
+    int           ratio_periods = 0;
+    int           enable_misses = 0;
+    int           enable_checks = 0;
+    int           ones_count = 0;
+    real          ones_shortest_ns = 1.0e9;
+    real          ones_longest_ns = 0.0;
+    int           start_count = 0;
+    real          lead_shortest_ns = 1.0e9;
+    real          lead_longest_ns = 0.0;
+    real          start_shortest_ns = 1.0e9;
+    real          start_longest_ns = 0.0;
+
+    function automatic bit lines_hold_code;
+        return trim_coarse === 7'((1 << coarse) - 1) && trim_fine === 15'((1 << fine) - 1);
+    endfunction
+
+    function automatic bit lines_all_ones;
+        return trim_coarse === '1 && trim_fine === '1;
+    endfunction
+
+    function automatic real shorter(input real first, input real second);
+        return second < first ? second : first;
+    endfunction
+
+    function automatic real longer(input real first, input real second);
+        return second > first ? second : first;
+    endfunction
+
+    task automatic close_period;
+        if (period_ratio) begin
+            ratio_periods++;
+            enable_checks += 4;
+            enable_misses += ones_wrong + lead_wrong + enables_wrong + idle_wrong;
+        end else begin
+            monitor_periods++;
+            enable_checks += 2;
+            enable_misses += follow_wrong + forced;
+        end
+        {follow_wrong, forced, ones_wrong, lead_wrong, enables_wrong, idle_wrong} = '0;
+    endtask
+
+    task automatic judge_step;
+        realtime now_ns;
+        now_ns = $realtime - SETTLE_NS;
+
+        // PERIOD
+        if (en === 1'b1 && en_settled !== 1'b1) begin
+            close_period();
+            period_ratio = (ratio === 1'b1);
+            en_rise_ns = now_ns;
+            phase = period_ratio ? PRECONDITION : RUNNING;
+        end
+        if (en !== 1'b1 && en_settled === 1'b1 && phase != RUNNING)
+            enables_wrong = 1'b1;
+        en_settled = en;
+
+        // EN LOW OR MONITOR MODE
+        if (en !== 1'b1 || !period_ratio) begin
+            if (period_ratio) begin
+                if (ring_en !== en || ref_en === 1'b1 || !lines_hold_code())
+                    idle_wrong = 1'b1;
+            end else begin
+                if (ring_en !== en)
+                    follow_wrong = 1'b1;
+                if (!lines_hold_code())
+                    forced = 1'b1;
+            end
+            return;
+        end
+
+        // RATIO START
+        case (phase)
+            PRECONDITION: begin
+                if (ring_en !== 1'b0 || ref_en !== 1'b0) begin
+                    lead_wrong = 1'b1;
+                    phase = RUNNING;
+                end else if (lines_hold_code()) begin
+                    ones_count++;
+                    ones_shortest_ns = shorter(ones_shortest_ns, now_ns - en_rise_ns);
+                    ones_longest_ns = longer(ones_longest_ns, now_ns - en_rise_ns);
+                    if (now_ns - en_rise_ns < PRECONDITION_MIN_NS)
+                        ones_wrong = 1'b1;
+                    code_ns = now_ns;
+                    phase = CODE_DRIVEN;
+                end else if (!lines_all_ones()) begin
+                    ones_wrong = 1'b1;
+                end
+            end
+            CODE_DRIVEN: begin
+                if (!lines_hold_code())
+                    lead_wrong = 1'b1;
+                if (ring_en !== ref_en)
+                    enables_wrong = 1'b1;
+                if (ring_en === 1'b1 || ref_en === 1'b1) begin
+                    start_count++;
+                    lead_shortest_ns = shorter(lead_shortest_ns, now_ns - code_ns);
+                    lead_longest_ns = longer(lead_longest_ns, now_ns - code_ns);
+                    start_shortest_ns = shorter(start_shortest_ns, now_ns - en_rise_ns);
+                    start_longest_ns = longer(start_longest_ns, now_ns - en_rise_ns);
+                    if (now_ns - code_ns < REF_PERIOD_NS - SETTLE_NS)
+                        lead_wrong = 1'b1;
+                    phase = RUNNING;
+                end
+            end
+            RUNNING: begin
+                if (!lines_hold_code())
+                    lead_wrong = 1'b1;
+                if (ring_en !== 1'b1 || ref_en !== 1'b1)
+                    enables_wrong = 1'b1;
+            end
+        endcase
+    endtask
+
+    always @(en or ratio or coarse or fine or trim_coarse or trim_fine or ring_en or ref_en) begin
+        #(SETTLE_NS);
+        judge_step();
+    end
+
+    // Shortest and longest of each time, in ns.
+    function automatic string span(input real shortest, input real longest, input int count);
+        if (count == 0)
+            return "none";
+        return $sformatf("%.1f to %.1f ns", shortest, longest);
+    endfunction
+
+    task automatic report_precondition;
+        close_period();
+        report("precondition", enable_misses, enable_checks,
+               $sformatf(" %0d ratio starts with the lines all ones for %s, the code %s before ring_en and ref_en, the rings started %s after en, %0d monitor periods",
+                         ratio_periods, span(ones_shortest_ns, ones_longest_ns, ones_count),
+                         span(lead_shortest_ns, lead_longest_ns, start_count),
+                         span(start_shortest_ns, start_longest_ns, start_count), monitor_periods));
+    endtask
 
     // clk_div_b stops while en is low, so the ratio sampler's last record
     // of the window is refreshed here.
@@ -650,14 +808,16 @@ module logic_bench;
 
     // CASE RATIO ROUND TRIP
     // Monitor mode, ratio mode and monitor mode again, with ratio changed
-    // while en is low, and ref_en and ref_off checked in all four states.
-    task automatic check_reference_pins(inout int misses, inout int checks);
-        logic expected_en;
-        expected_en = (en === 1'b1 && ratio === 1'b1);
+    // while en is low, and ref_en and ref_off checked in all four states of
+    // en and ratio. Ring B is powered as en rises and enabled once the rings
+    // have started.
+    task automatic check_reference_pins(inout int misses, inout int checks, input bit started);
+        logic powered;
+        powered = (en === 1'b1 && ratio === 1'b1);
         checks += 2;
-        if (ref_en !== expected_en)
+        if (ref_en !== (powered && started))
             misses++;
-        if (ref_off !== !expected_en)
+        if (ref_off !== !powered)
             misses++;
     endtask
 
@@ -671,7 +831,7 @@ module logic_bench;
 
         // MONITOR
         restart(SLOW_HZ, 1'b0);
-        #1 check_reference_pins(misses, checks);
+        #1 check_reference_pins(misses, checks, 1'b1);
         check_codes = 1'b1;
         wait_codes(2, 4 * (SHORT_CYCLES + GAP_CYCLES) + 16);
         misses += code_misses + (2 - codes_checked);
@@ -680,15 +840,16 @@ module logic_bench;
 
         // RATIO
         disable_logic();
-        check_reference_pins(misses, checks);
+        check_reference_pins(misses, checks, 1'b1);
         clear_records();
         ratio = 1'b1;
         frequency_b_hz = SLOW_HZ;
-        #1 check_reference_pins(misses, checks);
+        #1 check_reference_pins(misses, checks, 1'b1);
         enable_logic(FAST_HZ, 1'b0);
-        #1 check_reference_pins(misses, checks);
+        #1 check_reference_pins(misses, checks, 1'b0);
         check_codes = 1'b1;
         wait_codes(2, ratio_limit(SLOW_HZ, 4, SHORT_CYCLES + RATIO_GAP_CYCLES));
+        check_reference_pins(misses, checks, 1'b1);
         misses += code_misses + (2 - codes_checked);
         checks += 2;
         seen = {seen, ", ratio", codes_seen};
@@ -753,6 +914,7 @@ module logic_bench;
         case_ratio_code_in_gap("ratio_code_in_gap_15mhz", SLOW_HZ, 20.0e6, SLOW_HZ, 12);
         case_ratio_round_trip();
         case_quiet_disabled();
+        report_precondition();
 
         $display("logic bench finished after %0d reference cycles", bench_cycles);
         $finish;

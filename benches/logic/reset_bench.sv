@@ -8,11 +8,11 @@ module reset_bench;
     localparam real RING_B_HZ     = 100.0e6;
     localparam int  RESET_CYCLES  = 4;
     localparam int  RUN_CYCLES    = 64;        // two short windows and their codes
-    localparam int  OUTPUT_BITS   = 7 + 15 + 16 + 1 + 2;
+    localparam int  OUTPUT_BITS   = 7 + 15 + 16 + 1 + 3;
 
     logic        ref_clk = 1'b0;
     logic        en;                // unknown until the bench drives it low
-    logic        ring_en = 1'b0;
+    logic        clocks_on = 1'b0;
     logic        win_long = 1'b0;
     logic        ratio = 1'b0;
     logic [2:0]  coarse = 3'd5;
@@ -25,19 +25,20 @@ module reset_bench;
     logic [14:0] trim_fine;
     logic [15:0] code;
     logic        done;
+    logic        ring_en;
     logic        ref_en;
     logic        ref_off;
 
     // The ring models run on their own enable, so that clk_div and clk_div_b
     // toggle through the reset as well.
     ring_clock ring (
-        .en           (ring_en),
+        .en           (clocks_on),
         .frequency_hz (ring_hz),
         .clk_div      (clk_div)
     );
 
     ring_clock ring_b (
-        .en           (ring_en),
+        .en           (clocks_on),
         .frequency_hz (ring_b_hz),
         .clk_div      (clk_div_b)
     );
@@ -52,7 +53,7 @@ module reset_bench;
     bit                     sampling = 1'b0;
     int                     samples = 0;
 
-    assign outputs = {trim_coarse, trim_fine, code, done, ref_en, ref_off};
+    assign outputs = {trim_coarse, trim_fine, code, done, ring_en, ref_en, ref_off};
 
     always @(negedge ref_clk)
         if (sampling) begin
@@ -70,7 +71,7 @@ module reset_bench;
         int   monitor_code;
 
         #1 en = 1'b0;
-        #1 ring_en = 1'b1;
+        #1 clocks_on = 1'b1;
 
         // RESET
         @(posedge ref_clk);

@@ -8,6 +8,7 @@
   assign trim_fine = {15{zero}};
   assign code = {16{zero}};
   assign done = zero;
+  assign ring_en = zero;
   assign ref_en = zero;
   assign ref_off = zero;
 endmodule

@@ -1,4 +1,4 @@
-module ring_monitor_logic (ref_clk, clk_div, clk_div_b, en, ratio, win_long, coarse, fine, trim_coarse, trim_fine, code, done, ref_en, ref_off);
+module ring_monitor_logic (ref_clk, clk_div, clk_div_b, en, ratio, win_long, coarse, fine, trim_coarse, trim_fine, code, done, ring_en, ref_en, ref_off);
   input ref_clk;
   input clk_div;
   input clk_div_b;
@@ -11,5 +11,6 @@ module ring_monitor_logic (ref_clk, clk_div, clk_div_b, en, ratio, win_long, coa
   output [14:0] trim_fine;
   output [15:0] code;
   output done;
+  output ring_en;
   output ref_en;
   output ref_off;

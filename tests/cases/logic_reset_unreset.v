@@ -13,6 +13,7 @@
   assign trim_fine = {15{zero}};
   assign code = {{14{zero}}, held};
   assign done = one;
+  assign ring_en = zero;
   assign ref_en = zero;
   assign ref_off = one;
 endmodule
