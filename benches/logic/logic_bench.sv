@@ -327,6 +327,8 @@ module logic_bench;
             PRECONDITION: begin
                 if (ring_en !== 1'b0 || ref_en !== 1'b0) begin
                     lead_wrong = 1'b1;
+                    if (ring_en !== ref_en)
+                        enables_wrong = 1'b1;
                     phase = RUNNING;
                 end else if (lines_hold_code()) begin
                     ones_count++;
