@@ -92,6 +92,13 @@ clean-clone run of e8841c8. The difference is the ring's own frequency,
 supply switch (the model bench's transistors gave 184.49 MHz at code 64 on
 the same netlist). The run took 507 s of wall time.
 
+The logic's ring A enable, ``ring_en``, is a plain output node of the same
+file. ``counting`` leaves it unloaded and drives the analog ring's ``en``
+from the pin, as before. In the monitor mode ring_en is en itself
+(``doc/logic.rst``, Ratio mode). On commit f045516 the same command read a
+first code of 37 with a count_error of 0.1064 (0.11), in 603 s of wall time
+and 602 s of CPU time.
+
 ``trimmed`` measures code 0 first. Each later code comes from a straight line
 in period through the closest codes above and at or below 200 MHz, or, until
 both are known, through the last two codes run. After code 0 alone the

@@ -28,7 +28,7 @@ or 8192 cycles of clk_div_b (ring B's divided clock), as win_long selects. A
 long-window code near 8192 that falls over the life of the part is ring A's
 ageing. code and done are read on ref_clk as in the monitor mode. With
 ``ratio`` low the logic counts, times and resets exactly as before the mode
-was added.
+was added, and ring_en is en itself.
 
 .. list-table::
    :header-rows: 1
@@ -42,14 +42,56 @@ was added.
    * - clk_div_b
      - in
      - Ring B's divided clock, 15 to 125 MHz like clk_div
+   * - ring_en
+     - out
+     - Ring A's enable. en itself with ratio low, and with ratio high raised
+       together with ref_en after the trim precondition
    * - ref_en
      - out
-     - Ring B's enable, high only while en and ratio are both high
+     - Ring B's enable, low unless ratio is high and the rings have started
    * - ref_off
      - out
-     - Input ``off`` of ring B's supply switch, the complement of ref_en
+     - Input ``off`` of ring B's supply switch, low only while en and ratio
+       are both high
 
-Both outputs are combinational from en and ratio.
+ref_off and the monitor mode's ring_en are combinational from en and ratio.
+ring_en and ref_en fall with en at once in both modes.
+
+Trim precondition
+~~~~~~~~~~~~~~~~~
+
+The bottom plates of the trim units that are off float behind their
+switches, and the two rings come to a ratio read with different charge on
+them (``doc/failures/floating_plates_cold_start.rst``). In the ratio mode
+both rings are therefore started from the same state. When en rises, ring B
+is powered (ref_off falls) and both rings stay disabled. trim_coarse and
+trim_fine are all ones, so every unit is on and every bottom plate is
+grounded through its switch, until the reference reset synchroniser
+releases. The decoded code is driven from that gated ref_clk edge, and on the
+next one ring_en and ref_en rise together. The code therefore stands for one
+whole ref_clk cycle before the rings start, far longer than a trim line
+takes to settle behind its standard cell. The timing needs no clock other
+than the gated ref_clk and no path on a ring clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Gated ref_clk edge after en rises
+     - Time after en at 20 MHz
+   * - Ring B powered, every trim line high
+     - en rising
+     - 0
+   * - Code on the trim lines
+     - Second
+     - 25 to 100 ns (0.5 to 2 cycles)
+   * - ring_en and ref_en rise
+     - Third
+     - 75 to 150 ns (1.5 to 3 cycles)
+
+The edges are counted with the runt edge of the clock gate when en rises
+while ref_clk is high. The shortest times are for that case with the runt
+taken, and the longest for the same case with the runt lost.
 
 The window generator, its reset synchroniser and the win_long synchroniser
 form the window domain. A mux selected by ratio clocks that domain from the
@@ -89,8 +131,10 @@ stated bounds of the clk_div range. The bench has no corner and shares no
 results with the model bench, so it uses these bounds and not a frequency
 computed from the model. en rises 18.5 ns after a reference edge, so no
 clk_div edge at the bench frequencies falls exactly on one. clk_div_b comes
-from a second ring model clock, enabled by the logic's own ref_en as ring B
-is on the chip, so it stops whenever en or ratio is low.
+from a second ring model clock. The two clocks are enabled by the logic's
+own ring_en and ref_en, as the rings are on the chip, so in the ratio mode
+both start only when the logic starts the rings, and clk_div_b stops
+whenever en or ratio is low.
 
 A sampler on the falling ref_clk sees every reference-domain net settled. It
 measures each window and gap of the logic's own window register in reference
@@ -164,11 +208,27 @@ instant of the change.
      - Monitor mode at 15 MHz, ratio mode with clk_div at 125 MHz and
        clk_div_b at 15 MHz, monitor mode at 125 MHz, with ratio changed while
        en is low
-     - 14: 2 codes in each mode (12, 133.33 and 100), and ref_en and ref_off
-       in all four states of en and ratio
+     - 16: 2 codes in each mode (12, 133.33 and 100), ref_en and ref_off in
+       all four states of en and ratio, and ref_en low during the
+       precondition and high once the codes come
+   * - ``precondition``
+     - Every rise of en in the whole bench, judged by the mode in which en
+       rose
+     - 4 for each ratio start: trim lines all ones from en rising for at
+       least 10 ns, then the code, held at least one reference period before
+       ring_en and ref_en rise, ring_en and ref_en equal from the start to
+       the fall of en, and with en low both low and the lines at the code.
+       2 for each monitor period: ring_en equal to en, and the lines at the
+       code throughout
    * - ``quiet_disabled``
      - en falls during a long window at 125 MHz, then 64 reference cycles
      - No change on any net of the design
+
+The ``precondition`` case judges each time step in which en, ratio, the trim
+inputs, the trim lines or the enables change, 1 ps after the change, when
+the zero-delay logic has settled. A period runs from one rise of en to the
+next. The 10 ns floor is the time for which the transistor check held every
+line high (``doc/failures/floating_plates_cold_start.rst``).
 
 The ratio cases hold the bounds of the timing. clk_div_b at 125 MHz gives
 the shortest gap and the earliest first window, and clk_div at 15 MHz the
@@ -183,9 +243,9 @@ equality compare from ``>=`` in the window generator, because the 13-bit
 count wraps within 8192 cycles and the first right code still comes before
 8248. The case therefore also checks that no gap lasts more than 8 cycles and
 no window more than the length latched in the generator, which every state
-meets when each terminal count is a lower bound. The trials started 11 times
-in reset, 5 times in a gap, 4 times in a short window and 4 times in a long
-one.
+meets when each terminal count is a lower bound. At 817dd27 the trials
+started 17 times in reset, 4 times in a gap, once in a short window and twice
+in a long one.
 
 For ``quiet_disabled`` the bench dumps every net under the design to a VCD
 file from two reference cycles after en falls. The script counts each bit
@@ -199,7 +259,7 @@ Notes on the bench:
   starts at 0 never resets the logic. en starts unknown and is driven low at
   1 ns, as a supply ramp with en low leaves the hardware.
 - Every wait is bounded in reference cycles, and the whole bench stops with
-  an error after 600000 cycles. It runs 362295.
+  an error after 600000 cycles. It runs 361984.
 - The random start reaches the registers through a list written at every
   run, described below.
 
@@ -218,8 +278,10 @@ file is built, never committed.
 Before opt_clean every flop output drives its own register's net alone, so
 each flop bit must carry exactly one name. The list at 6b672d0 had 15
 registers and 77 flop bits, the same registers that the bench once named by
-hand. At c66d6fe it has 16 registers and 79 flop bits, with the window
-domain's reset synchroniser added, the same 79 flops that synthesis maps.
+hand. At c66d6fe it had 16 registers and 79 flop bits, with the window
+domain's reset synchroniser added. At 817dd27 it has 18 registers and 81 flop
+bits, with the first-gap flag and the ring enables' register, the same 81
+flops that synthesis maps.
 
 The three registers read cannot be found from the outputs. A first window
 after a random start that latched the long length, and a short one that runs
@@ -274,17 +336,18 @@ Reset test
 Yosys reads the RTL with read_slang, runs ``synth``, maps the flops with
 ``dfflibmap`` and the logic with ``abc`` to the kit's
 ``sg13g2_stdcell_typ_1p20V_25C.lib``, ties constants with sg13g2_tiehi and
-sg13g2_tielo, and must pass ``check -assert``. The netlist has 264 cells, 79
-of them sg13g2_dfrbpq_1. ``benches/logic/reset_bench.sv`` simulates it in
+sg13g2_tielo, and must pass ``check -assert``. At 817dd27 the netlist has
+283 cells, 81 of them sg13g2_dfrbpq_1. ``benches/logic/reset_bench.sv`` simulates it in
 Icarus with the kit's cell and primitive models.
 
 The clocks run from the start, clk_div at 125 MHz and clk_div_b at 100 MHz,
-both on an enable of their own. en is low from 1 ns for almost five reference
+both on an enable of the bench's own and not on ring_en and ref_en, so that
+they toggle through the reset. en is low from 1 ns for almost five reference
 cycles and then rises, and the monitor mode runs for 64 reference cycles. en
 then falls for five cycles, ratio rises while en is low, and the ratio mode
 runs for 64 cycles with the window domain on clk_div_b. From the first
 reference cycle of the reset to the end, every output bit (trim_coarse,
-trim_fine, code, done, ref_en and ref_off, 41 bits) is sampled at each
+trim_fine, code, done, ring_en, ref_en and ref_off, 42 bits) is sampled at each
 falling ref_clk, 138 samples in all. ``unknown_outputs`` is the number of
 bits that were ever X or Z. A run in which every output is known but done
 does not rise in both modes stops with an error, because such a netlist
@@ -309,8 +372,11 @@ until the counter wraps. On a scratch copy of 6b672d0 with the patch applied,
 the bench printed ``failures = 2``, both in ``random_start`` (two trials with
 a gap over its length). On a scratch copy of c66d6fe, where the compare is
 against the gap end that ratio selects, it printed ``failures = 1``, in
-``random_start`` (one trial with a gap over its length). The ratio mode
-needs no fault of its own, because the slips below are caught by the bench.
+``random_start`` (one trial with a gap over its length). On a scratch copy
+of 817dd27, with the ring enables' register added, it printed ``failures =
+2``, in ``random_start`` (two trials with a gap over its length). The ratio
+mode needs no fault of its own, because the slips below are caught by the
+bench.
 
 Other slips were tried on scratch copies of 6b672d0, not kept, each caught by
 the case named.
@@ -368,16 +434,41 @@ c66d6fe.
 The last slip is the one that review finding E2 describes. With c66d6fe's
 first gap of 64 cycles it was not caught, because the first window opened
 late enough for a synchroniser on ref_clk. After the first gap was made the
-short one, the slip was tried again on a scratch copy of cb9f37f, and the bench printed ``failures = 1``.
+short one, the slip was tried again on a scratch copy of cb9f37f, and the
+bench printed ``failures = 1``.
+
+Slips of the trim precondition were tried on scratch copies of 817dd27.
+Each was caught by ``precondition`` alone unless another case is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - Failures
+   * - Trim lines never forced
+     - 8, lines all ones for 0 ns at each ratio start
+   * - Both enables raised with the code, on the reference reset's release
+     - 8
+   * - ring_en equal to en in both modes
+     - 16
+   * - ring_en raised with the code, ref_en one cycle later
+     - 16
+   * - Lines forced in the monitor mode too
+     - 23
+   * - ref_off the complement of ref_en, so ring B is powered only as it
+       starts
+     - 1, in ``ratio_round_trip``
+
+The last slip leaves ``precondition`` clean, because that case does not
+watch ref_off.
 
 Results
 -------
 
 From ``signoff sim signoff/ring_monitor.toml logic --corner tt`` and
 ``signoff sim signoff/ring_monitor.toml logic_reset --corner tt`` (``make
-logic`` and ``make logic_reset``) at cb9f37f,
-where the first ratio gap is the short one, with CPU time as user plus
-system time of the whole command.
+logic`` and ``make logic_reset``) at 817dd27, with the trim precondition,
+and with CPU time as user plus system time of the whole command.
 
 .. list-table::
    :header-rows: 1
@@ -389,29 +480,37 @@ system time of the whole command.
    * - ``logic.failures``
      - 0
      - 0
-     - 11.4 s
+     - 11.0 s
    * - ``logic_reset.unknown_outputs``
      - 0
      - 0
-     - 2.8 s
+     - 1.6 s
 
 Every code in the monitor-mode code cases came out exactly on the prediction
 (12, 6144, 100 and 51200). At 15 MHz the latest code landed on the seventh
 of the eight gap cycles, so the gap keeps one reference cycle at the slowest
 clk_div, and four cycles at 125 MHz. In ``win_long_switch`` the 24 windows
 were 11 long and 13 short. From a random start the code was right from cycle
-8223 at the latest, against the bound of 8248.
+2555 at the latest, against the bound of 8248. At cb9f37f, with one register
+fewer and so other random values, it was right from cycle 8223.
 
-In the ratio mode the codes were 2 against 1.92 (clk_div at 15 MHz, clk_div_b
-at 125 MHz), 133 and 134 against 133.33 (the reverse), 983 against 983.04,
-and 8110 against 8110.08 with clk_div 1% below clk_div_b at both 125 and
-15 MHz. Every long window was long from the first one on. With clk_div_b at
-125 MHz and clk_div at 15 MHz the latest code landed on gap cycle 40 of 64
-(320 ns), so the 64-cycle gap keeps about 190 ns. With the 8-cycle gap of
-the slip above, 4 of the 8 changes that the bench saw fell inside the next
-window. In the reset test the
-netlist gave code 100 in the monitor mode and code 20 in the ratio mode
-(125 MHz counted over 16 cycles of 100 MHz).
+In the ratio mode the codes were 2 (once 1) against 1.92 (clk_div at 15 MHz,
+clk_div_b at 125 MHz), 133 and 134 against 133.33 (the reverse), 983 against
+983.04, and 8110 and 8111 against 8110.08 with clk_div 1% below clk_div_b at
+both 125 and 15 MHz. Every long window was long from the first one on. With
+clk_div_b at 125 MHz and clk_div at 15 MHz the latest code landed on gap
+cycle 42 of 64 (336 ns), so the 64-cycle gap keeps about 175 ns. At cb9f37f,
+where ring A started as en rose, it landed on cycle 40. With the 8-cycle gap
+of the slip above, 4 of the 8 changes that the bench saw fell inside the next
+window.
+
+At every one of the 8 ratio starts the trim lines were all ones for 31.5 ns
+from en rising, and the code stood for 50 ns before ring_en and ref_en rose
+together, 81.5 ns after en. en rises 18.5 ns after a reference edge in the
+bench, so the clock gate's runt edge is the first of the three. In the 36
+monitor periods ring_en followed en and the lines carried the code
+throughout. In the reset test the netlist gave code 100 in the monitor mode
+and code 20 in the ratio mode (125 MHz counted over 16 cycles of 100 MHz).
 
 Neither bench covers timing or metastability, since both are zero-delay. The
 reset test uses the typical Liberty only and no SDF, and its netlist is

@@ -88,7 +88,11 @@ The ratio mode of the logic counts ring A's clk_div over a window of ring
 B's clk_div_b (``doc/logic.rst``, Ratio mode). In the model bench ring B is a
 second ``ring_model`` instance (``ring_reference``) with the same law, load
 table, supply, temperature and trim lines as ring A. It is enabled by the
-logic's ref_en and drives clk_div_b, so it runs in the ratio mode alone. The
+logic's ref_en and drives clk_div_b, so it runs in the ratio mode alone.
+Ring A is enabled by the logic's ring_en, which is en in the monitor mode. In
+the ratio mode both rings start together once the logic's trim precondition
+has ended (``doc/logic.rst``, Trim precondition), so the model's trim lines
+are all ones for a while before either ring runs. The
 mismatch between the two rings is each instance's FREQUENCY_OFFSET, set from
 the bench's parameters RING_A_OFFSET and RING_B_OFFSET. Both are 0 for the
 sweeps and the long window, which are therefore those of ring A alone.
