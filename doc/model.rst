@@ -407,6 +407,20 @@ ran at 49.3825 MHz and clk_div_b at 49.8813 MHz, so the window lasted
 164 us. The bench took 206 s of wall time and 206 s of CPU time. ss and ff
 were not run with ring B.
 
+With the logic's trim precondition, ring A runs on ring_en and starts
+together with ring B. One run of the same command on commit 817dd27 gave a
+ratio code of 8111 against 8110.08, a ratio_error of 0.92 (model_ratio, -1
+to 1). en rose at 110 ns, and both rings started on the third gated ref_clk
+edge after it, at 225 ns, with the trim lines all ones until 175 ns. The
+frequencies were those above. The count moved by one because the two clocks
+now start in phase, which shifts where the window's edges fall among ring
+A's edges. The error stays within the count's quantisation. The other
+figures of that run were the same as on commit 0a281f4 at the digits given
+there: error_pct 0.08% (184.49 against 184.35 MHz at code 64),
+error_interior_pct 0.25%, max_step_pct 0.85% with no reversal, a trimmed
+code of 48 and a long_window_error of -0.38. The bench took 217 s of wall
+time and 217 s of CPU time. ss and ff were not run.
+
 The same run includes ring A's supply switch, which came into the analog top
 after the runs of the table above. It gave 184.49 MHz at code 64 on the
 transistors against 184.35 MHz from the model (error_pct 0.08%),
