@@ -89,9 +89,11 @@ than the gated ref_clk and no path on a ring clock.
      - Third
      - 75 to 150 ns (1.5 to 3 cycles)
 
-The edges are counted with the runt edge of the clock gate when en rises
-while ref_clk is high. The shortest times are for that case with the runt
-taken, and the longest for the same case with the runt lost.
+When en rises while ref_clk is high, the clock gate's runt edge counts as
+the first edge if the reset synchroniser takes it. The shortest times are
+for a runt that is taken, as in the zero-delay benches, and the longest for
+one that is lost. With en low the trim lines carry the decoded code in both
+modes.
 
 The window generator, its reset synchroniser and the win_long synchroniser
 form the window domain. A mux selected by ratio clocks that domain from the

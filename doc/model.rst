@@ -412,9 +412,9 @@ together with ring B. One run of the same command on commit 817dd27 gave a
 ratio code of 8111 against 8110.08, a ratio_error of 0.92 (model_ratio, -1
 to 1). en rose at 110 ns, and both rings started on the third gated ref_clk
 edge after it, at 225 ns, with the trim lines all ones until 175 ns. The
-frequencies were those above. The count moved by one because the two clocks
-now start in phase, which shifts where the window's edges fall among ring
-A's edges. The error stays within the count's quantisation. The other
+frequencies were those above. Against commit 0a281f4, where ring A started
+as en rose, the code moved by one count, within the window's quantisation of
+one clk_div edge. The other
 figures of that run were the same as on commit 0a281f4 at the digits given
 there: error_pct 0.08% (184.49 against 184.35 MHz at code 64),
 error_interior_pct 0.25%, max_step_pct 0.85% with no reversal, a trimmed
