@@ -88,7 +88,11 @@ The ratio mode of the logic counts ring A's clk_div over a window of ring
 B's clk_div_b (``doc/logic.rst``, Ratio mode). In the model bench ring B is a
 second ``ring_model`` instance (``ring_reference``) with the same law, load
 table, supply, temperature and trim lines as ring A. It is enabled by the
-logic's ref_en and drives clk_div_b, so it runs in the ratio mode alone. The
+logic's ref_en and drives clk_div_b, so it runs in the ratio mode alone.
+Ring A is enabled by the logic's ring_en, which is en in the monitor mode. In
+the ratio mode both rings start together once the logic's trim precondition
+has ended (``doc/logic.rst``, Trim precondition), so the model's trim lines
+are all ones for a while before either ring runs. The
 mismatch between the two rings is each instance's FREQUENCY_OFFSET, set from
 the bench's parameters RING_A_OFFSET and RING_B_OFFSET. Both are 0 for the
 sweeps and the long window, which are therefore those of ring A alone.
@@ -402,6 +406,20 @@ of -0.08 (model_ratio, -1 to 1). At the model's trimmed code, 48, clk_div
 ran at 49.3825 MHz and clk_div_b at 49.8813 MHz, so the window lasted
 164 us. The bench took 206 s of wall time and 206 s of CPU time. ss and ff
 were not run with ring B.
+
+With the logic's trim precondition, ring A runs on ring_en and starts
+together with ring B. One run of the same command on commit 817dd27 gave a
+ratio code of 8111 against 8110.08, a ratio_error of 0.92 (model_ratio, -1
+to 1). en rose at 110 ns, and both rings started on the third gated ref_clk
+edge after it, at 225 ns, with the trim lines all ones until 175 ns. The
+frequencies were those above. Against commit 0a281f4, where ring A started
+as en rose, the code moved by one count, within the window's quantisation of
+one clk_div edge. The other
+figures of that run were the same as on commit 0a281f4 at the digits given
+there: error_pct 0.08% (184.49 against 184.35 MHz at code 64),
+error_interior_pct 0.25%, max_step_pct 0.85% with no reversal, a trimmed
+code of 48 and a long_window_error of -0.38. The bench took 217 s of wall
+time and 217 s of CPU time. ss and ff were not run.
 
 The same run includes ring A's supply switch, which came into the analog top
 after the runs of the table above. It gave 184.49 MHz at code 64 on the
