@@ -9,10 +9,14 @@ pair_drift: ratio drift from 1.2 V and 27 C to the supply and temperature ends
 Btemperature temperature 0 V=temper
 
 .control
-* Every point is a ratio read of the product, ring B from its clamped supply
-* after the precondition. The mismatch draw is made when the deck is parsed and
-* kept across alterparam and reset. The run returns to 1.2 V and 27 C at the
-* end, and return_shift_pct shows that the draw did not change.
+* Every point is a ratio read after the precondition. Ring B's switch is on
+* from the operating point, which with ring B clamped fails to converge at
+* 1.32 V and -40 C in some mismatch draws. The precondition grounds every
+* bottom plate whatever ring B's state before. The mismatch draw is made when
+* the deck is parsed and kept across alterparam and reset. The run returns to
+* 1.2 V and 27 C at the end, and return_shift_pct shows that the draw did not
+* change.
+alterparam b_powered = 1
 
 * POINTS
 * Each point's ratio is kept in the constant plot, current until the first

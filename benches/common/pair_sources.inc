@@ -5,11 +5,13 @@
 * at t_on. The logic spaces these steps by reference cycles. The bench spaces
 * them by 5 ns, which is far longer than a trim line takes to settle and far
 * shorter than any leakage of a floating plate.
-.param t_power=1n t_code=6n t_on=11n precondition=1
+* b_powered=1 has ring B's switch on from the operating point instead, for
+* benches whose operating point with ring B clamped fails to converge.
+.param t_power=1n t_code=6n t_on=11n precondition=1 b_powered=0
 Vdd vdd 0 {vdd}
 Ven en_drive 0 pwl(0 0 {t_on} 0 {t_on + 100p} {vdd})
 Ren en_drive en 2.5k
 Ven_b en_b_drive 0 pwl(0 0 {t_on} 0 {t_on + 100p} {vdd})
 Ren_b en_b_drive en_b 2.5k
-Voff_b off_b_drive 0 pwl(0 {vdd} {t_power} {vdd} {t_power + 100p} 0)
+Voff_b off_b_drive 0 pwl(0 {(1 - b_powered)*vdd} {t_power} {(1 - b_powered)*vdd} {t_power + 100p} 0)
 Roff_b off_b_drive off_b 2.5k

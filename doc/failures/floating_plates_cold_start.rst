@@ -30,9 +30,14 @@ is then driven, and one ref_clk cycle later ring_en and ref_en rise
 together. The plates of the units that switch off now start from the same
 charge in both rings.
 
-A scratch run of the pair bench at tt, with ring B powered and both rings
-disabled, every trim line high for 10 ns, then the code, then both enables
-together, gave a ratio of 1.0000000, with the two rings' frequencies equal
-to 11 digits. The committed pair benches do not drive this sequence yet, so
-no committed run shows the fix on the transistors. The logic bench checks
-the sequence on the RTL (``precondition``, ``doc/logic.rst``).
+A scratch run of the pair bench at tt on commit 586eb24, with the trim lines
+of ``pair`` all high from ring B's switch turning on for 10 ns, then the
+code, then both enables together, gave a ratio of 1.0000000, with the two
+rings' frequencies equal to 11 digits. Without the high lines, but with the
+same 15 ns between ring B's switch and the enables, it gave 0.99929 again.
+The pair benches drive the same sequence since commit 9efcdf9
+(``benches/common/pair_sources.inc``, ``benches/common/trim_lines_ratio.inc``).
+``pair`` on those decks, ring B from its clamped supply, gave 0.9999993
+at tt and 1.000001 at ff. The logic bench checks the sequence
+on the RTL (``precondition``, ``doc/logic.rst``), and ``ratio`` runs it on
+the transistors with the logic in the loop.
