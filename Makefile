@@ -290,6 +290,7 @@ datasheet:
 		--run signoff/divider.toml=build/signoff/divider \
 		--run signoff/supply_filter.toml=build/signoff/supply_filter \
 		--run signoff/ring_monitor_analog.toml=build/signoff/ring_monitor_analog \
+		--run signoff/supply_switch.toml=build/signoff/supply_switch \
 		--table doc/datasheet_rows.rst --figures doc/figures
 
 # PAIR DRIFT

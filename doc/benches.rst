@@ -110,6 +110,37 @@ and with it the trimmed frequency and the current, is the same whichever
 codes ran before. ``tests/test_trimmed.py`` runs the deck's search on a
 stand-in tap whose period is linear in code.
 
+Pair benches
+------------
+
+The benches of the ageing pair (``doc/ageing.rst``) include ring A through
+``benches/common/dut.inc`` and ring B through
+``benches/common/reference.inc``, on the same four extracted leaves.
+``benches/common/pair_sources.inc`` drives a ratio read as the logic does:
+ring B's switch turns on at 1 ns, every trim line is high until 6 ns
+(``benches/common/trim_lines_ratio.inc``), the code follows, and both enables
+rise together at 11 ns, each through 2.5 kohm like a stdcell's output.
+``benches/common/ratio`` measures both taps' frequencies over the same
+rising edges and prints their ratio.
+
+- ``pair``: the ratio without mismatch, then ring B's start-up from its
+  clamped supply, with the enable raised with the switch and no
+  precondition, the hardest case for the switched supply.
+- ``pair_ageing`` (``benches/pair/ageing.py``): the fresh ratio, then the
+  same read after ``alter`` of delvto by 20 mV on ring A's seven ring-stage
+  PMOS, found by their nets in the extracted netlist.
+- ``pair_drift``: one mismatch draw a run, read at 1.2 V and 27 C, at the
+  four supply and temperature ends and at 1.2 V and 27 C again. Ring B's
+  switch is on from the operating point here
+  (``doc/failures/cold_reference_operating_point.rst``).
+- ``disabled_pair``: ring A runs and is disabled, with ring B's supply cut,
+  and the macro's current and ring B's switched supply are read.
+- ``ratio``: the whole circuit in ratio mode, ring A, ring B and the logic
+  in d_cosim, with ring_en, ref_en and ref_off from the logic. It stops, as
+  ``counting`` does, on the first reference fall after done, and
+  ``benches/ratio.py`` compares the first code with 16 fA/fB from the
+  transient's own frequencies over the same window.
+
 Time step
 ---------
 

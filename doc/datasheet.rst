@@ -22,17 +22,22 @@ Block diagram
 
 ::
 
-                +---------------- ring_monitor_analog (drawn macro, 163.4 x 76.3 um) -----------------+
-     VDD (top) -+-> supply_filter: rppd + cap_cmim --> VDD_RING                                        |
-                |                                         |                                            |
-     en --------+--> ring: NAND + 6 INV <--> trim_array <-+-- c0..c6, f0..f14 (thermometer lines)       |
-                |          | node 1                                                                    |
-                |          v                                                                           |
-                |     tap_buffer --> divider (TSPC /4) --> clk_div                                     |
-                +----------------------------------------------|---------------------------------------+
+                +---------------- ring_monitor_analog (drawn macro, 163.4 x 76.3 um) --------------+
+     VDD (top) -+-> supply_switch A (off = VSS) --> supply_filter: rppd + cap_cmim --> VDD_RING    |
+                |                                                                                  |
+     ring_en ---+--> ring on VDD_RING: NAND + 6 INV <--> trim_array <-- c0..c6, f0..f14            |
+                |          | node 1                                                                |
+                |          v                                                                       |
+                |     tap_buffer --> divider (TSPC /4) --> clk_div                                 |
+                +----------------------------------------------|-----------------------------------+
      VSS (bottom)                                              |
-     en --------------------------> ring_monitor_logic <-------+--- ref_clk, win_long, coarse[2:0], fine[3:0]
-                                       +--> code[15:0], done, thermometer lines
+                +---- ring_reference (ring B, the same leaves) |-----------------------------------+
+     VDD -------+-> supply_switch B <-- ref_off --> filter B --> ring_core B <-- ref_en            |
+                |   (same trim lines) --> tap_buffer B --> divider B --> clk_div_b                 |
+                +----------------------------------------------|-----------------------------------+
+                                                               |
+     en, ratio ---------------------> ring_monitor_logic <-----+--- ref_clk, win_long, coarse[2:0], fine[3:0]
+                                       +--> code[15:0], done, thermometer lines, ring_en, ref_en, ref_off
 
 Ports
 -----
@@ -66,6 +71,11 @@ Ports
    * - done
      - out
      - High from the end of the first window after en rises until en falls
+   * - ratio
+     - in
+     - Static, changed only while en is low. High reads ring A against the
+       reference ring B: code counts ring A's divided clock over 16 or 8192
+       cycles of ring B's, as win_long selects
 
 Analog macro
 ------------
@@ -109,6 +119,21 @@ edge over the feed to the filter and VSS along the bottom edge.
 
 The straps between the leaves drop 0.40 mV from pin to pin at the ring's
 highest current, computed from their drawn widths (``doc/layout.rst``).
+
+Ageing pair
+-----------
+
+With ratio high, the long-window code is 8192 fA/fB, ring A's frequency over
+that of the reference ring B, which is built from the same drawn leaves and
+is powered only during a read. One count is 0.012% of the ratio. Supply,
+temperature, process and trim cancel in the ratio; ring A's ageing lowers
+it. The rings' mismatch drifts the ratio by up to 0.3% between 1.2 V, 27 C
+and the supply and temperature ends, so ageing under about 0.3% is read only
+at the supply and temperature of the part's own baseline. A read starts with
+ring B's supply switch turning on, every trim unit's plate grounded, and both
+rings started together 75 to 150 ns after en (``doc/ageing.rst``,
+``doc/logic.rst``). With ratio low, ring B's supply is cut and clamped, and
+the macro with the reference stays within the 1 uA disabled current.
 
 Operating conditions
 --------------------

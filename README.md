@@ -11,17 +11,22 @@ supply branch. The analog blocks use sg13_lv MOS, rppd and cap_cmim only, and
 the logic is SystemVerilog for sg13g2_stdcell.
 
 ```
-            +---------------- ring_monitor_analog (drawn macro, 163.4 x 76.3 um) -----------------+
- VDD (top) -+-> supply_filter: rppd + cap_cmim --> VDD_RING                                        |
-            |                                         |                                            |
- en --------+--> ring: NAND + 6 INV <--> trim_array <-+-- c0..c6, f0..f14 (thermometer lines)       |
-            |          | node 1                                                                    |
-            |          v                                                                           |
-            |     tap_buffer --> divider (TSPC /4) --> clk_div                                     |
-            +----------------------------------------------|---------------------------------------+
+            +---------------- ring_monitor_analog (drawn macro, 163.4 x 76.3 um) --------------+
+ VDD (top) -+-> supply_switch A (off = VSS) --> supply_filter: rppd + cap_cmim --> VDD_RING    |
+            |                                                                                  |
+ ring_en ---+--> ring on VDD_RING: NAND + 6 INV <--> trim_array <-- c0..c6, f0..f14            |
+            |          | node 1                                                                |
+            |          v                                                                       |
+            |     tap_buffer --> divider (TSPC /4) --> clk_div                                 |
+            +----------------------------------------------|-----------------------------------+
  VSS (bottom)                                              |
- en --------------------------> ring_monitor_logic <-------+--- ref_clk, win_long, coarse[2:0], fine[3:0]
-                                   +--> code[15:0], done, thermometer lines
+            +---- ring_reference (ring B, the same leaves) |-----------------------------------+
+ VDD -------+-> supply_switch B <-- ref_off --> filter B --> ring_core B <-- ref_en            |
+            |   (same trim lines) --> tap_buffer B --> divider B --> clk_div_b                 |
+            +----------------------------------------------|-----------------------------------+
+                                                           |
+ en, ratio ---------------------> ring_monitor_logic <-----+--- ref_clk, win_long, coarse[2:0], fine[3:0]
+                                   +--> code[15:0], done, thermometer lines, ring_en, ref_en, ref_off
 ```
 
 ## Results
@@ -129,6 +134,11 @@ recorded in `doc/supply_switch.rst`:
 
     make switch-leakage
 
+The ratio's drift over supply and temperature for 30 fixed mismatch seeds,
+recorded in `doc/pair_drift.rst`:
+
+    make pair-drift
+
 The datasheet's table and curves from the last whole sign-off run (needs
 matplotlib from PyPI):
 
@@ -163,9 +173,30 @@ needs one of these variables stops with its name when it is unset.
 | win_long | in | Window length, low 16 and high 8192 reference cycles, sampled at the start of each window |
 | code[15:0] | out | Divided-ring edges counted over the last window, reference domain |
 | done | out | High from the end of the first window after en rises until en falls |
+| ratio | in | Static, changed only while en is low. High reads ring A against ring B: code counts ring A's divided clock over 16 or 8192 cycles of ring B's (`doc/ageing.rst`) |
 
 The trim code is 16 x coarse + fine. With en held high while VDD ramps the ring
 starts, but code and done mean nothing until one window period has passed.
+
+Between the logic and the analog blocks, ring_en enables ring A, ref_en
+enables ring B, ref_off cuts ring B's supply, and clk_div_b is ring B's
+divided clock (`doc/logic.rst`, Ratio mode). With ratio low, ring_en is en,
+ring B's supply is cut and its switched node is clamped, so the monitor
+counts exactly as without the mode.
+
+## Ageing pair
+
+Ring B, `analog/ring_reference.sp`, is built from the same drawn leaves as
+ring A (switch, filter, core, divider) and is powered only while a ratio is
+read, so it does not age. With ratio and en high the logic powers ring B,
+grounds every trim unit's bottom plate in both arrays, drives the code and
+starts both rings together, then counts ring A over 16 or 8192 cycles of
+ring B's divided clock. The long-window code is 8192 fA/fB, near 8192 when
+fresh, one count being 0.012%; it falls as ring A ages. Supply, temperature,
+process and trim cancel in the ratio; the rings' mismatch does not, and its
+drift over supply and temperature (up to the 0.3% budget) means that ageing
+under about 0.3% is read only at the baseline's supply and temperature
+(`doc/ageing.rst`).
 
 ## Analog macro
 
@@ -194,11 +225,11 @@ GDS.
 
 | Folder | Contents |
 |---|---|
-| `analog/` | One SPICE subcircuit a block: `ring`, `trim_array`, `tap_buffer`, `divider`, `supply_switch`, `supply_filter`, and the levels `ring_core` and `ring_monitor_analog` |
+| `analog/` | One SPICE subcircuit a block: `ring`, `trim_array`, `tap_buffer`, `divider`, `supply_switch`, `supply_filter`, the levels `ring_core` and `ring_monitor_analog`, and ring B, `ring_reference` |
 | `rtl/` | The window counter logic, one module a file |
 | `model/` | The real-number model of the ring and its divided clock |
 | `flow/` | The OpenROAD flow's configuration, constraints, script and figure reader |
-| `benches/` | One ngspice deck a bench, their shared control scripts in `common/`, the measurement scripts, the model and logic benches, the crossing, filter-noise and switch-leakage configurations, the d_cosim wrapper and the one-stage design run |
+| `benches/` | One ngspice deck a bench, their shared control scripts in `common/`, the measurement scripts, the model and logic benches, the pair benches, the crossing, filter-noise and switch-leakage configurations, the d_cosim wrapper and the one-stage design run |
 | `signoff/` | The configuration, the copy of the locked limits and the pending list |
 | `tests/` | Tests of the measurement scripts, and the planted faults |
 | `layout/` | The Magic scripts that draw `ring_core`, `divider`, `supply_switch`, `supply_filter` and the macro `ring_monitor_analog`, their shared procedures, the step that adds EXTBlock to the filter's GDS, and the script that renders their pictures |
