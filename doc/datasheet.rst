@@ -82,7 +82,7 @@ Analog macro
 
 ``ring_monitor_analog`` is 163.4 x 76.3 um, 12,462 um2
 (``ring_monitor_analog.area_um2`` in the whole ``.ci/run`` of commit
-e8841c8). Its LEF (class BLOCK, pins and
+e747702). Its LEF (class BLOCK, pins and
 obstructions) is written by Magic with the GDS. The signal pins face the
 logic on the left edge. The supplies are wide Metal1 pins, VDD on the top
 edge over the feed to the filter and VSS along the bottom edge.
@@ -178,13 +178,13 @@ at the typical corner (tt, 1.2 V, 27 C), the slow corner (ss, 1.08 V,
 125 C, rppd and cap_cmim wcs) and the fast corner (ff, 1.32 V, -40 C,
 bcs), except where a row names one corner. A row with a temperature list
 shows its worst value over the list. The figures are from the whole
-``.ci/run`` in a fresh clone of commit e8841c8 with an empty HOME (SIGNOFF
-PASS on all five configurations). The first table is ``ring_monitor``, and
-the four after it are the drawn blocks' own configurations: the core, the
-divider, the filter and the macro.
-The last column says where a figure comes from: the extracted layout (the
-drawn core, divider and filter, each extracted, under the analog top's
-schematic), the model, the RTL, the mapped netlist or the routed logic.
+``.ci/run`` in a fresh clone of commit e747702 with an empty HOME (SIGNOFF
+PASS on all six configurations, 23.5 minutes on 8 cores). The first table is
+``ring_monitor``, and the five after it are the drawn blocks' own
+configurations: the core, the divider, the filter, the macro and the supply
+switch. The last column says where a figure comes from: the extracted
+layout (the drawn core, divider, switch and filter, each extracted, under
+the analog top's schematic), the model, the RTL, the mapped netlist or the routed logic.
 signoff's own table calls the transistor figures of ``ring_monitor``
 "schematic", because its benches include that top-level schematic.
 
@@ -226,16 +226,16 @@ Effects of the 1.2 V core
 -------------------------
 
 The ring runs on the 1.2 V core supply through the filter, so its frequency
-follows the supply closely. At code 64 and 27 C the model gives 131 %/V at
-tt (146 at ss and 118 at ff, printed by ``make datasheet``), so 10 mV of
-supply error reads as about 1.3% of frequency. A code therefore reports
+follows the supply closely. At code 64 and 27 C the model gives 132 %/V at
+tt (146 at ss and 118 at ff, printed by ``make datasheet`` from the run of
+commit e747702), so 10 mV of supply error reads as about 1.3% of frequency. A code therefore reports
 process, supply and temperature together.
 
-At 1.08 V the ring runs 15.3% slower than at 1.2 V (tt, code 64). The
+At 1.08 V the ring runs 15.4% slower than at 1.2 V (tt, code 64). The
 lowest supply is still inside the ring's range: at ss, 1.08 V and 125 C code
-127 starts within 16.7 ns of the supply reaching 1.08 V and code 0 runs at
-161.3 MHz, the counter stays within one count, and the filter drops at most
-7.1 mV at full ring current.
+127 starts within 15.1 ns of the supply reaching 1.08 V and code 0 runs at
+160.4 MHz, the counter stays within one count, and the supply switch and
+the filter together drop at most 12.8 mV at full ring current (at ff).
 
 Effects of the single threshold
 -------------------------------
@@ -297,13 +297,16 @@ trimmed code. From the sign-off run and the passive crossings
      - MIM wcs
    * - ss
      - code 26, 200.46 MHz (crossing ``slow_bcs``)
-     - code 20, 199.64 MHz (sign-off)
+     - code 20, 199.64 MHz (sign-off of e8841c8)
    * - ff
-     - code 88, 200.20 MHz (sign-off)
+     - code 88, 200.20 MHz (sign-off of e8841c8)
      - code 70, 200.24 MHz (crossing ``fast_wcs``)
 
 A cap corner moves the trimmed code by 6 (ss) to 18 (ff) codes, and the trimmed
-frequency stays within 0.3% of 200 MHz. After trim, a MIM corner shows in the
+frequency stays within 0.3% of 200 MHz. These runs came before ring A's
+supply switch; with it, the sign-off run of e747702 trimmed ss and wcs to
+code 19 (199.89 MHz) and ff and bcs to code 87 (199.67 MHz), and the
+crossings were not run again. After trim, a MIM corner shows in the
 code only as a slightly different sensitivity to supply and temperature,
 because the MIM's share of the node load differs.
 
@@ -312,10 +315,12 @@ Start-up after the supply ramp
 
 Start-up is the later of the tap buffer's output and ring node n1 reaching
 its third full-swing transition, after the supply passes 1.08 V with en tied
-high. The 1 us ramp is a sign-off row (``startup_supply`` in the whole ``.ci/run`` of commit e8841c8), and the
-10 ns ramp was run once outside CI on the three extracted leaves (``make
-datasheet-runs`` at commit c1c3e1643d43, ``signoff sim benches/crossings/crossings.toml
-startup_ramp_10ns --corner CORNER``):
+high. The 1 us ramp is a sign-off row (``startup_supply`` in the whole ``.ci/run``
+of commit e747702, with ring A's supply switch), and the 10 ns ramp was run
+once outside CI on the three extracted leaves before the switch was added
+(``make datasheet-runs`` at commit c1c3e1643d43, ``signoff sim
+benches/crossings/crossings.toml startup_ramp_10ns --corner CORNER``), and
+not again since:
 
 .. list-table::
    :header-rows: 1
@@ -324,13 +329,13 @@ startup_ramp_10ns --corner CORNER``):
      - 1 us ramp, -40 / 27 / 125 C
      - 10 ns ramp, -40 / 27 / 125 C
    * - tt (1.2 V)
-     - 8.5 / 9.6 / 10.9 ns
+     - 8.1 / 12.9 / 14.0 ns
      - 9.6 / 11.1 / 13.4 ns
    * - ss (1.08 V)
-     - 12.7 / 15.1 / 16.7 ns
+     - 12.8 / 14.5 / 15.1 ns
      - 14.9 / 17.0 / 19.8 ns
    * - ff (1.32 V)
-     - 8.7 / 8.4 / 12.8 ns
+     - 8.6 / 8.0 / 11.5 ns
      - 6.7 / 7.9 / 9.6 ns
 
 After a 10 ns ramp the ring at ss and 125 C needs 19.8 ns, close to the

@@ -335,3 +335,100 @@ named in the row.
        0.49% at tt, ss and ff, ``model_trim_step`` 0.85% at tt (the
        transistors' own largest step, code 0 to 1), no reversal,
        ``model_interior`` 0.25%.
+
+Sixth review: the ageing pair
+-----------------------------
+
+The third and fourth rounds of the plan's review (Design review of the
+architecture, sections "Third round" and "Fourth round") read the ageing
+pair before it was built. Its findings E1 to E5 and F1, F2 are below; F3 and F4 concern
+the whole IP as one hard macro, which is not built yet. Figures come from the
+whole ``.ci/run`` in a fresh clone of commit e747702 with an empty HOME unless
+a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - Ring B's header cannot meet both a 3 mV drop and its share of the
+       1 uA disabled current: 20 ohm needs 68 um at 0.13 um (0.82 uA off at
+       ff, 1.32 V, 125 C), and with the monitor's 0.29 uA the macro would
+       reach 1.11 uA. Header A's gate leakage had no budget.
+     - serious
+     - Both rings carry the same header, 86/0.3 um, about 40 ohm, with a
+       6 mV drop budget (``doc/supply_switch.rst``). Header A's gate
+       leakage, ring B's clamp, tap buffer and divider count in the
+       disabled current, held on the macro with the reference.
+     - ``disabled_pair_current`` at ff, 1.32 V, 125 C: 0.551 uA
+       (<= 1). ``switch_drop`` in ``signoff/supply_switch.toml``, and the
+       header's drop at ff with the switch's wiring, 5.94 mV against its
+       6 mV budget (``doc/supply_switch.rst``).
+   * - E2
+     - With the window generator on clk_div_b but the win_long synchroniser
+       on ref_clk, the first ratio window with win_long high lasts 16
+       cycles, since it opens before the synchronised win_long rises.
+     - serious
+     - In ratio mode the window generator, its reset synchroniser and the
+       win_long synchroniser share the selected clock and one reset
+       (``doc/logic.rst``, Ratio mode).
+     - ``logic``: ratio cases at 15 and 125 MHz with win_long high from the
+       first window, 0 failures; the slip that leaves the synchroniser on
+       ref_clk gave ``failures = 1`` on a scratch copy (``doc/logic.rst``).
+   * - E3
+     - An idle second ring in every deck costs 2.38 times a time step, about
+       320 CPU-minutes for all decks.
+     - serious
+     - Ring B is its own subcircuit, ``analog/ring_reference.sp``, included
+       only by the pair benches and ``ratio``; ring_monitor_analog gains
+       only header A. Each pair run is sized to its periods.
+     - ``doc/cpu_time.rst``: ``pair`` 61 to 121 s a run, ``pair_ageing`` 105 to
+       227 s, ``pair_drift`` 278 s a draw on average, ``disabled_pair`` 65 s,
+       ``ratio`` 585 s. The whole ``.ci/run`` took
+       23.5 minutes.
+   * - E4
+     - A one-draw drift budget of 0.1% fails about one draw in four; the
+       estimated 1 sigma drift is 0.085 to 0.097%.
+     - serious
+     - Budget 0.3% for every draw; the drift's sigma over 30 seeds is made
+       by ``make pair-drift``; the docs say that ageing under about 0.3% is
+       read only at the baseline's supply and temperature
+       (``doc/ageing.rst``).
+     - ``pair_drift``, five fixed draws at tt: 0.016 to 0.070%, every draw met. ``make pair-drift`` at
+       commit f7341a2, 30 draws: sigma 0.037 to 0.082% at the four ends,
+       largest drift 0.163%, no draw over 0.3% (``doc/pair_drift.rst``).
+   * - E5
+     - Strap and filter wiring resistance is never simulated, since the
+       extraction is capacitance only.
+     - minor
+     - Each strap's resistance computed from its drawn width and kept under
+       1 mV at 150 uA.
+     - Hand calculation only, not simulated (``doc/layout.rst``, Straps):
+       every strap under 0.11 mV, the whole path from the vdd pin to the
+       core's VDD_RING rail 0.42 mV at 150 uA.
+   * - F1
+     - In ratio mode the 8-cycle gap is 64 ns at 125 MHz, while the code
+       loads up to about 232 ns after a window falls, so the code would
+       change inside the next window.
+     - serious
+     - The ratio pin selects a gap of 64 clk_div_b cycles, 512 ns at
+       125 MHz (``doc/logic.rst``).
+     - ``logic``: ratio cases at 15 and 125 MHz for both clocks check that
+       no code changes inside a window, 0 failures.
+   * - F2
+     - The pair bench had no budget: about 11 minutes a run, 68 CPU-minutes
+       with its fault at every corner.
+     - serious
+     - Each pair run budgeted at 5 CPU-minutes, the ratio run at 15; the
+       pair's planted slip (ring B's header drawn at twice ring A's width,
+       ``tests/faults/reference_header_doubled.patch``) aims at
+       ``pair_ratio_typical``, judged at tt alone.
+     - ``doc/cpu_time.rst``: every pair run under 300 s (longest ``pair_ageing`` at
+       ss, 227 s), ``ratio`` 585 s, the pair fault's rerun of ``pair`` at tt
+       77 s. The fault is caught by
+       ``pair_ratio_typical``.

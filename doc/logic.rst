@@ -488,6 +488,10 @@ and with CPU time as user plus system time of the whole command.
      - 0
      - 1.6 s
 
+The whole ``.ci/run`` in a fresh clone of commit e747702 gave 0 failures and
+0 unknown outputs again, and the planted fault
+``tests/faults/window_gap_equality.patch`` failed ``logic_bench`` there.
+
 Every code in the monitor-mode code cases came out exactly on the prediction
 (12, 6144, 100 and 51200). At 15 MHz the latest code landed on the seventh
 of the eight gap cycles, so the gap keeps one reference cycle at the slowest

@@ -428,6 +428,15 @@ error_interior_pct 0.25%, max_step_pct 0.85% with no reversal, a trimmed
 code of 48 and a long_window_error of -0.38. Against commit 5647ef5 the
 header's drop slowed code 64 on the transistors by 0.6%.
 
+The whole ``.ci/run`` in a fresh clone of commit e747702 gave a ratio code of
+8111 at tt, ss and ff (the model's trimmed codes 48, 19 and 86), so
+ratio_error 0.92 at each: ring A runs exactly 1% slower than ring B in the
+model at every corner, and both start on the same edge. The same run gave
+error_pct 0.0755%, 0.5525% and 0.4893%, error_interior_pct 0.2458%,
+max_step_pct 0.8493% with no reversal, and long_window_error -0.38, -0.23
+and -0.27 at tt, ss and ff. The model bench took 163, 178 and 145 s there
+with eight runs side by side (``doc/cpu_time.rst``).
+
 Linearity
 ~~~~~~~~~
 

@@ -31,63 +31,73 @@ the logic is SystemVerilog for sg13g2_stdcell.
 
 ## Results
 
-The whole `.ci/run`, in a fresh clone of commit e8841c8 with an empty HOME,
-ended with SIGNOFF PASS on all five configurations in 18.8 minutes on 8
+The whole `.ci/run`, in a fresh clone of commit e747702 with an empty HOME,
+ended with SIGNOFF PASS on all six configurations in 23.5 minutes on 8
 cores:
 
 | Configuration | What it holds | Result |
 |---|---|---|
-| `ring_monitor` | every row of the specification and of the project on the three extracted leaves, the model, the logic and the routed logic | 33 of 33 rows, all three planted faults caught |
+| `ring_monitor` | every row of the specification and of the project on the four extracted leaves, the model, the logic and the routed logic, and the ageing pair | 42 of 42 rows, all four planted faults caught |
 | `ring_core` | the drawn core alone: kit DRC, LVS, code 0 | 232.96 MHz at ss (>= 210), planted layout fault caught by lvs |
 | `divider` | the drawn divider driven by the drawn core at code 0, own supply and temperature | 3.999996, 3.999999, 4.000000 ring periods per clk_div period at tt, ss, ff (3.98 to 4.02) |
 | `supply_filter` | the drawn filter loaded by the disabled drawn core | time constant 0.261, 0.300, 0.225 ns at tt, ss, ff (<= 1 ns) |
-| `ring_monitor_analog` | the assembled macro with its straps, LEF, code 0 at 1.2 V, 27 C | 269.69, 232.96, 311.06 MHz at tt, ss, ff (>= 210), 12,462 um2, planted strap slip caught by lvs |
+| `ring_monitor_analog` | the assembled macro with ring A's switch and its straps, LEF, code 0 at 1.2 V, 27 C | 268.08, 231.55, 309.27 MHz at tt, ss, ff (>= 210), 12,462 um2, planted strap slip caught by lvs |
+| `supply_switch` | the drawn supply switch feeding the drawn filter and core | VDD to VDD_RING 8.85, 5.91, 12.77 mV at tt, ss, ff (<= 20 mV) |
 
 `doc/datasheet.rst` holds every row at every corner. The main ones, all on
-the extracted layouts of the core, the divider and the filter except where
-marked:
+the extracted layouts of the core, the divider, the switch and the filter
+except where marked:
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Code 0 frequency, 1.2 V, 27 C | >= 210 MHz | 269.7 MHz | 233.0 MHz | 311.1 MHz |
-| Code 127 frequency, 1.2 V, 27 C | <= 190 MHz | 143.3 MHz | 117.8 MHz | 174.1 MHz |
-| Code 0 frequency, own supply and temperature (project row) | <= 500 MHz | 269.7 MHz | 161.3 MHz | 417.3 MHz |
-| Trimmed frequency, 1.2 V, 27 C (code) | 198 to 202 MHz | 199.78 MHz (49) | 199.64 MHz (20) | 200.20 MHz (88) |
+| Code 0 frequency, 1.2 V, 27 C | >= 210 MHz | 268.1 MHz | 231.5 MHz | 309.3 MHz |
+| Code 127 frequency, 1.2 V, 27 C | <= 190 MHz | 142.5 MHz | 117.1 MHz | 173.1 MHz |
+| Code 0 frequency, own supply and temperature (project row) | <= 500 MHz | 268.1 MHz | 160.4 MHz | 414.9 MHz |
+| Trimmed frequency, 1.2 V, 27 C (code) | 198 to 202 MHz | 199.71 MHz (48) | 199.89 MHz (19) | 199.67 MHz (87) |
 | Largest trim step, codes 0 to 16 and coarse boundaries | <= 1.5% (stretch 1.0%) | 0.85%, no reversal | | |
-| Frequency sigma/mean, code 64, 30 samples | <= 1.0% (stretch 0.5%) | 0.36% | | |
+| Frequency sigma/mean, code 64, 30 samples | <= 1.0% (stretch 0.5%) | 0.35% | | |
 | Start-up after enable, worst of -40, 27, 125 C | <= 20 ns | 10.1 ns | 14.4 ns | 7.5 ns |
-| Start-up after a 1 us supply ramp, worst of -40, 27, 125 C | <= 20 ns | 10.9 ns | 16.7 ns | 12.8 ns |
-| Count error, code 64, 16-cycle window | -1 to 1 LSB | -0.12 | 0.49 | -0.47 |
-| Analog current at the trimmed code | <= 600 uA | 104.8 uA | | |
-| Disabled current, 1.32 V, 125 C | <= 1 uA | | | 0.288 uA |
-| Filter drop, time constant | <= 20 mV, <= 1 ns | 4.3 mV, 0.27 ns | 2.4 mV, 0.31 ns | 7.1 mV, 0.23 ns |
-| Model against transistors, code 64 (model) | <= 2% | 0.08% | 0.56% | 0.49% |
+| Start-up after a 1 us supply ramp, worst of -40, 27, 125 C | <= 20 ns | 14.0 ns | 15.1 ns | 11.5 ns |
+| Count error, code 64, 16-cycle window | -1 to 1 LSB | 0.11 | -0.39 | -0.12 |
+| Analog current at the trimmed code | <= 600 uA | 104.0 uA | | |
+| Disabled current, 1.32 V, 125 C | <= 1 uA | | | 0.316 uA |
+| Switch and filter drop, time constant | <= 20 mV, <= 1 ns | 8.9 mV, 0.56 ns | 5.9 mV, 0.77 ns | 12.8 mV, 0.42 ns |
+| Model against transistors, code 64 (model) | <= 2% | 0.08% | 0.55% | 0.49% |
 | Model's largest step over 127 steps (model) | <= 1.5% | 0.85%, no reversal | | |
 | Logic bench failures (RTL), unknown outputs after reset (mapped netlist) | 0 | 0, 0 | | |
-| Route violations, setup and hold slack at slow and fast (routed logic) | 0, >= 0 ns | 0; setup 5.37 / 6.84 ns, hold 0.37 / 0.13 ns | | |
+| Route violations, setup and hold slack at slow and fast (routed logic) | 0, >= 0 ns | 0; setup 5.29 / 6.81 ns, hold 0.38 / 0.13 ns | | |
 
-Against the run of commit a134c62, the model's figures moved because the
-model now carries the drawn array's load at every code (`doc/model.rst`): its
-largest step at tt is now the transistors' own, code 0 to 1. The routed
-logic's slacks moved by up to 0.05 ns after attributes were added to three
-registers for the logic bench (`doc/logic.rst`), and the divider's ratio in
-its sixth decimal with its shorter window (`doc/divider.rst`). Every other
-figure in the table is unchanged at the rounding shown. Against the last run
-with the divider and the filter as schematics (commit e149358), the drawn divider and filter moved the analog current at the
-trimmed code from 100.5 to 104.8 uA, the count error at ff from 0.53 to
--0.47 LSB, the filter's time constant at ss from 0.30 to 0.31 ns and the
-start-up after enable at tt and ff from 10.0 and 7.4 ns to 10.1 and 7.5 ns.
-The other figures in the table are unchanged at the rounding shown.
-The extracted core carries 15.5 to 17.9 fF of wiring a ring node against the
-first cut's 7 fF estimate (`doc/layout.rst`). Against the first cut's
-schematic, code 0 at tt fell from 302.8 to 269.7 MHz and code 127 from 141.2
-to 143.3 MHz, after the ring was resized on the drawn load
-(`doc/failures/drawn_load_slowed_code0.rst`).
+The ageing pair's rows (project rows, `doc/ageing.rst`):
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Ratio fA/fB without mismatch, ring B from its clamped supply | 0.9995 to 1.0005 | 0.9999993 | 1.0000688 | 1.0000007 |
+| Ring B's first full-swing clk_div edge after its switch | <= 40 ns | 3.82 ns | 5.95 ns | 2.20 ns |
+| Ratio fall, 20 mV on ring A's PMOS thresholds | >= 0.12% | 2.35% | 2.69% | 1.95% |
+| Ratio drift to the supply and temperature ends, five mismatch draws | <= 0.3% each | 0.016 to 0.070% | | |
+| Ratio-mode code minus 16 fA/fB, whole circuit with the logic | -1 to 1 LSB | 0.00 | | |
+| Ratio-mode code minus 8192 fA/fB, ring A 1% slow (model) | -1 to 1 LSB | 0.92 | 0.92 | 0.92 |
+| Ring B's switched supply with ratio low, 1.32 V, 125 C | <= 50 mV | | | 4.66 mV |
+| Disabled current of the macro with ring B, 1.32 V, 125 C | <= 1 uA | | | 0.551 uA |
+
+Against the run of commit e8841c8, every transistor figure moved because
+ring A now sits behind its supply switch, whose header drops 3.5 to 5.8 mV
+(`doc/supply_switch.rst`): code 0 at tt from 269.7 to 268.1 MHz, the
+trimmed codes from 49, 20 and 88 to 48, 19 and 87, and the filter's row
+now measures the switch and the filter together (8.9 mV at tt against
+4.3 mV for the filter alone). The worst start-up after the supply ramp rose from
+10.9 to 14.0 ns at tt (125 C) and fell from 16.7 to 15.1 ns at ss; no run
+has isolated how the switch moves it. The
+routed logic gained the ratio mode and the trim precondition
+(`doc/flow.rst`). `make pair-drift` at commit f7341a2 read 30 mismatch draws:
+the drift's sigma is 0.037 to 0.082% at the four ends and the largest drift
+0.163%, none over 0.3% (`doc/pair_drift.rst`).
 
 The crossings of process, supply, temperature and passive corners, the NAND
 skew and 300 matching samples were run once outside CI on the three
-extracted leaves (`make crossings` at commit c1c3e16), and met every row
-(`doc/crossings.rst`). The skewed corners and a 10 ns supply ramp were run
+extracted leaves, before the supply switch was added (`make crossings` at
+commit c1c3e16), and met every row (`doc/crossings.rst`). They were not run
+again with the switch. The skewed corners and a 10 ns supply ramp were run
 once outside CI for the datasheet at the same commit (`make
 datasheet-runs`). All 128 trim codes were run once on the extracted core at
 tt against the model (`make linearity` at commit c1934f5,
@@ -202,7 +212,7 @@ under about 0.3% is read only at the baseline's supply and temperature
 
 The analog blocks form one drawn macro, `ring_monitor_analog`, of 163.4 x
 76.3 um (12,462 um2, `ring_monitor_analog.area_um2` in the `.ci/run` of
-commit e8841c8), with
+commit e747702), with
 its LEF in `build/layout/ring_monitor_analog.lef` after `make layout`. The
 core sits at the left, the divider under it, and ring A's supply switch and
 the supply filter's four plates to its right. The signal pins face the logic on the left edge, and the
