@@ -109,43 +109,54 @@ module logic_bench;
         return (value >= expected - 1.0) && (value <= expected + 1.0);
     endfunction
 
+    // WINDOW EDGES
+    // One sample of the window, for both samplers: a window that opens
+    // settles the code of the window before it, a window counts its sampled
+    // cycles, and one that closes sets the code that it should bring, the
+    // ring's frequency times its length. cycle_s is the sampled clock's
+    // period: a reference period in the monitor mode, a clk_div_b period in
+    // the ratio mode.
+    task automatic sample_window(input realtime open_ns, input real cycle_s);
+        if (state_window() === 1'b1 && window_before !== 1'b1) begin
+            if (record_windows && window_starts.size() > 0)
+                gap_lengths.push_back(gap_cycles);
+            window_open_ns = open_ns;
+            window_cycles = 0;
+            if (check_codes && code_pending) begin
+                codes_checked++;
+                codes_seen = {codes_seen, $sformatf(" %0d", code)};
+                if (done !== 1'b1 || !within_one(code, pending_expected))
+                    code_misses++;
+            end
+            code_pending = 1'b0;
+            if (alternate) begin
+                alternate_index = 1 - alternate_index;
+                frequency_hz = alternate_hz[alternate_index];
+            end
+        end
+        if (state_window() === 1'b1)
+            window_cycles++;
+        if (state_window() !== 1'b1 && window_before === 1'b1) begin
+            pending_expected = frequency_hz * window_cycles * cycle_s;
+            code_pending = 1'b1;
+            gap_cycles = 0;
+            windows_closed++;
+            if (window_cycles >= LONG_CYCLES)
+                long_windows_closed++;
+            if (record_windows) begin
+                window_starts.push_back(window_open_ns);
+                window_lengths.push_back(window_cycles);
+            end
+        end
+        if (state_window() !== 1'b1)
+            gap_cycles++;
+    endtask
+
     always @(negedge ref_clk) begin
         sample_cycle++;
         if (ratio !== 1'b1) begin
             // WINDOW EDGES
-            if (state_window() === 1'b1 && window_before !== 1'b1) begin
-                if (record_windows && window_starts.size() > 0)
-                    gap_lengths.push_back(gap_cycles);
-                window_open_ns = $realtime - REF_PERIOD_NS / 2.0;
-                window_cycles = 0;
-                if (check_codes && code_pending) begin
-                    codes_checked++;
-                    codes_seen = {codes_seen, $sformatf(" %0d", code)};
-                    if (done !== 1'b1 || !within_one(code, pending_expected))
-                        code_misses++;
-                end
-                code_pending = 1'b0;
-                if (alternate) begin
-                    alternate_index = 1 - alternate_index;
-                    frequency_hz = alternate_hz[alternate_index];
-                end
-            end
-            if (state_window() === 1'b1)
-                window_cycles++;
-            if (state_window() !== 1'b1 && window_before === 1'b1) begin
-                pending_expected = frequency_hz * window_cycles * REF_PERIOD_NS * 1.0e-9;
-                code_pending = 1'b1;
-                gap_cycles = 0;
-                windows_closed++;
-                if (window_cycles >= LONG_CYCLES)
-                    long_windows_closed++;
-                if (record_windows) begin
-                    window_starts.push_back(window_open_ns);
-                    window_lengths.push_back(window_cycles);
-                end
-            end
-            if (state_window() !== 1'b1)
-                gap_cycles++;
+            sample_window($realtime - REF_PERIOD_NS / 2.0, REF_PERIOD_NS * 1.0e-9);
 
             // OUTPUT CHANGES
             if (watch_changes && (code !== code_before || done !== done_before)) begin
@@ -182,39 +193,7 @@ module logic_bench;
     // window at the instant of the change.
     always @(negedge clk_div_b) begin
         if (ratio === 1'b1) begin
-            if (state_window() === 1'b1 && window_before !== 1'b1) begin
-                if (record_windows && window_starts.size() > 0)
-                    gap_lengths.push_back(gap_cycles);
-                window_open_ns = $realtime;
-                window_cycles = 0;
-                if (check_codes && code_pending) begin
-                    codes_checked++;
-                    codes_seen = {codes_seen, $sformatf(" %0d", code)};
-                    if (done !== 1'b1 || !within_one(code, pending_expected))
-                        code_misses++;
-                end
-                code_pending = 1'b0;
-                if (alternate) begin
-                    alternate_index = 1 - alternate_index;
-                    frequency_hz = alternate_hz[alternate_index];
-                end
-            end
-            if (state_window() === 1'b1)
-                window_cycles++;
-            if (state_window() !== 1'b1 && window_before === 1'b1) begin
-                pending_expected = frequency_hz * window_cycles / frequency_b_hz;
-                code_pending = 1'b1;
-                gap_cycles = 0;
-                windows_closed++;
-                if (window_cycles >= LONG_CYCLES)
-                    long_windows_closed++;
-                if (record_windows) begin
-                    window_starts.push_back(window_open_ns);
-                    window_lengths.push_back(window_cycles);
-                end
-            end
-            if (state_window() !== 1'b1)
-                gap_cycles++;
+            sample_window($realtime, 1.0 / frequency_b_hz);
             window_before = state_window();
         end
     end
