@@ -393,12 +393,9 @@ def long_window(folder, program, point, code, log):
     fields = lines[0]
     trim_code, count, edges = int(fields[1]), int(fields[2]), int(fields[3])
     first_ns, last_ns, frequency = float(fields[4]), float(fields[5]), float(fields[6])
-    if trim_code != code or edges < 2 or not last_ns > first_ns:
+    if trim_code != code:
         raise BenchError("long_window: garbled result line")
-    divided = (edges - 1) / ((last_ns - first_ns) * 1e-9)
-    if abs(divided / (frequency / 4) - 1) > AGREEMENT:
-        raise BenchError("long_window: clk_div runs at {:.9g} Hz, not a quarter of {:.9g} Hz".format(
-            divided, frequency))
+    divided = divided_frequency(edges, first_ns, last_ns, frequency, "long_window", "clk_div")
     error = count - divided * WINDOW_S
     log("long window  code {}  count {}  clk_div {:.6f} MHz  expected {:.3f}  error {:+.3f}".format(
         code, count, divided * 1e-6, divided * WINDOW_S, error))
