@@ -44,6 +44,12 @@ cores:
 | `ring_monitor_analog` | the assembled macro with ring A's switch and its straps, LEF, code 0 at 1.2 V, 27 C | 268.08, 231.55, 309.27 MHz at tt, ss, ff (>= 210), 12,462 um2, planted strap slip caught by lvs |
 | `supply_switch` | the drawn supply switch feeding the drawn filter and core | VDD to VDD_RING 8.85, 5.91, 12.77 mV at tt, ss, ff (<= 20 mV) |
 
+A second whole `.ci/run`, in a fresh clone of commit 38532f5 with an empty
+HOME, after the logic bench and the model bench shared code between their
+two samplers and two windows, ended with SIGNOFF PASS on all six
+configurations in 21.0 minutes, and gave the same table of
+`doc/datasheet_rows.rst` at every printed digit.
+
 `doc/datasheet.rst` holds every row at every corner. The main ones, all on
 the extracted layouts of the core, the divider, the switch and the filter
 except where marked:
