@@ -42,9 +42,10 @@ build/synth/ring_monitor_logic.json: $(wildcard rtl/*.sv)
 # the macro reads their GDS into one session.
 LEAVES := ring_core divider supply_filter supply_switch
 LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(LEAVES)))
-MACRO := build/layout/ring_monitor_analog
+MACROS := ring_monitor_analog ring_reference
+MACRO_LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(MACROS)))
 
-layout: $(LAYOUTS) $(MACRO).gds
+layout: $(LAYOUTS) $(MACRO_LAYOUTS)
 
 define magic_run
 	$(call need,PDK_ROOT)
@@ -69,21 +70,22 @@ build/layout/supply_filter.gds: layout/supply_filter.tcl layout/primitives.tcl l
 		build/layout/supply_filter/supply_filter.gds
 	mv build/layout/supply_filter/supply_filter.gds $@
 
-# The macro reads the leaves' GDS and writes its own GDS and LEF.
-$(MACRO).gds: layout/ring_monitor_analog.tcl layout/primitives.tcl $(LAYOUTS)
-	$(call magic_run,ring_monitor_analog)
-	test -s $(MACRO)/ring_monitor_analog.lef
-	mv $(MACRO)/ring_monitor_analog.lef $(MACRO).lef
-	mv $(MACRO)/ring_monitor_analog.gds $@
+# Each macro reads the leaves' GDS and writes its own GDS and LEF.
+$(MACRO_LAYOUTS): build/layout/%.gds: layout/%.tcl layout/analog_macro.tcl layout/primitives.tcl $(LAYOUTS)
+	$(call magic_run,$*)
+	test -s build/layout/$*/$*.lef
+	mv build/layout/$*/$*.lef build/layout/$*.lef
+	mv build/layout/$*/$*.gds $@
 
-figures: $(LAYOUTS) $(MACRO).gds
+figures: $(LAYOUTS) $(MACRO_LAYOUTS)
 	$(call need,PYTHON_EXE)
 	$(call need,PDK_ROOT)
 	$(PYTHON_EXE) layout/render.py build/layout/ring_core.gds doc/figures/ring_core.png
 	$(PYTHON_EXE) layout/render.py build/layout/divider.gds doc/figures/divider.png 800
 	$(PYTHON_EXE) layout/render.py build/layout/supply_filter.gds doc/figures/supply_filter.png 600
 	$(PYTHON_EXE) layout/render.py build/layout/supply_switch.gds doc/figures/supply_switch.png 600
-	$(PYTHON_EXE) layout/render.py $(MACRO).gds doc/figures/ring_monitor_analog.png 1000
+	$(PYTHON_EXE) layout/render.py build/layout/ring_monitor_analog.gds doc/figures/ring_monitor_analog.png 1000
+	$(PYTHON_EXE) layout/render.py build/layout/ring_reference.gds doc/figures/ring_reference.png 1000
 
 # TESTS
 test:

@@ -38,6 +38,21 @@ proc via_stack {x y from to {across {}}} {
     }
 }
 
+# A field of stacked vias from Metal $from to Metal $to, each metal 0.1 um
+# beyond the cuts' area so that every cut keeps its endcap enclosure.
+proc via_field {box from to} {
+    lassign $box x1 y1 x2 y2
+    set metals {m1 m2 m3 m4 m5}
+    set vias {via1 via2 via3 via4}
+    for {set level $from} {$level <= $to} {incr level} {
+        rect [lindex $metals [expr {$level - 1}]] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] \
+            [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        rect [lindex $vias [expr {$level - 1}]] $x1 $y1 $x2 $y2
+    }
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer

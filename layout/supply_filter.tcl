@@ -35,21 +35,6 @@ set vss_field {6.4 -16.2 11.0 -12.2}
 set device_prefix supply_filter
 source [file join [file dirname [info script]] primitives.tcl]
 
-# A field of stacked vias from Metal $from to Metal $to, each metal 0.1 um
-# beyond the cuts' area so that every cut keeps its endcap enclosure.
-proc via_field {box from to} {
-    lassign $box x1 y1 x2 y2
-    set metals {m1 m2 m3 m4 m5}
-    set vias {via1 via2 via3 via4}
-    for {set level $from} {$level <= $to} {incr level} {
-        rect [lindex $metals [expr {$level - 1}]] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] \
-            [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-    }
-    for {set level $from} {$level < $to} {incr level} {
-        rect [lindex $vias [expr {$level - 1}]] $x1 $y1 $x2 $y2
-    }
-}
-
 # LAYOUT
 load supply_filter
 
