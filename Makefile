@@ -293,6 +293,7 @@ datasheet:
 		--run signoff/supply_filter.toml=build/signoff/supply_filter \
 		--run signoff/ring_monitor_analog.toml=build/signoff/ring_monitor_analog \
 		--run signoff/supply_switch.toml=build/signoff/supply_switch \
+		--run signoff/ring_reference.toml=build/signoff/ring_reference \
 		--table doc/datasheet_rows.rst --figures doc/figures
 
 # PAIR DRIFT

@@ -41,6 +41,13 @@ step (review finding E3, ``doc/design_review.rst``).
      - supply
      - Supply and ground
 
+Ring B is also drawn as a macro of its own, ``ring_reference``, by the
+script that draws ring A's macro, with its off pin on the left edge above
+the trim lines (``doc/layout.rst``, Reference macro). Its configuration,
+``signoff/ring_reference.toml``, holds the assembled and extracted macro to
+``reference_lowest_load``. The pair benches below still simulate ring B
+from its extracted leaves.
+
 Ratio mode
 ----------
 

@@ -34,9 +34,14 @@ Every analog block is drawn by a Magic script under ``layout/``, run by
      - this note, ``doc/supply_switch.rst``
    * - ``ring_monitor_analog``
      - ``layout/ring_monitor_analog.tcl``
-     - 163.4 x 76.3
+     - 163.4 x 76.9
      - ``signoff/ring_monitor_analog.toml``
      - this note
+   * - ``ring_reference``
+     - ``layout/ring_reference.tcl``
+     - 163.4 x 76.9
+     - ``signoff/ring_reference.toml``
+     - this note, ``doc/ageing.rst``
 
 The shared drawing procedures (rectangles, via stacks, pins, devices and
 inverters) are in ``layout/primitives.tcl``. Each script sets its own
@@ -51,7 +56,10 @@ Analog macro
 ------------
 
 ``ring_monitor_analog`` places the four drawn leaves and draws only the
-straps between them and the ports. The leaves are read from their own GDS in
+straps between them and the ports. Its script sets the macro's name and how
+the switch's gate is wired, and sources ``layout/analog_macro.tcl``, which
+draws the macro. Ring B's macro, ``ring_reference``, is drawn by the same
+file (Reference macro, below). The leaves are read from their own GDS in
 read-only mode, so each goes out exactly as it came in, the filter's EXTBlock
 included. Magic writes the macro's GDS and its LEF
 (``build/layout/ring_monitor_analog.lef``, ``lef write -hide``: pins and
@@ -62,9 +70,9 @@ obstructions, class BLOCK).
 Floorplan
 ~~~~~~~~~
 
-The macro is 163.4 x 76.3 um, 12,462 um2 (``ring_monitor_analog.area_um2``
-in the whole ``.ci/run`` of commit a134c62), against the budget of
-0.02 mm2. It uses the core's axes:
+The macro is 163.4 x 76.9 um, 12,560 um2 (``ring_monitor_analog.area_um2``
+from ``signoff run signoff/ring_monitor_analog.toml --only drc,lvs,lef`` at
+commit e636df8), against the budget of 0.02 mm2. It uses the core's axes:
 
 - the core at the origin, x -2.2 to 78.8 um and y -19.2 to 48.1 um;
 - the divider 1 um under the core, with its clk directly under the core's tap
@@ -75,15 +83,29 @@ in the whole ``.ci/run`` of commit a134c62), against the budget of
   filter's pins, in the column that the filter's plates leave free above
   them. Its vdd_switched bus sits 1 um over the filter's vdd pin;
 - a Metal1 ground band along the bottom edge, which the divider's rail abuts,
-  with risers to the core's lower ground rail and to the filter's vss strap.
+  with risers to the core's lower ground rail and to the filter's vss strap;
+- two TopMetal1 supply bars over the whole height, vdd at x 76.2 to 80.9 um
+  and vss at x 83.3 to 88.9 um, in the gap that the core's node straps
+  (up to x 74.39 um) and the filter's top plates (from x 90.7 um) leave on
+  TopMetal1;
+- one track of 0.6 um above the trim lines, where ring B's off line runs.
+  Ring A keeps the same outline, so that the two macros stack alike.
+
+Each bar drops to its Metal1 net through a via field, Via1 to TopVia1 in
+one stack. The vdd field (1.0 x 41.5 um, y 6.0 to 47.5 um) lies on the VDD
+strap above the switch and holds 202 cuts on each of Via1 to Via4 and 49
+TopVia1 cuts. The vss field (3.4 x 10.9 um) lies on the band's riser under
+the filter's pins and holds 161 cuts a level and 52 TopVia1 cuts.
 
 Ports
 ~~~~~
 
 Signals enter on the left edge at the core's own pin heights, so the logic
-sits to the macro's left. The supplies are wide Metal1 pins on the top and
-bottom edges. Coordinates are in the macro's own axes (origin at the core's,
-LEF origin 6.2, 28.2).
+sits to the macro's left. The supply pins are the two TopMetal1 bars, so
+that the top's TopMetal2 stripes land on them, and TopMetal2 is left free
+over the whole macro. Every other layer is obstruction in the LEF.
+Coordinates are in the macro's own axes (origin at the core's, LEF origin
+6.2, 28.2).
 
 .. list-table::
    :header-rows: 1
@@ -108,15 +130,20 @@ LEF origin 6.2, 28.2).
      - Metal2
      - y -24.15, 0.3 wide
      - output
+   * - off (ring_reference only)
+     - left
+     - Metal4
+     - y 48.415, 0.3 wide
+     - input
    * - vdd
-     - top
-     - Metal1
-     - x 79.3 to 96.06
+     - bottom to top
+     - TopMetal1
+     - x 76.2 to 80.9
      - power
    * - vss
-     - bottom
-     - Metal1
-     - x -6.2 to 96.2
+     - bottom to top
+     - TopMetal1
+     - x 83.3 to 88.9
      - ground
 
 Straps
@@ -138,8 +165,8 @@ bounds it.
      - Squares
      - Resistance
      - Drop at 150 uA
-   * - VDD, top pin to the switch's vdd bus
-     - Metal1, 16.76 um wide, 43.37 um long
+   * - VDD, the bar's via field to the switch's vdd bus
+     - Metal1, 16.76 um wide, at most 43.37 um long
      - 2.6
      - 0.35 ohm
      - 0.05 mV
@@ -162,7 +189,7 @@ bounds it.
 The bus's share is a bound: it takes the whole current along the 4.2 um of
 the bus that lie past the strap, where only part of it flows. Inside the
 leaves, the switch's wiring adds 1.2 ohm (below) and the filter's 0.40 ohm
-(``doc/supply_filter.rst``). The whole path from the vdd pin to the core's
+(``doc/supply_filter.rst``). The whole path from the vdd bar's via field to the core's
 VDD_RING rail, besides the header's channel and the rppd, is 2.8 ohm and
 drops 0.42 mV at 150 uA. Every strap stays under the 1 mV budget. The ring's
 own ground rail meets the core's lower rail only through single cuts at the
@@ -216,6 +243,40 @@ The straps are therefore held by the macro's configuration alone: DRC, the
 LVS match, the LEF and its row ``macro_lowest_load``. Its planted fault
 (``tests/faults/macro_vdd_ring_on_vdd.patch``) draws the VDD finger in the
 gap down over the VDD_RING strap, and the macro's lvs must fail.
+
+Reference macro
+~~~~~~~~~~~~~~~
+
+``ring_reference`` is ring B drawn as a macro of its own. Its script,
+``layout/ring_reference.tcl``, sources the same ``layout/analog_macro.tcl``
+as ring A's, so the two macros have the same leaves in the same places, the
+same straps, the same outline and the same pins, and differ only where the
+switch's gate goes:
+
+- in ring A the gate joins the clamp's source on the Metal2 run down to the
+  ring's ground strap, so the header stays on;
+- in ring B the clamp's source keeps that run, and the gate rises through a
+  via stack to Metal4 at x 81.3 um, runs up beside the switch to the track
+  above the trim lines, and along it to the ``off`` pin on the left edge.
+
+.. image:: figures/ring_reference.png
+
+Both GDS hold the leaves under the same cell names, read from the same leaf
+files, so a top that merges both macros finds the same content under each
+name.
+
+``signoff/ring_reference.toml`` holds the macro to the kit's DRC, the LVS
+match, its LEF and the row ``reference_lowest_load``. Its bench,
+``reference_macro``, simulates the extracted macro at code 0 with the off
+line held low through 2.5 kohm and en rising at 1 ns, and reads the tap's
+frequency over 12 periods. Its planted fault
+(``tests/faults/reference_off_via_short.patch``) stops the gate's via stack
+at Metal3, under the Metal4 riser, and the macro's lvs must fail.
+
+The pair benches of ``signoff/ring_monitor.toml`` go on listing the leaves
+and including ``analog/ring_reference.sp``, because a listed parent hides its
+children's layout. Ring B's straps are therefore held by its own
+configuration alone, as ring A's are by the macro's.
 
 Supply switch
 -------------

@@ -11,16 +11,16 @@ supply branch. The analog blocks use sg13_lv MOS, rppd and cap_cmim only, and
 the logic is SystemVerilog for sg13g2_stdcell.
 
 ```
-            +---------------- ring_monitor_analog (drawn macro, 163.4 x 76.3 um) --------------+
- VDD (top) -+-> supply_switch A (off = VSS) --> supply_filter: rppd + cap_cmim --> VDD_RING    |
+            +---------------- ring_monitor_analog (drawn macro, 163.4 x 76.9 um) --------------+
+ VDD -------+-> supply_switch A (off = VSS) --> supply_filter: rppd + cap_cmim --> VDD_RING    |
             |                                                                                  |
  ring_en ---+--> ring on VDD_RING: NAND + 6 INV <--> trim_array <-- c0..c6, f0..f14            |
             |          | node 1                                                                |
             |          v                                                                       |
             |     tap_buffer --> divider (TSPC /4) --> clk_div                                 |
             +----------------------------------------------|-----------------------------------+
- VSS (bottom)                                              |
-            +---- ring_reference (ring B, the same leaves) |-----------------------------------+
+ VSS                                                       |
+            +---- ring_reference (ring B, drawn macro)     |-----------------------------------+
  VDD -------+-> supply_switch B <-- ref_off --> filter B --> ring_core B <-- ref_en            |
             |   (same trim lines) --> tap_buffer B --> divider B --> clk_div_b                 |
             +----------------------------------------------|-----------------------------------+
@@ -214,28 +214,32 @@ drift over supply and temperature (up to the 0.3% budget) means that ageing
 under about 0.3% is read only at the baseline's supply and temperature
 (`doc/ageing.rst`).
 
-## Analog macro
+## Analog macros
 
-The analog blocks form one drawn macro, `ring_monitor_analog`, of 163.4 x
-76.3 um (12,462 um2, `ring_monitor_analog.area_um2` in the `.ci/run` of
-commit e747702), with
-its LEF in `build/layout/ring_monitor_analog.lef` after `make layout`. The
-core sits at the left, the divider under it, and ring A's supply switch and
-the supply filter's four plates to its right. The signal pins face the logic on the left edge, and the
-supplies are wide Metal1 pins on the top and bottom edges (`doc/layout.rst`).
+The analog blocks form two drawn macros of 163.4 x 76.9 um (12,560 um2
+each, `CELL.area_um2` of `signoff run --only drc,lvs,lef` at commit
+e636df8), drawn by one script (`layout/analog_macro.tcl`):
+`ring_monitor_analog`, the monitor's ring A, and `ring_reference`, ring B.
+Their LEF are in `build/layout/` after `make layout`. The core sits at the
+left, the divider under it, and the supply switch and the supply filter's
+four plates to its right. The signal pins face the logic on the left edge.
+The supply pins are TopMetal1 bars over the whole height, where the top's
+TopMetal2 stripes land, and TopMetal2 is free over both macros
+(`doc/layout.rst`).
 
 | Pin | Edge | Metal | Place (um, macro axes) |
 |---|---|---|---|
 | en | left | Metal2 | y -7.3 |
 | c0 to c6, f0 to f14 | left | Metal4 | y 35.215 to 47.815, 0.6 pitch |
+| off (ring_reference only) | left | Metal4 | y 48.415 |
 | clk_div | left | Metal2 | y -24.15 |
-| vdd | top | Metal1 | x 79.3 to 96.06 |
-| vss | bottom | Metal1 | x -6.2 to 96.2 |
+| vdd | bottom to top | TopMetal1 | x 76.2 to 80.9 |
+| vss | bottom to top | TopMetal1 | x 83.3 to 88.9 |
 
 ![The drawn analog macro](doc/figures/ring_monitor_analog.png)
 
 The picture is made by `make figures` (`layout/render.py`) from the macro's
-GDS.
+GDS; `doc/figures/ring_reference.png` is ring B's.
 
 ## Layout of the repository
 
@@ -248,5 +252,5 @@ GDS.
 | `benches/` | One ngspice deck a bench, their shared control scripts in `common/`, the measurement scripts, the model and logic benches, the pair benches, the crossing, filter-noise and switch-leakage configurations, the d_cosim wrapper and the one-stage design run |
 | `signoff/` | The configuration, the copy of the locked limits and the pending list |
 | `tests/` | Tests of the measurement scripts, and the planted faults |
-| `layout/` | The Magic scripts that draw `ring_core`, `divider`, `supply_switch`, `supply_filter` and the macro `ring_monitor_analog`, their shared procedures, the step that adds EXTBlock to the filter's GDS, and the script that renders their pictures |
+| `layout/` | The Magic scripts that draw `ring_core`, `divider`, `supply_switch`, `supply_filter` and the macros `ring_monitor_analog` and `ring_reference` (both through `analog_macro.tcl`), their shared procedures, the step that adds EXTBlock to the filter's GDS, and the script that renders their pictures |
 | `doc/` | The datasheet, design notes, the layout, model, logic and flow notes, the crossing runs, the design review and a note on each design failure |
