@@ -12,9 +12,10 @@ and temperature of the moment.
 
 The analog blocks use sg13_lv MOS, rppd and cap_cmim only. The ring core
 (ring, trim array and tap buffer), the divider and the supply filter are each
-drawn by a Magic script and simulated from their extracted layouts, and one
-drawn macro, ``ring_monitor_analog``, holds the three with the straps between
-them. The window counter is SystemVerilog, routed on sg13g2_stdcell by the
+drawn by a Magic script and simulated from their extracted layouts. Two
+drawn macros hold them with ring A's and ring B's supply switches and the
+straps between them: ``ring_monitor_analog`` (ring A) and ``ring_reference``
+(ring B). The window counter is SystemVerilog, routed on sg13g2_stdcell by the
 kit's OpenROAD flow.
 
 Block diagram
@@ -22,16 +23,16 @@ Block diagram
 
 ::
 
-                +---------------- ring_monitor_analog (drawn macro, 163.4 x 76.3 um) --------------+
-     VDD (top) -+-> supply_switch A (off = VSS) --> supply_filter: rppd + cap_cmim --> VDD_RING    |
+                +---------------- ring_monitor_analog (drawn macro, 163.4 x 76.9 um) --------------+
+     VDD -------+-> supply_switch A (off = VSS) --> supply_filter: rppd + cap_cmim --> VDD_RING    |
                 |                                                                                  |
      ring_en ---+--> ring on VDD_RING: NAND + 6 INV <--> trim_array <-- c0..c6, f0..f14            |
                 |          | node 1                                                                |
                 |          v                                                                       |
                 |     tap_buffer --> divider (TSPC /4) --> clk_div                                 |
                 +----------------------------------------------|-----------------------------------+
-     VSS (bottom)                                              |
-                +---- ring_reference (ring B, the same leaves) |-----------------------------------+
+     VSS                                                       |
+                +---- ring_reference (ring B, drawn macro)     |-----------------------------------+
      VDD -------+-> supply_switch B <-- ref_off --> filter B --> ring_core B <-- ref_en            |
                 |   (same trim lines) --> tap_buffer B --> divider B --> clk_div_b                 |
                 +----------------------------------------------|-----------------------------------+
@@ -77,15 +78,16 @@ Ports
        reference ring B: code counts ring A's divided clock over 16 or 8192
        cycles of ring B's, as win_long selects
 
-Analog macro
-------------
+Analog macros
+-------------
 
-``ring_monitor_analog`` is 163.4 x 76.3 um, 12,462 um2
-(``ring_monitor_analog.area_um2`` in the whole ``.ci/run`` of commit
-e747702). Its LEF (class BLOCK, pins and
-obstructions) is written by Magic with the GDS. The signal pins face the
-logic on the left edge. The supplies are wide Metal1 pins, VDD on the top
-edge over the feed to the filter and VSS along the bottom edge.
+``ring_monitor_analog`` (ring A) and ``ring_reference`` (ring B) are each
+163.4 x 76.9 um, 12,560 um2 (``CELL.area_um2`` of ``signoff run --only
+drc,lvs,lef`` at commit e636df8), with the same outline and the same pin
+places. Each LEF (class BLOCK, pins and obstructions) is written by Magic
+with the GDS. The signal pins face the logic on the left edge. The supply
+pins are TopMetal1 bars over the whole height, and TopMetal2 is left free
+over the macro, so that the top's TopMetal2 stripes land on the bars.
 
 .. list-table::
    :header-rows: 1
@@ -102,18 +104,22 @@ edge over the feed to the filter and VSS along the bottom edge.
      - left
      - Metal4
      - y 35.215 to 47.815 at a 0.6 pitch
+   * - off (ring_reference only)
+     - left
+     - Metal4
+     - y 48.415
    * - clk_div
      - left
      - Metal2
      - y -24.15
    * - vdd
-     - top
-     - Metal1
-     - x 79.3 to 84.8
+     - bottom to top
+     - TopMetal1
+     - x 76.2 to 80.9
    * - vss
-     - bottom
-     - Metal1
-     - x -6.2 to 96.2
+     - bottom to top
+     - TopMetal1
+     - x 83.3 to 88.9
 
 .. image:: figures/ring_monitor_analog.png
 
