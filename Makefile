@@ -312,3 +312,37 @@ pair-drift: layout
 	$(PYTHON) benches/pair/drift_summary.py --runs $(PAIR_DRIFT)/runs --commit $(PAIR_DRIFT)/commit \
 		--cpu $(PAIR_DRIFT)/runs.cpu --jobs $(PAIR_DRIFT_JOBS) --samples $(PAIR_DRIFT_SAMPLES) \
 		--output doc/pair_drift.rst
+
+# MACRO LIBERTY
+# Outside CI: the input capacitance of every pin of an analog macro, on its
+# extracted netlist at the three corners, one ngspice run a corner, and its
+# Liberty views in views/, each read back by OpenSTA and Yosys. A macro is one
+# more call of macro_liberty.
+LIBERTY := build/liberty
+LIBERTY_LIBRARIES := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+
+.PHONY: macro-liberty
+
+define macro_liberty
+	signoff extract signoff/$(1).toml $(1)
+	/usr/bin/time -f '%U %S' -o $(LIBERTY)/$(1).cpu \
+		$(PYTHON) benches/liberty/pin_charge.py --netlist build/extracted/$(1).spice \
+		--folder $(LIBERTY)/$(1) --output $(LIBERTY)/$(1).csv
+	$(PYTHON) views/liberty.py --macro $(1) --schematic analog/$(1).sp --results $(LIBERTY)/$(1).csv \
+		--lef build/layout/$(1).lef --commit $(LIBERTY)/commit --target macro-liberty --output views
+	for library in $(LIBERTY_LIBRARIES); do \
+		view=views/$(1)_$$library.lib; log=$(LIBERTY)/$(1)_$$library; \
+		LIBERTY_VIEW=$$view LIBERTY_MACRO=$(1) sta -no_init -no_splash -exit views/read_view.tcl \
+			> $$log.sta.log 2>&1 || { cat $$log.sta.log; exit 1; }; \
+		yosys -p "read_liberty -lib $$view" > $$log.yosys.log 2>&1 || { tail $$log.yosys.log; exit 1; }; \
+		if grep -i 'warning' $$log.sta.log $$log.yosys.log; then exit 1; fi; \
+		cat $$log.sta.log; grep 'Imported' $$log.yosys.log; \
+	done
+endef
+
+macro-liberty: layout
+	$(call need,PDK_ROOT)
+	rm -rf $(LIBERTY)
+	mkdir -p $(LIBERTY)
+	git describe --always --dirty > $(LIBERTY)/commit
+	$(call macro_liberty,ring_monitor_analog)
