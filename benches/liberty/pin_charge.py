@@ -38,16 +38,23 @@ ENABLE = "en"
 SWITCH = "off"
 
 # WINDOWS
-# Pin: (window, hold), the hold being the time from one edge to the next.
-# A trim line carries 35 to 60 fF of wiring across the array, a time constant
-# of 150 ps behind the drive, so its window is 13 of them. off is the gate of
-# the supply switch's 86 um header, some 0.3 pF, and gets 10 ns.
-# en starts the ring. Its window closes before the first wave comes back round
-# to the NAND (half a ring period, 1.2 ns at ff), so that the ring's own swing
-# at n0 stays out of the charge. en then stays high until the first rising and
-# falling clk_div edges have passed at ss.
-SHORT = (2e-9, 2.5e-9)
-WINDOWS = {SWITCH: (10e-9, 15e-9), ENABLE: (0.8e-9, 40e-9)}
+# Pin: (rising window, falling window, hold), the hold being the time from one
+# edge to the next. A trim line carries 35 to 60 fF of wiring across the
+# array, a time constant of 150 ps behind the drive, so its window is 13 of
+# them. off is the gate of the supply switch's 86 um header, some 0.3 pF, and
+# gets 10 ns.
+# en starts the ring. Its rising window closes before the first wave comes
+# back round to the NAND (half a ring period, 1.2 ns at ff), so that the
+# ring's own swing at n0 stays out of the charge. en then stays high until the
+# first rising and falling clk_div edges have passed at ss. When en falls the
+# ring is running. The NAND's small enable PMOS pulls n0 high over 1.5 ns at
+# ss, and the wave still in flight reaches the NAND's stack node at a time set
+# by the ring's phase. Both move charge into en through gate overlap, 0.4 and
+# 0.5 fC at ss, 2% of the edge's. The falling window closes at 1 ns, once en
+# has settled, and leaves most of both out. A wave that lands in the window's
+# last 0.3 ns fails the settling check.
+SHORT = (2e-9, 2e-9, 2.5e-9)
+WINDOWS = {SWITCH: (10e-9, 10e-9, 15e-9), ENABLE: (0.8e-9, 1e-9, 40e-9)}
 EARLY_FRACTION = 0.7
 SETTLED_FRACTION = 0.005
 SWING_FRACTION = 0.95
@@ -95,7 +102,7 @@ def inputs(ports):
 
 # SCHEDULE
 def schedule(pins):
-    """Rise time, fall time and window of every input, one at a time. Every
+    """Rise time, fall time and windows of every input, one at a time. Every
     other input rests at 0 V: en low, the ring stopped, code 0 and, in ring B,
     its switch on. The trim lines go first, then off, then en."""
     order = [pin for pin in pins if pin not in (SWITCH, ENABLE)]
@@ -103,14 +110,14 @@ def schedule(pins):
     edges = []
     time = START_S
     for pin in order:
-        window, hold = WINDOWS.get(pin, SHORT)
-        edges.append({"pin": pin, "rise": time, "fall": time + hold, "window": window})
+        rising, falling, hold = WINDOWS.get(pin, SHORT)
+        edges.append({"pin": pin, "rise": time, "fall": time + hold, "window": {"rise": rising, "fall": falling}})
         time += 2 * hold
     return edges
 
 
 def stop_time(edges):
-    return max(edge["fall"] + edge["window"] for edge in edges) + 0.2e-9
+    return max(edge["fall"] + edge["window"]["fall"] for edge in edges) + 0.2e-9
 
 
 # DECK
@@ -126,7 +133,8 @@ def measure_lines(edge):
     pin = edge["pin"]
     for kind in ("rise", "fall"):
         start = edge[kind]
-        times = {"start": start, "early": start + EARLY_FRACTION * edge["window"], "end": start + edge["window"]}
+        window = edge["window"][kind]
+        times = {"start": start, "early": start + EARLY_FRACTION * window, "end": start + window}
         name = "{}_{}".format(pin, kind)
         for moment, time in times.items():
             lines.append(".meas tran q_{}_{} find v(charge_{}) at={:.6e}".format(name, moment, pin, time))
