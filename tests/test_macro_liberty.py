@@ -37,18 +37,18 @@ def ramp_into_rc(level, ramp, tau):
 
 
 def measured(edges, vdd, farads):
-    """ngspice's values for pins of the given capacitance, settled in the window,
-    each charge capacitor starting from 0.1 V."""
+    """ngspice's values for pins of the given capacitance, each charge
+    capacitor starting from 0.1 V and each pin at its level 0.5 ns after its
+    ramp started."""
     values = {}
     for edge in edges:
-        for kind, sign in (("rise", 1), ("fall", -1)):
+        for kind, start in (("rise", 0.0), ("fall", vdd)):
             name = "{}_{}".format(edge["pin"], kind)
-            volts = sign * farads[edge["pin"]] * vdd / pin_charge.CHARGE_FARADS
+            swing = pin_charge.level(kind, vdd) - start
             values["q_{}_start".format(name)] = 0.1
-            values["q_{}_early".format(name)] = 0.1 + 0.999 * volts
-            values["q_{}_end".format(name)] = 0.1 + volts
-            values["v_{}_start".format(name)] = 0.0 if sign > 0 else vdd
-            values["v_{}_end".format(name)] = vdd if sign > 0 else 0.0
+            values["q_{}_level".format(name)] = 0.1 + farads[edge["pin"]] * swing / pin_charge.CHARGE_FARADS
+            values["v_{}_start".format(name)] = start
+            values["t_{}_level".format(name)] = edge[kind] + 0.5e-9
     return values
 
 
@@ -80,10 +80,11 @@ class Schedule(unittest.TestCase):
         edges = pin_charge.schedule(["en", "off", "c0", "f0"])
         self.assertEqual([edge["pin"] for edge in edges], ["c0", "f0", "off", "en"])
         for before, after in zip(edges, edges[1:]):
-            self.assertGreaterEqual(after["rise"], before["fall"] + before["window"])
+            self.assertGreaterEqual(after["rise"], before["fall"] + before["window"]["fall"])
         for edge in edges:
-            self.assertGreater(edge["fall"] - edge["rise"], edge["window"])
-        self.assertEqual(edges[2]["window"], 10e-9)
+            self.assertGreater(edge["fall"] - edge["rise"], edge["window"]["rise"])
+        self.assertEqual(edges[2]["window"], {"rise": 10e-9, "fall": 10e-9})
+        self.assertGreater(pin_charge.stop_time(edges), edges[3]["fall"] + edges[3]["window"]["fall"])
 
 
 class Deck(unittest.TestCase):
@@ -116,29 +117,28 @@ class Capacitance(unittest.TestCase):
 
     def test_swapped_sign_fails(self):
         values = measured(self.edges, 1.2, {"en": 20e-15, "c0": 60e-15})
-        for moment in ("early", "end"):
-            values["q_c0_rise_" + moment] = 0.2 - values["q_c0_rise_" + moment]
+        values["q_c0_rise_level"] = 0.2 - values["q_c0_rise_level"]
         with self.assertRaises(ChargeError):
             pin_charge.capacitances(values, self.edges, 1.2)
 
-    def test_unsettled_short_swing_and_missing_values_fail(self):
-        for change in [("q_en_fall_early", 0.9), ("v_c0_rise_end", 0.5), ("q_c0_fall_end", None),
-                       ("q_en_rise_start", math.nan)]:
-            with self.subTest(change=change):
+    def test_late_short_swing_and_missing_values_fail(self):
+        late = self.edges[1]["rise"] + 1.1e-9
+        for name, number in [("t_en_rise_level", late), ("v_c0_rise_start", 0.2), ("v_en_fall_start", 0.6),
+                             ("q_c0_fall_level", None), ("q_en_rise_start", math.nan)]:
+            with self.subTest(name=name):
                 values = measured(self.edges, 1.2, {"en": 20e-15, "c0": 60e-15})
-                name, factor = change
-                if factor is None:
+                if number is None:
                     del values[name]
                 else:
-                    values[name] *= factor
+                    values[name] = number
                 with self.assertRaises(ChargeError):
                     pin_charge.capacitances(values, self.edges, 1.2)
 
     def test_printed_values(self):
-        output = ("q_en_rise_end       =  2.43867e-02\n"
+        output = ("q_en_rise_level     =  2.43867e-02\n"
                   "clk_div_rise        =  2.644730e-10 targ=  1.4e-08 trig=  1.3e-08\n"
                   "Warning: Model issue on line 233 :\n")
-        self.assertEqual(pin_charge.printed(output), {"q_en_rise_end": 2.43867e-02, "clk_div_rise": 2.64473e-10})
+        self.assertEqual(pin_charge.printed(output), {"q_en_rise_level": 2.43867e-02, "clk_div_rise": 2.64473e-10})
 
     def test_transitions_need_both_edges(self):
         self.assertEqual(pin_charge.transitions({"clk_div_rise": 3e-10, "clk_div_fall": 2e-10}),
@@ -168,6 +168,12 @@ class ToyRun(unittest.TestCase):
         for (pin, edge), value in found.items():
             with self.subTest(pin=pin, edge=edge):
                 self.assertAlmostEqual(value / (TOY_FARADS[pin] * 1e15), 1.0, delta=0.001)
+
+    def test_time_to_level(self):
+        expected = ramp_into_rc(1 - pin_charge.LEVEL_FRACTION, pin_charge.RAMP_S, pin_charge.DRIVE_OHMS * 200e-15)
+        for edge in ("rise", "fall"):
+            with self.subTest(edge=edge):
+                self.assertAlmostEqual(self.values("settle_ns")[("off", edge)] * 1e-9 / expected, 1.0, delta=0.01)
 
     def test_clk_div_edges(self):
         tau = 10e3 * pin_charge.LOAD_F

@@ -21,43 +21,38 @@ CORNERS = {
 # DRIVE
 # Every input is driven as the logic drives it in the benches: an ideal 100 ps
 # ramp behind a stdcell's output resistance. The charge is the current of the
-# ramp's source from the start of the ramp to the end of the window.
-# A current-controlled source copies that current into a 1 pF capacitor, and
-# the charge is read from its voltage. The simulator steps this capacitor with
-# the same formula as the macro's own charges, so the charge does not depend on
-# the time step. The saved current, integrated afterwards, read the trim lines
-# 1 to 1.7% lower at a 50 ps step than at 10 ps; the capacitor at 50 ps is
-# within 0.03% of the latter.
+# ramp's source from the start of the ramp until the pin first comes within 1%
+# of its final level, and the swing is the pin's own change over that time.
+# Charge that the macro moves into the pin later, through gate overlap as the
+# ring starts or stops, no longer loads the edge and is left out. On en it
+# reaches 3% of the edge's charge at ff, as the divider's clock gate fires
+# 0.6 ns after en rises.
+# A current-controlled source copies the ramp's current into a 1 pF capacitor,
+# and the charge is read from its voltage. The simulator steps this capacitor
+# with the same formula as the macro's own charges, so the charge does not
+# depend on the time step. The saved current, integrated afterwards, read the
+# trim lines 1 to 1.7% lower at a 50 ps step than at 10 ps; the capacitor at
+# 50 ps is within 0.03% of the latter.
 DRIVE_OHMS = 2500
 CHARGE_FARADS = 1e-12
 RAMP_S = 100e-12
 START_S = 2e-9
+LEVEL_FRACTION = 0.01
+SWING_FRACTION = 0.9
 SUPPLIES = ("vdd", "vss")
 OUTPUT = "clk_div"
 ENABLE = "en"
 SWITCH = "off"
 
 # WINDOWS
-# Pin: (rising window, falling window, hold), the hold being the time from one
-# edge to the next. A trim line carries 35 to 60 fF of wiring across the
-# array, a time constant of 150 ps behind the drive, so its window is 13 of
-# them. off is the gate of the supply switch's 86 um header, some 0.3 pF, and
-# gets 10 ns.
-# en starts the ring. Its rising window closes before the first wave comes
-# back round to the NAND (half a ring period, 1.2 ns at ff), so that the
-# ring's own swing at n0 stays out of the charge. en then stays high until the
-# first rising and falling clk_div edges have passed at ss. When en falls the
-# ring is running. The NAND's small enable PMOS pulls n0 high over 1.5 ns at
-# ss, and the wave still in flight reaches the NAND's stack node at a time set
-# by the ring's phase. Both move charge into en through gate overlap, 0.4 and
-# 0.5 fC at ss, 2% of the edge's. The falling window closes at 1 ns, once en
-# has settled, and leaves most of both out. A wave that lands in the window's
-# last 0.3 ns fails the settling check.
+# Pin: (rising limit, falling limit, hold). A pin that has not come within 1%
+# of its level by its limit after the ramp starts fails the run, and the hold
+# is the time from one edge to the next. A trim line carries 35 to 60 fF of
+# wiring across the array, a time constant of 150 ps behind the drive. off is
+# the gate of the supply switch's 86 um header, some 0.3 pF. en stays high
+# until the first rising and falling clk_div edges have passed at ss.
 SHORT = (2e-9, 2e-9, 2.5e-9)
-WINDOWS = {SWITCH: (10e-9, 10e-9, 15e-9), ENABLE: (0.8e-9, 1e-9, 40e-9)}
-EARLY_FRACTION = 0.7
-SETTLED_FRACTION = 0.005
-SWING_FRACTION = 0.95
+WINDOWS = {SWITCH: (10e-9, 10e-9, 15e-9), ENABLE: (1e-9, 1e-9, 40e-9)}
 
 # CLK_DIV
 # The load on which clk_div's edges are measured, and which the Liberty view
@@ -128,18 +123,21 @@ def spiceinit(models, osdi):
                       "osdi '{}'".format(Path(osdi) / "r3_cmc.osdi"), ""])
 
 
-def measure_lines(edge):
+def level(kind, vdd):
+    return (1 - LEVEL_FRACTION) * vdd if kind == "rise" else LEVEL_FRACTION * vdd
+
+
+def measure_lines(edge, vdd):
     lines = []
     pin = edge["pin"]
     for kind in ("rise", "fall"):
-        start = edge[kind]
-        window = edge["window"][kind]
-        times = {"start": start, "early": start + EARLY_FRACTION * window, "end": start + window}
         name = "{}_{}".format(pin, kind)
-        for moment, time in times.items():
-            lines.append(".meas tran q_{}_{} find v(charge_{}) at={:.6e}".format(name, moment, pin, time))
-        for moment in ("start", "end"):
-            lines.append(".meas tran v_{}_{} find v({}) at={:.6e}".format(name, moment, pin, times[moment]))
+        start = edge[kind]
+        when = "when v({})={:.6g} {}=1 td={:.6e}".format(pin, level(kind, vdd), kind, start)
+        lines += [".meas tran q_{}_start find v(charge_{}) at={:.6e}".format(name, pin, start),
+                  ".meas tran v_{}_start find v({}) at={:.6e}".format(name, pin, start),
+                  ".meas tran t_{}_level {}".format(name, when),
+                  ".meas tran q_{}_level find v(charge_{}) {}".format(name, pin, when)]
     return lines
 
 
@@ -171,7 +169,7 @@ def deck(netlist, name, ports, corner, models):
     saved = ["v({})".format(OUTPUT)] + ["v({0}) v(charge_{0})".format(edge["pin"]) for edge in edges]
     lines += ["", ".save " + " ".join(saved), ".tran 50p {:.6e}".format(stop_time(edges)), ""]
     for edge in edges:
-        lines += measure_lines(edge)
+        lines += measure_lines(edge, vdd)
     low, high = TRANSITION_LOW * vdd, TRANSITION_HIGH * vdd
     lines += [".meas tran {0}_rise trig v({0}) val={1:.6g} rise=1 td={3:.6e} targ v({0}) val={2:.6g} rise=1 "
               "td={3:.6e}".format(OUTPUT, low, high, enable["rise"]),
@@ -205,19 +203,19 @@ def capacitances(values, edges, vdd):
     for edge in edges:
         for kind in ("rise", "fall"):
             name = "{}_{}".format(edge["pin"], kind)
-            start = value(values, "q_{}_start".format(name))
-            charge = CHARGE_FARADS * (value(values, "q_{}_end".format(name)) - start)
-            early = CHARGE_FARADS * (value(values, "q_{}_early".format(name)) - start)
-            swing = value(values, "v_{}_end".format(name)) - value(values, "v_{}_start".format(name))
+            stored = value(values, "q_{}_level".format(name)) - value(values, "q_{}_start".format(name))
+            charge = CHARGE_FARADS * stored
+            swing = level(kind, vdd) - value(values, "v_{}_start".format(name))
+            settle = value(values, "t_{}_level".format(name)) - edge[kind]
             if abs(swing) < SWING_FRACTION * vdd or (swing > 0) != (kind == "rise"):
-                raise ChargeError("{} swung {:.4g} V of {:g} V in its window".format(name, swing, vdd))
+                raise ChargeError("{} swung {:.4g} V of {:g} V".format(name, swing, vdd))
+            if not 0 < settle <= edge["window"][kind]:
+                raise ChargeError("{} came within {:g}% of its level {:.4g} s after its ramp, limit {:g} s".format(
+                    name, 100 * LEVEL_FRACTION, settle, edge["window"][kind]))
             capacitance = charge / swing
             if capacitance <= 0:
                 raise ChargeError("{}: charge {:.4g} C over {:.4g} V is not a capacitance".format(name, charge, swing))
-            if abs(charge - early) > SETTLED_FRACTION * abs(charge):
-                raise ChargeError("{}: {:.4g} C at {:g} of the window and {:.4g} C at its end, not settled".format(
-                    name, early, EARLY_FRACTION, charge))
-            found.append({"pin": edge["pin"], "edge": kind, "charge": charge, "swing": swing,
+            found.append({"pin": edge["pin"], "edge": kind, "charge": charge, "swing": swing, "settle": settle,
                           "capacitance": capacitance})
     return found
 
@@ -238,7 +236,7 @@ def rows(macro, corner, pins, edges_found):
     lines = []
     for item in pins:
         for quantity, number in (("charge_fc", item["charge"] * 1e15), ("swing_v", item["swing"]),
-                                 ("capacitance_ff", item["capacitance"] * 1e15)):
+                                 ("settle_ns", item["settle"] * 1e9), ("capacitance_ff", item["capacitance"] * 1e15)):
             lines.append(common + [item["pin"], item["edge"], quantity, "{:.6f}".format(number)])
     for kind, time in edges_found.items():
         lines.append(common + [OUTPUT, kind, "transition_ns", "{:.6f}".format(time * 1e9)])
