@@ -217,6 +217,220 @@ LVS match, the LEF and its row ``macro_lowest_load``. Its planted fault
 (``tests/faults/macro_vdd_ring_on_vdd.patch``) draws the VDD finger in the
 gap down over the VDD_RING strap, and the macro's lvs must fail.
 
+Liberty views
+-------------
+
+``make macro-liberty`` writes a Liberty view of the analog macro at each of
+the three corners into ``views/``, so that OpenSTA and the OpenROAD flow can
+time the logic around it. A view holds the cell's area from the LEF's SIZE,
+its pins and their directions, vdd and vss as power and ground pins, and the
+capacitance of every input. The cell is ``dont_touch`` and ``dont_use``. It
+has no timing arc, because clk_div is a free-running oscillator, and the
+top's SDC puts a primary ``create_clock`` on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Corner
+     - Models
+   * - ``views/ring_monitor_analog_typ_1p20V_25C.lib``
+     - tt, 1.2 V, 27 C
+     - mos_tt, res_typ, cap_typ
+   * - ``views/ring_monitor_analog_slow_1p08V_125C.lib``
+     - ss, 1.08 V, 125 C
+     - mos_ss, res_wcs, cap_wcs
+   * - ``views/ring_monitor_analog_fast_1p32V_m40C.lib``
+     - ff, 1.32 V, -40 C
+     - mos_ff, res_bcs, cap_bcs
+
+The names follow the kit's stdcell libraries, which the flow reads beside
+them. The typical view was measured at the project's 27 C, and its operating
+conditions say so under the stdcell library's name of 25 C.
+
+Measurement
+~~~~~~~~~~~
+
+``benches/liberty/pin_charge.py`` runs one ngspice deck a corner, on one
+thread, on the macro's extracted netlist from ``signoff extract
+signoff/ring_monitor_analog.toml ring_monitor_analog``, with the corner
+libraries of the sign-off corners. Each input in turn is driven up and then
+down by an ideal 100 ps ramp behind 2.5 kohm, the stdcell output resistance
+of every bench, while every other input sits at 0 V. The trim lines are thus
+measured with the ring stopped and code 0. They are static while the ring
+runs, and a ratio read moves them before the rings start
+(``doc/ageing.rst``). en comes last, and its rising edge starts the ring.
+
+An input's capacitance is the charge that its ramp's source delivers until
+the pin first comes within 1% of its level, over the pin's swing in that
+time. A current-controlled source copies the ramp's current into a 1 pF
+capacitor, so that the charge does not depend on the time step. Charge that
+the macro moves into en afterwards, through gate overlap as the ring starts
+or stops, is left out. At ff the divider's clock gate fires 0.6 ns after en
+rises and moves 3% of en's charge. A view gives the larger of the two edges
+as ``capacitance`` and both as ``rise_capacitance`` and
+``fall_capacitance``.
+
+The figures below are the larger edge, in fF, from the run of commit
+312a340 (``make macro-liberty``). The bench's three ngspice runs took 63.6 s
+of CPU time and the whole target 67 s. The two edges differ by at most
+0.23 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - tt
+     - ss
+     - ff
+   * - ``en``
+     - 20.41
+     - 20.18
+     - 20.77
+   * - ``c0``
+     - 59.94
+     - 59.58
+     - 60.34
+   * - ``c1``
+     - 70.89
+     - 70.53
+     - 71.29
+   * - ``c2``
+     - 70.39
+     - 70.03
+     - 70.79
+   * - ``c3``
+     - 65.44
+     - 65.08
+     - 65.83
+   * - ``c4``
+     - 69.33
+     - 68.97
+     - 69.73
+   * - ``c5``
+     - 68.76
+     - 68.40
+     - 69.16
+   * - ``c6``
+     - 63.03
+     - 62.67
+     - 63.43
+   * - ``f0``
+     - 34.52
+     - 34.50
+     - 34.55
+   * - ``f1``
+     - 33.26
+     - 33.24
+     - 33.28
+   * - ``f2``
+     - 33.35
+     - 33.32
+     - 33.37
+   * - ``f3``
+     - 33.44
+     - 33.41
+     - 33.46
+   * - ``f4``
+     - 33.53
+     - 33.50
+     - 33.55
+   * - ``f5``
+     - 33.62
+     - 33.60
+     - 33.65
+   * - ``f6``
+     - 33.73
+     - 33.71
+     - 33.76
+   * - ``f7``
+     - 34.22
+     - 34.20
+     - 34.25
+   * - ``f8``
+     - 34.32
+     - 34.30
+     - 34.35
+   * - ``f9``
+     - 34.41
+     - 34.39
+     - 34.43
+   * - ``f10``
+     - 34.30
+     - 34.28
+     - 34.33
+   * - ``f11``
+     - 34.61
+     - 34.59
+     - 34.64
+   * - ``f12``
+     - 34.72
+     - 34.70
+     - 34.74
+   * - ``f13``
+     - 34.86
+     - 34.84
+     - 34.88
+   * - ``f14``
+     - 18.21
+     - 18.19
+     - 18.24
+
+Most of a trim line's capacitance is its wiring across the array. The
+extracted capacitors on c0 add up to 54.0 fF and those on f7 to 34.1 fF, so
+the switches' gates are a small part, and ss and ff move the trim lines'
+figures by at most 0.7% from tt. en moves by up to 1.8%. f14, the line of
+node 0's fifteenth fine sub-unit in row 9, carries the least wiring
+(18.1 fF).
+
+clk_div
+~~~~~~~
+
+clk_div gets a ``max_capacitance`` of 20 fF. The divider's last inverter
+(0.6/0.2 um PMOS, 0.3/0.13 um NMOS) is sized for one stdcell input and a short
+wire, and a pin without an arc has no slew, so nothing else would stop the
+flow from hanging a clock tree on it. The bench loads clk_div with 20 fF
+while en is high and measures its first edges from 20 to 80%:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - tt
+     - ss
+     - ff
+   * - Rising
+     - 0.264 ns
+     - 0.398 ns
+     - 0.177 ns
+   * - Falling
+     - 0.183 ns
+     - 0.308 ns
+     - 0.122 ns
+
+Reading the views
+~~~~~~~~~~~~~~~~~
+
+The target reads each view back and fails on any warning: OpenSTA through
+``sta -no_init -no_splash -exit views/read_view.tcl``, and Yosys through
+``yosys -p "read_liberty -lib VIEW"``. In the run of 312a340, OpenSTA 3.1.0
+found the 24 signal pins of ``ring_monitor_analog`` in each view, and Yosys
+0.69 imported one cell from each, neither with a warning. ``openroad`` read
+the kit's technology and stdcell LEF, the macro's LEF and the three views
+once by hand. Its only warning was on the obsolete ``NOWIREEXTENSIONATPIN``
+line that Magic writes into the LEF.
+
+Ring B
+~~~~~~
+
+``ring_reference`` has one more input, ``off``, the gate of its switch's
+header, which is measured after the trim lines with en low and is allowed
+10 ns to settle. The target runs ``macro_liberty`` once a macro, so ring B's
+views take one more line, ``$(call macro_liberty,ring_reference)``, once
+``make layout`` draws it and ``signoff/ring_reference.toml`` exists. Its
+branch of the bench and the generator is tested on a stand-in LEF and results
+(``tests/test_macro_liberty.py``), but has not been run on its layout.
+
 Supply switch
 -------------
 

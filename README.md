@@ -150,6 +150,11 @@ recorded in `doc/supply_switch.rst`:
 
     make switch-leakage
 
+The Liberty views of the analog macro in `views/`, from the input capacitance
+of its extracted netlist at tt, ss and ff, recorded in `doc/layout.rst`:
+
+    make macro-liberty
+
 The ratio's drift over supply and temperature for 30 fixed mismatch seeds,
 recorded in `doc/pair_drift.rst`:
 
@@ -245,8 +250,9 @@ GDS.
 | `rtl/` | The window counter logic, one module a file |
 | `model/` | The real-number model of the ring and its divided clock |
 | `flow/` | The OpenROAD flow's configuration, constraints, script and figure reader |
-| `benches/` | One ngspice deck a bench, their shared control scripts in `common/`, the measurement scripts, the model and logic benches, the pair benches, the crossing, filter-noise and switch-leakage configurations, the d_cosim wrapper and the one-stage design run |
+| `benches/` | One ngspice deck a bench, their shared control scripts in `common/`, the measurement scripts, the model and logic benches, the pair benches, the macro's pin-charge bench, the crossing, filter-noise and switch-leakage configurations, the d_cosim wrapper and the one-stage design run |
 | `signoff/` | The configuration, the copy of the locked limits and the pending list |
 | `tests/` | Tests of the measurement scripts, and the planted faults |
 | `layout/` | The Magic scripts that draw `ring_core`, `divider`, `supply_switch`, `supply_filter` and the macro `ring_monitor_analog`, their shared procedures, the step that adds EXTBlock to the filter's GDS, and the script that renders their pictures |
+| `views/` | The Liberty view of the analog macro at each corner, written by `make macro-liberty` with its generator `views/liberty.py`, and the OpenSTA script that reads a view back |
 | `doc/` | The datasheet, design notes, the layout, model, logic and flow notes, the crossing runs, the design review and a note on each design failure |
