@@ -276,6 +276,23 @@ flow-figure: $(FLOW_GDS)
 	$(call need,PDK_ROOT)
 	$(PYTHON_EXE) layout/render.py $(FLOW_GDS) doc/figures/ring_monitor_logic.png 480
 
+# MACRO POWER
+# The project's PDN script over both analog macros in a floorplan like the
+# IP's top. Fails when a macro supply pin gets no cut from the grid.
+MACRO_PDN := build/macro_pdn
+
+.PHONY: macro-pdn
+
+macro-pdn: $(MACRO_LAYOUTS)
+	$(call need,FLOW_HOME)
+	rm -rf $(MACRO_PDN)
+	mkdir -p $(MACRO_PDN)
+	git describe --always --dirty > $(MACRO_PDN)/commit
+	cd $(MACRO_PDN) && LAYOUT_DIR=$(CURDIR)/build/layout PDN_TCL=$(CURDIR)/flow/pdn.tcl \
+		openroad -no_init -threads 1 -exit $(CURDIR)/flow/macro_pdn.tcl > macro_pdn.log 2>&1 \
+		|| { tail -20 macro_pdn.log; exit 1; }
+	grep '^macro_pdn:\|PSM-\|PDN-' $(MACRO_PDN)/macro_pdn.log
+
 # LOGIC BENCHES
 # Command benches without a corner, whose rows sit at tt.
 .PHONY: logic logic_reset
