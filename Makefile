@@ -291,7 +291,7 @@ macro-pdn: $(MACRO_LAYOUTS)
 	cd $(MACRO_PDN) && LAYOUT_DIR=$(CURDIR)/build/layout PDN_TCL=$(CURDIR)/flow/pdn.tcl \
 		openroad -no_init -threads 1 -exit $(CURDIR)/flow/macro_pdn.tcl > macro_pdn.log 2>&1 \
 		|| { tail -20 macro_pdn.log; exit 1; }
-	grep '^macro_pdn:\|PSM-\|PDN-' $(MACRO_PDN)/macro_pdn.log
+	sed -n '/PDN-0001/,$$p' $(MACRO_PDN)/macro_pdn.log
 
 # LOGIC BENCHES
 # Command benches without a corner, whose rows sit at tt.

@@ -60,84 +60,10 @@ foreach {row site} {0 26 1 105 20 26 21 185} {
 # POWER GRID
 source $::env(PDN_TCL)
 pdngen
-
-# CUTS ON THE BARS
-# TopVia2 cuts of the supply nets' special wires that lie within each macro's
-# supply pin, counted cut by cut from each via's own shapes.
-proc via_boxes {sbox} {
-    set via [$sbox getTechVia]
-    if {$via eq "NULL"} {
-        set via [$sbox getBlockVia]
-    }
-    return [$via getBoxes]
-}
-
-proc bar_cuts {net pin_box} {
-    set cuts 0
-    set rows {}
-    foreach swire [$net getSWires] {
-        foreach sbox [$swire getWires] {
-            if {![$sbox isVia]} {
-                continue
-            }
-            lassign [$sbox getViaXY] x y
-            set found 0
-            foreach box [via_boxes $sbox] {
-                set layer [$box getTechLayer]
-                if {$layer eq "NULL" || [$layer getName] ne "TopVia2"} {
-                    continue
-                }
-                set cut_x [expr {$x + ([$box xMin] + [$box xMax]) / 2}]
-                set cut_y [expr {$y + ([$box yMin] + [$box yMax]) / 2}]
-                if {$cut_x > [$pin_box xMin] && $cut_x < [$pin_box xMax] \
-                        && $cut_y > [$pin_box yMin] && $cut_y < [$pin_box yMax]} {
-                    incr cuts
-                    set found 1
-                }
-            }
-            if {$found} {
-                lappend rows $y
-            }
-        }
-    }
-    return [list $cuts $rows]
-}
-
-# Via heights are printed from the macro's bottom edge.
-set units [$block getDbUnitsPerMicron]
-set unconnected 0
-puts "macro_pdn: instance pin net vias TopVia2_cuts via_y_in_macro_um"
-foreach name {ring_a ring_b} {
-    set inst [$block findInst $name]
-    set bottom [[$inst getBBox] yMin]
-    foreach pin {vdd vss} {
-        set net [[$inst findITerm $pin] getNet]
-        if {$net eq "NULL"} {
-            puts "macro_pdn: $name $pin none 0 0 -"
-            incr unconnected
-            continue
-        }
-        lassign [bar_cuts $net [[$inst findITerm $pin] getBBox]] cuts rows
-        set heights {}
-        foreach y $rows {
-            lappend heights [format "%.3f" [expr {double($y - $bottom) / $units}]]
-        }
-        puts "macro_pdn: $name $pin [$net getName] [llength $rows] $cuts [join $heights ,]"
-        if {$cuts == 0} {
-            incr unconnected
-        }
-    }
-}
-
-# GRID CHECK
-foreach net {VDD VSS} {
-    check_power_grid -net $net
-    puts "macro_pdn: check_power_grid -net $net passed"
-}
-
 write_def macro_pdn.def
 
-if {$unconnected > 0} {
-    utl::error PDN 9002 "$unconnected macro supply pins have no TopVia2 cut from the grid."
+# CHECKS
+foreach net {VDD VSS} {
+    check_power_grid -net $net
 }
-puts "macro_pdn: every macro supply pin has TopVia2 cuts from the grid"
+source [file join [file dirname [info script]] macro_supply_cuts.tcl]
