@@ -184,6 +184,191 @@ Signals: tap is one Metal2 run of 1 um; en reaches the core on Metal2 and the
 divider through one Metal3 riser in the left margin; clk_div leaves the
 divider's left edge on Metal2.
 
+Power from the kit's grid
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both macros, ``ring_monitor_analog`` and ``ring_reference``, take their
+supplies from the top's power grid through two TopMetal1 bars, which are their
+supply pins in the LEF. Each bar runs the macro's full height, y -28.2 to
+48.665 um in the core's axes, vdd at x 76.2 to 80.9 um and vss at x 83.3 to
+88.9 um. This column is where the macro's TopMetal1 is free, between the
+core's node straps (to x 74.39 um) and the filter's MIM top plates (from
+x 90.7 um). TopMetal2 is left open over the whole macro, and every other
+layer is obstructed.
+
+The kit's grid runs TopMetal1 stripes up and TopMetal2 stripes across, each
+net every 75.6 um. Its TopMetal1 stripes stop short of the macros'
+obstructions, but its TopMetal2 stripes cross the macros, and a macro
+76.865 um tall has a stripe of each net across its bars wherever it is
+placed. The project's ``flow/pdn.tcl`` is the platform's grid with three
+additions:
+
+- global connections of the macros' lowercase ``vdd`` and ``vss`` onto VDD
+  and VSS, because the platform's patterns match only ``VDD`` and ``VSS``;
+- a macro grid over both cells (``-grid_over_boundary``) that holds only the
+  TopMetal1 to TopMetal2 connection;
+- a stop (``PDN-9001``) when a macro supply pin is on no net.
+
+After pdngen, ``flow/macro_supply_cuts.tcl`` counts the TopVia2 cuts on each
+bar and stops (``PDN-9002``) when a pin has none.
+
+``make macro-pdn`` runs ``flow/macro_pdn.tcl`` in OpenROAD on one thread and
+keeps its log in ``build/macro_pdn/``. The floorplan is like the planned top.
+Both macros are at R0, stacked with ``ring_monitor_analog`` at the bottom,
+with their left edges at x 128.16 um, beside a logic strip of 100.8 um. The
+core is 274.08 x 154.98 um, and the platform's 17.5 um margin is rounded up to
+the site grid (die 309.6 x 192.78 um, 59,685 um2). Four inverters on four rows
+stand in for the logic, whose own cells are not placed. At commit 5d52202 it printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Pin
+     - Stripe height above the macro's bottom (um)
+     - TopVia2 cuts
+   * - ``ring_a`` (``ring_monitor_analog``)
+     - vdd
+     - 51.400
+     - 2
+   * - ``ring_a``
+     - vss
+     - 13.600
+     - 2
+   * - ``ring_b`` (``ring_reference``)
+     - vdd
+     - 50.135
+     - 2
+   * - ``ring_b``
+     - vss
+     - 12.335
+     - 2
+
+Each pin takes one stripe through one via of two cuts side by side. The
+2.2 um stripe holds one row of cuts, and both bars are wide enough for two
+columns.
+``check_power_grid`` printed that all shapes are connected on VDD and on VSS.
+
+Three failing cases were run once outside CI at the same commit, each from
+copies of the scripts in a folder under ``build/``. The first was run as
+
+::
+
+    mkdir -p build/macro_pdn_unconnected
+    sed '/pin_pattern {^vdd\$}/d; /pin_pattern {^vss\$}/d' flow/pdn.tcl \
+        > build/macro_pdn_unconnected/pdn.tcl
+    cd build/macro_pdn_unconnected && LAYOUT_DIR=$PWD/../layout PDN_TCL=pdn.tcl \
+        openroad -no_init -threads 1 -exit ../../flow/macro_pdn.tcl
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - pdngen and check_power_grid
+     - Result, exit status 1 in each case
+   * - The macros' two global connections removed
+     - not reached
+     - ``PDN-9001`` Macro supply pins on no net: ring_a/vdd, ring_a/vss,
+       ring_b/vdd, ring_b/vss.
+   * - The same, and the net check removed
+     - warnings ``PDN-0231`` and ``PDN-0189`` for each pin, grid built, all
+       shapes connected on both nets
+     - ``PDN-9002`` on all four pins
+   * - Both macros 13.1 um higher, in a core of 45 rows
+     - ``PDN-0110`` No via inserted between TopMetal1 and TopMetal2, on VSS
+       at three crossings, all shapes connected on both nets
+     - ``PDN-9002`` on ``ring_a/vss``
+
+The third case is a hazard of placement that only the count catches. A cut
+needs 1.9 um of stripe over a bar (a 0.9 um cut and 0.5 um of TopMetal1 on
+each side), so a usable stripe has its center at least 0.8 um inside the
+macro's edge. That leaves 75.27 um of the macro's height against the 75.6 um
+pitch, so 0.34 um in every 75.6 um of placement height leaves one macro
+without a cut on one net. The top's flow should therefore source
+``flow/macro_supply_cuts.tcl`` after pdngen (``POST_PDN_TCL``).
+
+The drop from each bar to the ring's rails is computed from the drawn widths
+and the cut counts of the GDS, at the high-resistance corner of Magic's
+extraction file: 20 ohm a Via1 to Via4 cut, 4 ohm a TopVia1 cut, 2.2 ohm a
+TopVia2 cut, TopMetal1 0.021 ohm/sq and Metal1 0.135 ohm/sq. The vdd field
+(x 79.5 to 80.5 um, y 6.0 to 47.5 um) stands on the Metal1 strap over the
+switch, and the vss field (x 85.0 to 88.4 um, y -27.8 to -16.9 um) on the
+ground band and the riser to the filter's vss strap. Each bar's share is a
+bound, which takes the whole current from the stripe's cuts to the field's far
+end (25.6 um for ring B's vdd, 13.2 um for ring A's vss).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Drawn
+     - Resistance
+     - Drop at 150 uA
+   * - vdd, TopVia2 from the stripe
+     - 2 cuts
+     - 1.10 ohm
+     - 0.17 mV
+   * - vdd bar
+     - TopMetal1, 4.7 um wide, up to 25.6 um, 5.4 squares
+     - 0.11 ohm
+     - 0.02 mV
+   * - vdd field, Via1 to Via4
+     - 202 cuts on each
+     - 0.40 ohm
+     - 0.06 mV
+   * - vdd field, TopVia1
+     - 49 cuts
+     - 0.08 ohm
+     - 0.01 mV
+   * - vdd, field to the switch's vdd bus
+     - Metal1, 16.76 um wide, from y 47.5 to 4.7 um, 2.6 squares
+     - 0.34 ohm
+     - 0.05 mV
+   * - vss, TopVia2 from the stripe
+     - 2 cuts
+     - 1.10 ohm
+     - 0.17 mV
+   * - vss bar
+     - TopMetal1, 5.6 um wide, up to 13.2 um, 2.4 squares
+     - 0.05 ohm
+     - 0.01 mV
+   * - vss field, Via1 to Via4
+     - 161 cuts on each
+     - 0.50 ohm
+     - 0.07 mV
+   * - vss field, TopVia1
+     - 52 cuts
+     - 0.08 ohm
+     - 0.01 mV
+
+The field's Metal1 joins the straps of the table above. The vdd path then
+runs on through the switch's bus, the switch, the filter and the VDD_RING
+strap (2.44 ohm), and the vss path through the ring-ground strap (0.70 ohm).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Resistance
+     - Drop at 150 uA
+   * - vdd bar to the core's VDD_RING rail
+     - 3.38 ohm
+     - 0.51 mV
+   * - vss bar to the ring's ground rail
+     - 1.32 ohm
+     - 0.20 mV
+   * - Both, from the bars
+     - 4.70 ohm
+     - 0.71 mV
+   * - Both, with the grid's TopVia2 cuts
+     - 6.90 ohm
+     - 1.03 mV
+
+Each rail stays under the 1 mV budget from its bar, and so do both together.
+With the grid's two TopVia2 cuts on each bar, both together come to 1.03 mV.
+Those cuts are the largest single part, and a second stripe of each net across
+a macro, or a wider one, would halve their share.
+
 Leaves in the models configuration
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

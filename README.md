@@ -155,6 +155,10 @@ recorded in `doc/pair_drift.rst`:
 
     make pair-drift
 
+The kit's power grid over both analog macros, recorded in `doc/layout.rst`:
+
+    make macro-pdn
+
 The datasheet's table and curves from the last whole sign-off run (needs
 matplotlib from PyPI):
 
