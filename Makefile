@@ -293,6 +293,28 @@ macro-pdn: $(MACRO_LAYOUTS)
 		|| { tail -20 macro_pdn.log; exit 1; }
 	sed -n '/PDN-0001/,$$p' $(MACRO_PDN)/macro_pdn.log
 
+# Outside CI: the same session with the stack moved up in steps of 0.2 um over
+# one pitch of the grid's TopMetal2 stripes (75.6 um), one run a step.
+MACRO_PDN_SWEEP := build/macro_pdn_sweep
+
+.PHONY: macro-pdn-sweep
+
+macro-pdn-sweep: $(MACRO_LAYOUTS)
+	$(call need,FLOW_HOME)
+	rm -rf $(MACRO_PDN_SWEEP)
+	mkdir -p $(MACRO_PDN_SWEEP)
+	git describe --always --dirty > $(MACRO_PDN_SWEEP)/commit
+	cd $(MACRO_PDN_SWEEP) && runs=0; misses=0; \
+	for step in $$(seq 0 378); do \
+		shift=$$(awk -v step=$$step 'BEGIN { printf "%.1f", step * 0.2 }'); \
+		runs=$$((runs + 1)); \
+		MACRO_SHIFT=$$shift LAYOUT_DIR=$(CURDIR)/build/layout PDN_TCL=$(CURDIR)/flow/pdn.tcl \
+			openroad -no_init -threads 1 -exit $(CURDIR)/flow/macro_pdn.tcl > shift_$$shift.log 2>&1 \
+			|| { misses=$$((misses + 1)); echo "shift $$shift um: $$(grep -m 1 -o 'PDN-9.*\|Error.*' shift_$$shift.log)"; }; \
+	done; \
+	echo "$$runs placements, $$misses without a cut on every macro supply pin"; \
+	test $$misses -eq 0
+
 # LOGIC BENCHES
 # Command benches without a corner, whose rows sit at tt.
 .PHONY: logic logic_reset

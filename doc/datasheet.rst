@@ -23,7 +23,7 @@ Block diagram
 
 ::
 
-                +---------------- ring_monitor_analog (drawn macro, 163.4 x 76.9 um) --------------+
+                +---------------- ring_monitor_analog (drawn macro, 163.4 x 77.5 um) --------------+
      VDD -------+-> supply_switch A (off = VSS) --> supply_filter: rppd + cap_cmim --> VDD_RING    |
                 |                                                                                  |
      ring_en ---+--> ring on VDD_RING: NAND + 6 INV <--> trim_array <-- c0..c6, f0..f14            |
@@ -82,8 +82,8 @@ Analog macros
 -------------
 
 ``ring_monitor_analog`` (ring A) and ``ring_reference`` (ring B) are each
-163.4 x 76.9 um, 12,560 um2 (``CELL.area_um2`` of ``signoff run --only
-drc,lvs,lef`` at commit e636df8), with the same outline and the same pin
+163.4 x 77.5 um, 12,658 um2 (``CELL.area_um2`` in the whole ``.ci/run`` of commit
+@CI@), with the same outline and the same pin
 places. Each LEF (class BLOCK, pins and obstructions) is written by Magic
 with the GDS. The signal pins face the logic on the left edge. The supply
 pins are TopMetal1 bars over the whole height, and TopMetal2 is left free
@@ -107,7 +107,7 @@ over the macro, so that the top's TopMetal2 stripes land on the bars.
    * - off (ring_reference only)
      - left
      - Metal4
-     - y 48.415
+     - y 49.015
    * - clk_div
      - left
      - Metal2

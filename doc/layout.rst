@@ -34,12 +34,12 @@ Every analog block is drawn by a Magic script under ``layout/``, run by
      - this note, ``doc/supply_switch.rst``
    * - ``ring_monitor_analog``
      - ``layout/ring_monitor_analog.tcl``
-     - 163.4 x 76.9
+     - 163.4 x 77.5
      - ``signoff/ring_monitor_analog.toml``
      - this note
    * - ``ring_reference``
      - ``layout/ring_reference.tcl``
-     - 163.4 x 76.9
+     - 163.4 x 77.5
      - ``signoff/ring_reference.toml``
      - this note, ``doc/ageing.rst``
 
@@ -70,9 +70,8 @@ obstructions, class BLOCK).
 Floorplan
 ~~~~~~~~~
 
-The macro is 163.4 x 76.9 um, 12,560 um2 (``ring_monitor_analog.area_um2``
-from ``signoff run signoff/ring_monitor_analog.toml --only drc,lvs,lef`` at
-commit e636df8), against the budget of 0.02 mm2. It uses the core's axes:
+The macro is 163.4 x 77.5 um, 12,658 um2 (``ring_monitor_analog.area_um2``
+in the whole ``.ci/run`` of commit @CI@), against the budget of 0.02 mm2. It uses the core's axes:
 
 - the core at the origin, x -2.2 to 78.8 um and y -19.2 to 48.1 um;
 - the divider 1 um under the core, with its clk directly under the core's tap
@@ -88,8 +87,11 @@ commit e636df8), against the budget of 0.02 mm2. It uses the core's axes:
   and vss at x 83.3 to 88.9 um, in the gap that the core's node straps
   (up to x 74.39 um) and the filter's top plates (from x 90.7 um) leave on
   TopMetal1;
-- one track of 0.6 um above the trim lines, where ring B's off line runs.
-  Ring A keeps the same outline, so that the two macros stack alike.
+- two tracks of 0.6 um above the trim lines. Ring B's off line runs on the
+  upper one, a track clear of f14, and the height lets a TopMetal2 stripe
+  of each net land on both bars at any placement (Power from the kit's
+  grid, below). Ring A keeps the same outline, so that the two macros stack
+  alike.
 
 Each bar drops to its Metal1 net through a via field, Via1 to TopVia1 in
 one stack. The vdd field (1.0 x 41.5 um, y 6.0 to 47.5 um) lies on the VDD
@@ -133,7 +135,7 @@ Coordinates are in the macro's own axes (origin at the core's, LEF origin
    * - off (ring_reference only)
      - left
      - Metal4
-     - y 48.415, 0.3 wide
+     - y 49.015, 0.3 wide
      - input
    * - vdd
      - bottom to top
@@ -217,7 +219,7 @@ Power from the kit's grid
 Both macros, ``ring_monitor_analog`` and ``ring_reference``, take their
 supplies from the top's power grid through two TopMetal1 bars, which are their
 supply pins in the LEF. Each bar runs the macro's full height, y -28.2 to
-48.665 um in the core's axes, vdd at x 76.2 to 80.9 um and vss at x 83.3 to
+49.265 um in the core's axes, vdd at x 76.2 to 80.9 um and vss at x 83.3 to
 88.9 um. This column is where the macro's TopMetal1 is free, between the
 core's node straps (to x 74.39 um) and the filter's MIM top plates (from
 x 90.7 um). TopMetal2 is left open over the whole macro, and every other
@@ -226,7 +228,7 @@ layer is obstructed.
 The kit's grid runs TopMetal1 stripes up and TopMetal2 stripes across, each
 net every 75.6 um. Its TopMetal1 stripes stop short of the macros'
 obstructions, but its TopMetal2 stripes cross the macros, and a macro
-76.865 um tall has a stripe of each net across its bars wherever it is
+77.465 um tall has a stripe of each net across its bars wherever it is
 placed. The project's ``flow/pdn.tcl`` is the platform's grid with three
 additions:
 
@@ -466,9 +468,9 @@ configuration alone, as ring A's are by the macro's.
 Liberty views
 -------------
 
-``make macro-liberty`` writes a Liberty view of the analog macro at each of
+``make macro-liberty`` writes a Liberty view of each analog macro at each of
 the three corners into ``views/``, so that OpenSTA and the OpenROAD flow can
-time the logic around it. A view holds the cell's area from the LEF's SIZE,
+time the logic around them. A view holds the cell's area from the LEF's SIZE,
 its pins and their directions, vdd and vss as power and ground pins, and the
 capacitance of every input. The cell is ``dont_touch`` and ``dont_use``. It
 has no timing arc, because clk_div is a free-running oscillator, and the
@@ -480,13 +482,13 @@ top's SDC puts a primary ``create_clock`` on it.
    * - View
      - Corner
      - Models
-   * - ``views/ring_monitor_analog_typ_1p20V_25C.lib``
+   * - ``views/MACRO_typ_1p20V_25C.lib``
      - tt, 1.2 V, 27 C
      - mos_tt, res_typ, cap_typ
-   * - ``views/ring_monitor_analog_slow_1p08V_125C.lib``
+   * - ``views/MACRO_slow_1p08V_125C.lib``
      - ss, 1.08 V, 125 C
      - mos_ss, res_wcs, cap_wcs
-   * - ``views/ring_monitor_analog_fast_1p32V_m40C.lib``
+   * - ``views/MACRO_fast_1p32V_m40C.lib``
      - ff, 1.32 V, -40 C
      - mos_ff, res_bcs, cap_bcs
 
@@ -499,7 +501,7 @@ Measurement
 
 ``benches/liberty/pin_charge.py`` runs one ngspice deck a corner, on one
 thread, on the macro's extracted netlist from ``signoff extract
-signoff/ring_monitor_analog.toml ring_monitor_analog``, with the corner
+signoff/MACRO.toml MACRO``, with the corner
 libraries of the sign-off corners. Each input in turn is driven up and then
 down by an ideal 100 ps ramp behind 2.5 kohm, the stdcell output resistance
 of every bench, while every other input sits at 0 V. The trim lines are thus
@@ -517,10 +519,14 @@ rises and moves 3% of en's charge. A view gives the larger of the two edges
 as ``capacitance`` and both as ``rise_capacitance`` and
 ``fall_capacitance``.
 
-The figures below are the larger edge, in fF, from the run of commit
-312a340 (``make macro-liberty``). The bench's three ngspice runs took 63.6 s
-of CPU time and the whole target 67 s. The two edges differ by at most
-0.23 fF.
+The figures below are ``ring_monitor_analog``'s, the larger edge, in fF,
+from the run of commit b89eb66 (``make macro-liberty``), after the supply
+bars were drawn, which wrote the views now committed. The first run, at
+commit 312a340 before the bars, gave the same figures except en at ff,
+20.77 fF. In that run
+the bench's three ngspice runs took 66.0 s of CPU time for ring A and
+60.7 s for ring B, and the whole target 132 s. The two edges differ by at
+most 0.23 fF.
 
 .. list-table::
    :header-rows: 1
@@ -532,7 +538,7 @@ of CPU time and the whole target 67 s. The two edges differ by at most
    * - ``en``
      - 20.41
      - 20.18
-     - 20.77
+     - 20.76
    * - ``c0``
      - 59.94
      - 59.58
@@ -659,7 +665,7 @@ Reading the views
 
 The target reads each view back and fails on any warning: OpenSTA through
 ``sta -no_init -no_splash -exit views/read_view.tcl``, and Yosys through
-``yosys -p "read_liberty -lib VIEW"``. In the run of 312a340, OpenSTA 3.1.0
+``yosys -p "read_liberty -lib VIEW"``. In the runs of 312a340 and b89eb66, OpenSTA 3.1.0
 found the 24 signal pins of ``ring_monitor_analog`` in each view, and Yosys
 0.69 imported one cell from each, neither with a warning. ``openroad`` read
 the kit's technology and stdcell LEF, the macro's LEF and the three views
@@ -671,11 +677,13 @@ Ring B
 
 ``ring_reference`` has one more input, ``off``, the gate of its switch's
 header, which is measured after the trim lines with en low and is allowed
-10 ns to settle. The target runs ``macro_liberty`` once a macro, so ring B's
-views take one more line, ``$(call macro_liberty,ring_reference)``, once
-``make layout`` draws it and ``signoff/ring_reference.toml`` exists. Its
-branch of the bench and the generator is tested on a stand-in LEF and results
-(``tests/test_macro_liberty.py``), but has not been run on its layout.
+10 ns to settle. In the run of commit b89eb66 its views read 255.4, 242.1
+and 274.1 fF on off at tt, ss and ff, the header's 86 um of gate and the
+Metal4 line across the macro. Every other input is within 0.01 fF of ring
+A's, except f14, 28.3 fF against 18.2 fF, because the off line runs on the
+next Metal4 track beside it. OpenSTA found the 25 signal pins of
+``ring_reference`` in each view, and Yosys imported one cell from each,
+neither with a warning.
 
 Supply switch
 -------------

@@ -14,12 +14,15 @@ set filter_width 72.4
 set left_edge -6.2
 set bottom_edge -28.2
 set right_edge [expr {$filter_x + $filter_width}]
-set top_edge [expr {[lindex $core_box 3] + 0.6}]
+# Two tracks over the trim lines. Ring B's off line takes the upper one, a
+# track clear of f14, and the extra height lets a TopMetal2 stripe of each
+# net land on both bars wherever the macro is placed on the 75.6 um pitch.
+set top_edge [expr {[lindex $core_box 3] + 1.2}]
 set tap_x 33.26
 set lines {c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14}
 set line_y0 35.215
 set line_pitch 0.6
-set off_line_y [expr {$line_y0 + 22 * $line_pitch}]
+set off_line_y [expr {$line_y0 + 23 * $line_pitch}]
 
 # Leaf rails and pins, in their own coordinates
 set core_vdd {-15.6 -15.0}

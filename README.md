@@ -11,7 +11,7 @@ supply branch. The analog blocks use sg13_lv MOS, rppd and cap_cmim only, and
 the logic is SystemVerilog for sg13g2_stdcell.
 
 ```
-            +---------------- ring_monitor_analog (drawn macro, 163.4 x 76.9 um) --------------+
+            +---------------- ring_monitor_analog (drawn macro, 163.4 x 77.5 um) --------------+
  VDD -------+-> supply_switch A (off = VSS) --> supply_filter: rppd + cap_cmim --> VDD_RING    |
             |                                                                                  |
  ring_en ---+--> ring on VDD_RING: NAND + 6 INV <--> trim_array <-- c0..c6, f0..f14            |
@@ -150,8 +150,8 @@ recorded in `doc/supply_switch.rst`:
 
     make switch-leakage
 
-The Liberty views of the analog macro in `views/`, from the input capacitance
-of its extracted netlist at tt, ss and ff, recorded in `doc/layout.rst`:
+The Liberty views of both analog macros in `views/`, from the input capacitance
+of their extracted netlists at tt, ss and ff, recorded in `doc/layout.rst`:
 
     make macro-liberty
 
@@ -225,9 +225,8 @@ under about 0.3% is read only at the baseline's supply and temperature
 
 ## Analog macros
 
-The analog blocks form two drawn macros of 163.4 x 76.9 um (12,560 um2
-each, `CELL.area_um2` of `signoff run --only drc,lvs,lef` at commit
-e636df8), drawn by one script (`layout/analog_macro.tcl`):
+The analog blocks form two drawn macros of 163.4 x 77.5 um (12,658 um2
+each, `CELL.area_um2` in the `.ci/run` of commit @CI@), drawn by one script (`layout/analog_macro.tcl`):
 `ring_monitor_analog`, the monitor's ring A, and `ring_reference`, ring B.
 Their LEF are in `build/layout/` after `make layout`. The core sits at the
 left, the divider under it, and the supply switch and the supply filter's
@@ -240,7 +239,7 @@ TopMetal2 stripes land, and TopMetal2 is free over both macros
 |---|---|---|---|
 | en | left | Metal2 | y -7.3 |
 | c0 to c6, f0 to f14 | left | Metal4 | y 35.215 to 47.815, 0.6 pitch |
-| off (ring_reference only) | left | Metal4 | y 48.415 |
+| off (ring_reference only) | left | Metal4 | y 49.015 |
 | clk_div | left | Metal2 | y -24.15 |
 | vdd | bottom to top | TopMetal1 | x 76.2 to 80.9 |
 | vss | bottom to top | TopMetal1 | x 83.3 to 88.9 |
