@@ -229,7 +229,7 @@ The kit's grid runs TopMetal1 stripes up and TopMetal2 stripes across, each
 net every 75.6 um. Its TopMetal1 stripes stop short of the macros'
 obstructions, but its TopMetal2 stripes cross the macros, and a macro
 77.465 um tall has a stripe of each net across its bars wherever it is
-placed. The project's ``flow/pdn.tcl`` is the platform's grid with three
+placed (below). The project's ``flow/pdn.tcl`` is the platform's grid with three
 additions:
 
 - global connections of the macros' lowercase ``vdd`` and ``vss`` onto VDD
@@ -247,7 +247,7 @@ Both macros are at R0, stacked with ``ring_monitor_analog`` at the bottom,
 with their left edges at x 128.16 um, beside a logic strip of 100.8 um. The
 core is 274.08 x 154.98 um, and the platform's 17.5 um margin is rounded up to
 the site grid (die 309.6 x 192.78 um, 59,685 um2). Four inverters on four rows
-stand in for the logic, whose own cells are not placed. At commit 5d52202 it printed:
+stand in for the logic, whose own cells are not placed. At commit 94244e3 it printed:
 
 .. list-table::
    :header-rows: 1
@@ -266,11 +266,11 @@ stand in for the logic, whose own cells are not placed. At commit 5d52202 it pri
      - 2
    * - ``ring_b`` (``ring_reference``)
      - vdd
-     - 50.135
+     - 49.535
      - 2
    * - ``ring_b``
      - vss
-     - 12.335
+     - 11.735
      - 2
 
 Each pin takes one stripe through one via of two cuts side by side. The
@@ -278,8 +278,9 @@ Each pin takes one stripe through one via of two cuts side by side. The
 columns.
 ``check_power_grid`` printed that all shapes are connected on VDD and on VSS.
 
-Three failing cases were run once outside CI at the same commit, each from
-copies of the scripts in a folder under ``build/``. The first was run as
+Three failing cases were run once outside CI at commit 5d52202, on the
+macros' first outline of 76.865 um, each from copies of the scripts in a
+folder under ``build/``. The first was run as
 
 ::
 
@@ -308,13 +309,36 @@ copies of the scripts in a folder under ``build/``. The first was run as
        at three crossings, all shapes connected on both nets
      - ``PDN-9002`` on ``ring_a/vss``
 
-The third case is a hazard of placement that only the count catches. A cut
+The third case was a hazard of placement that only the count caught. A cut
 needs 1.9 um of stripe over a bar (a 0.9 um cut and 0.5 um of TopMetal1 on
 each side), so a usable stripe has its center at least 0.8 um inside the
-macro's edge. That leaves 75.27 um of the macro's height against the 75.6 um
-pitch, so 0.34 um in every 75.6 um of placement height leaves one macro
-without a cut on one net. The top's flow should therefore source
-``flow/macro_supply_cuts.tcl`` after pdngen (``POST_PDN_TCL``).
+macro's edge. The first outline left 75.27 um of the macro's height against
+the 75.6 um pitch, so 0.34 um in every 75.6 um of placement height left one
+macro without a cut on one net. The macros are now 0.6 um taller, which
+leaves 75.87 um (``doc/failures/supply_bar_between_stripes.rst``).
+
+``make macro-pdn-sweep`` runs the same session 379 times, with the stack
+moved up in steps of 0.2 um over one pitch, in a core 20 rows taller, and
+fails if any placement leaves a supply pin without a cut:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Outline
+     - Run
+     - Placements without a cut on every pin
+   * - 163.4 x 76.865 um
+     - the same sweep by hand on the layout of commit b89eb66, before the
+       target existed
+     - 6 of 379: shifts 11.6, 11.8 um (ring B's vss), 13.0 um (ring A's
+       vss), 49.4, 49.6 um (ring B's vdd) and 50.8 um (ring A's vdd)
+   * - 163.4 x 77.465 um
+     - ``make macro-pdn-sweep`` at commit 94244e3
+     - 0 of 379
+
+The top's flow will still source ``flow/macro_supply_cuts.tcl`` after pdngen
+(``POST_PDN_TCL``), because the count is the only check that sees a missing
+cut.
 
 The drop from each bar to the ring's rails is computed from the drawn widths
 and the cut counts of the GDS, at the high-resistance corner of Magic's
@@ -323,8 +347,9 @@ TopVia2 cut, TopMetal1 0.021 ohm/sq and Metal1 0.135 ohm/sq. The vdd field
 (x 79.5 to 80.5 um, y 6.0 to 47.5 um) stands on the Metal1 strap over the
 switch, and the vss field (x 85.0 to 88.4 um, y -27.8 to -16.9 um) on the
 ground band and the riser to the filter's vss strap. Each bar's share is a
-bound, which takes the whole current from the stripe's cuts to the field's far
-end (25.6 um for ring B's vdd, 13.2 um for ring A's vss).
+bound for any placement. It takes the whole current from a stripe's cuts at
+the bar's far end (0.95 um inside the macro's edge) to the field's far end,
+74.75 um for vdd and 76.1 um for vss.
 
 .. list-table::
    :header-rows: 1
@@ -338,9 +363,9 @@ end (25.6 um for ring B's vdd, 13.2 um for ring A's vss).
      - 1.10 ohm
      - 0.17 mV
    * - vdd bar
-     - TopMetal1, 4.7 um wide, up to 25.6 um, 5.4 squares
-     - 0.11 ohm
-     - 0.02 mV
+     - TopMetal1, 4.7 um wide, up to 74.75 um, 15.9 squares
+     - 0.33 ohm
+     - 0.05 mV
    * - vdd field, Via1 to Via4
      - 202 cuts on each
      - 0.40 ohm
@@ -358,9 +383,9 @@ end (25.6 um for ring B's vdd, 13.2 um for ring A's vss).
      - 1.10 ohm
      - 0.17 mV
    * - vss bar
-     - TopMetal1, 5.6 um wide, up to 13.2 um, 2.4 squares
-     - 0.05 ohm
-     - 0.01 mV
+     - TopMetal1, 5.6 um wide, up to 76.1 um, 13.6 squares
+     - 0.29 ohm
+     - 0.04 mV
    * - vss field, Via1 to Via4
      - 161 cuts on each
      - 0.50 ohm
@@ -381,22 +406,23 @@ strap (2.44 ohm), and the vss path through the ring-ground strap (0.70 ohm).
      - Resistance
      - Drop at 150 uA
    * - vdd bar to the core's VDD_RING rail
-     - 3.38 ohm
-     - 0.51 mV
+     - 3.59 ohm
+     - 0.54 mV
    * - vss bar to the ring's ground rail
-     - 1.32 ohm
-     - 0.20 mV
+     - 1.57 ohm
+     - 0.24 mV
    * - Both, from the bars
-     - 4.70 ohm
-     - 0.71 mV
+     - 5.16 ohm
+     - 0.77 mV
    * - Both, with the grid's TopVia2 cuts
-     - 6.90 ohm
-     - 1.03 mV
+     - 7.36 ohm
+     - 1.10 mV
 
 Each rail stays under the 1 mV budget from its bar, and so do both together.
-With the grid's two TopVia2 cuts on each bar, both together come to 1.03 mV.
-Those cuts are the largest single part, and a second stripe of each net across
-a macro, or a wider one, would halve their share.
+With the grid's two TopVia2 cuts on each bar, both together come to 1.10 mV,
+over the budget. Those cuts are the largest single part, and they belong to
+the top's grid, which must land a second stripe of each net on each macro,
+or a wider one, to halve their share.
 
 Leaves in the models configuration
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -520,12 +546,11 @@ as ``capacitance`` and both as ``rise_capacitance`` and
 ``fall_capacitance``.
 
 The figures below are ``ring_monitor_analog``'s, the larger edge, in fF,
-from the run of commit b89eb66 (``make macro-liberty``), after the supply
-bars were drawn, which wrote the views now committed. The first run, at
-commit 312a340 before the bars, gave the same figures except en at ff,
-20.77 fF. In that run
-the bench's three ngspice runs took 66.0 s of CPU time for ring A and
-60.7 s for ring B, and the whole target 132 s. The two edges differ by at
+from the run of commit 94244e3 (``make macro-liberty``), which wrote the
+views now committed. The first run, at commit 312a340 before the supply
+bars and the taller outline, gave the same figures within 0.01 fF. In that run
+the bench's three ngspice runs took 54.7 s of CPU time for ring A and
+73.6 s for ring B. The two edges differ by at
 most 0.23 fF.
 
 .. list-table::
@@ -553,8 +578,8 @@ most 0.23 fF.
      - 70.79
    * - ``c3``
      - 65.44
-     - 65.08
-     - 65.83
+     - 65.07
+     - 65.84
    * - ``c4``
      - 69.33
      - 68.97
@@ -585,7 +610,7 @@ most 0.23 fF.
      - 33.46
    * - ``f4``
      - 33.53
-     - 33.50
+     - 33.51
      - 33.55
    * - ``f5``
      - 33.62
@@ -602,7 +627,7 @@ most 0.23 fF.
    * - ``f8``
      - 34.32
      - 34.30
-     - 34.35
+     - 34.34
    * - ``f9``
      - 34.41
      - 34.39
@@ -665,7 +690,7 @@ Reading the views
 
 The target reads each view back and fails on any warning: OpenSTA through
 ``sta -no_init -no_splash -exit views/read_view.tcl``, and Yosys through
-``yosys -p "read_liberty -lib VIEW"``. In the runs of 312a340 and b89eb66, OpenSTA 3.1.0
+``yosys -p "read_liberty -lib VIEW"``. In the runs of 312a340 and 94244e3, OpenSTA 3.1.0
 found the 24 signal pins of ``ring_monitor_analog`` in each view, and Yosys
 0.69 imported one cell from each, neither with a warning. ``openroad`` read
 the kit's technology and stdcell LEF, the macro's LEF and the three views
@@ -677,11 +702,12 @@ Ring B
 
 ``ring_reference`` has one more input, ``off``, the gate of its switch's
 header, which is measured after the trim lines with en low and is allowed
-10 ns to settle. In the run of commit b89eb66 its views read 255.4, 242.1
-and 274.1 fF on off at tt, ss and ff, the header's 86 um of gate and the
+10 ns to settle. In the run of commit 94244e3 its views read 247.6, 234.0
+and 266.4 fF on off at tt, ss and ff, the header's 86 um of gate and the
 Metal4 line across the macro. Every other input is within 0.01 fF of ring
-A's, except f14, 28.3 fF against 18.2 fF, because the off line runs on the
-next Metal4 track beside it. OpenSTA found the 25 signal pins of
+A's, except f14, 20.4 fF against 18.2 fF, because the off line runs two
+Metal4 tracks above it. With the off line on the next track, in the run of
+commit b89eb66, f14 read 28.3 fF. OpenSTA found the 25 signal pins of
 ``ring_reference`` in each view, and Yosys imported one cell from each,
 neither with a warning.
 
