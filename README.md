@@ -160,9 +160,11 @@ recorded in `doc/pair_drift.rst`:
 
     make pair-drift
 
-The kit's power grid over both analog macros, recorded in `doc/layout.rst`:
+The kit's power grid over both analog macros, once as placed and once at 379
+heights over one pitch of the grid's stripes, recorded in `doc/layout.rst`:
 
     make macro-pdn
+    make macro-pdn-sweep
 
 The datasheet's table and curves from the last whole sign-off run (needs
 matplotlib from PyPI):
