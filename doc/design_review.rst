@@ -432,3 +432,54 @@ a row names another run.
        ss, 227 s), ``ratio`` 585 s, the pair fault's rerun of ``pair`` at tt
        77 s. The fault is caught by
        ``pair_ratio_typical``.
+
+Seventh review: the two analog macros
+-------------------------------------
+
+The fourth and fifth rounds of the plan's review (Design review of the
+architecture, sections "Fourth round" and "Fifth round") read the whole IP
+as one hard macro before any of it was built. Ring B's macro and the two
+macros' supply pins and Liberty views, the plan's first step, are built now.
+The top itself, with its flow, constraints, views, bench and planted slip, is
+not, so F2, F3, F4, G2, G3 and G4 and the SDC half of G5 have no run yet and
+stay open with the top's items in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - The kit's grid cannot reach supply pins on TopMetal2, and the macros'
+       lowercase ``vdd`` and ``vss`` match none of the kit's global
+       connections, so both macros would stay unpowered and LVS would still
+       match.
+     - serious
+     - Both macros' supply pins are full-height TopMetal1 bars, with
+       TopMetal2 free over the macro. ``flow/pdn.tcl`` adds global
+       connections for the macros' pins, a macro grid with only the
+       TopMetal1 to TopMetal2 connection, and a stop when a macro supply pin
+       is on no net. ``flow/macro_supply_cuts.tcl`` stops when a bar has no
+       cut. The macros are 77.465 um tall, so that a stripe of each net
+       lands on each bar at any placement
+       (``doc/failures/supply_bar_between_stripes.rst``).
+     - ``make macro-pdn`` at commit 94244e3: two TopVia2 cuts on each of the
+       four bars, all shapes connected on VDD and VSS. ``make
+       macro-pdn-sweep``: a cut on every pin at all 379 placements over one
+       pitch. With the global connections removed the session stops with
+       ``PDN-9001`` (``doc/layout.rst``, Power from the kit's grid).
+   * - G5
+     - With no arcs in a macro's Liberty, a generated clock on its clk_div
+       is accepted at its master's period and leaves the ring domain
+       untimed.
+     - serious
+     - Each macro has Liberty views at typical, slow and fast with its pins,
+       input capacitances and no arcs, and the top's SDC will put primary
+       clocks of 8 ns on both clk_div pins.
+     - ``make macro-liberty`` at commit 94244e3: OpenSTA and Yosys read all
+       six views with no warning (``doc/layout.rst``, Liberty views). The
+       SDC is not written yet.
