@@ -5,6 +5,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "liberty"))
+from pin_charge import subcircuit_headers  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = "views/liberty.py"
 
@@ -32,14 +35,8 @@ def read_text(path):
 
 # PORTS
 def schematic_ports(text, name):
-    """Ports of subcircuit name in a schematic, continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    headers = [line.split() for line in lines if line.lower().startswith(".subckt")]
+    """Ports of subcircuit name in a schematic."""
+    headers = subcircuit_headers(text)
     found = [fields[2:] for fields in headers if len(fields) > 1 and fields[1] == name]
     if len(found) != 1:
         raise LibertyError("{} subcircuits named {}, exactly one needed".format(len(found), name))

@@ -70,15 +70,20 @@ class ChargeError(Exception):
 
 
 # NETLIST
-def subcircuit(text):
-    """Name and ports of the one .subckt in a netlist, continuation lines joined."""
+def subcircuit_headers(text):
+    """Fields of every .subckt line, continuation lines joined."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    headers = [line.split() for line in lines if line.lower().startswith(".subckt")]
+    return [line.split() for line in lines if line.lower().startswith(".subckt")]
+
+
+def subcircuit(text):
+    """Name and ports of the one .subckt in a netlist."""
+    headers = subcircuit_headers(text)
     if len(headers) != 1:
         raise ChargeError("{} subcircuits, exactly one needed".format(len(headers)))
     name, *ports = headers[0][1:]
