@@ -83,7 +83,7 @@ Analog macros
 
 ``ring_monitor_analog`` (ring A) and ``ring_reference`` (ring B) are each
 163.4 x 77.5 um, 12,658 um2 (``CELL.area_um2`` in the whole ``.ci/run`` of commit
-@CI@), with the same outline and the same pin
+4abdc19), with the same outline and the same pin
 places. Each LEF (class BLOCK, pins and obstructions) is written by Magic
 with the GDS. The signal pins face the logic on the left edge. The supply
 pins are TopMetal1 bars over the whole height, and TopMetal2 is left free
@@ -184,11 +184,12 @@ at the typical corner (tt, 1.2 V, 27 C), the slow corner (ss, 1.08 V,
 125 C, rppd and cap_cmim wcs) and the fast corner (ff, 1.32 V, -40 C,
 bcs), except where a row names one corner. A row with a temperature list
 shows its worst value over the list. The figures are from the whole
-``.ci/run`` in a fresh clone of commit e747702 with an empty HOME (SIGNOFF
-PASS on all six configurations, 23.5 minutes on 8 cores). The first table is
-``ring_monitor``, and the five after it are the drawn blocks' own
-configurations: the core, the divider, the filter, the macro and the supply
-switch. The last column says where a figure comes from: the extracted
+``.ci/run`` in a fresh clone of commit 4abdc19 with an empty HOME (SIGNOFF
+PASS on the seven configurations of drawn blocks and of the models, 32.4
+minutes on 8 cores; the whole IP as one drawn block is not built yet). The
+first table is ``ring_monitor``, and the six after it are the drawn blocks'
+own configurations: the core, the divider, the filter, ring A's macro, the
+supply switch and ring B's macro. The last column says where a figure comes from: the extracted
 layout (the drawn core, divider, switch and filter, each extracted, under
 the analog top's schematic), the model, the RTL, the mapped netlist or the routed logic.
 signoff's own table calls the transistor figures of ``ring_monitor``

@@ -71,7 +71,7 @@ Floorplan
 ~~~~~~~~~
 
 The macro is 163.4 x 77.5 um, 12,658 um2 (``ring_monitor_analog.area_um2``
-in the whole ``.ci/run`` of commit @CI@), against the budget of 0.02 mm2. It uses the core's axes:
+in the whole ``.ci/run`` of commit 4abdc19), against the budget of 0.02 mm2. It uses the core's axes:
 
 - the core at the origin, x -2.2 to 78.8 um and y -19.2 to 48.1 um;
 - the divider 1 um under the core, with its clk directly under the core's tap

@@ -31,9 +31,10 @@ the logic is SystemVerilog for sg13g2_stdcell.
 
 ## Results
 
-The whole `.ci/run`, in a fresh clone of commit e747702 with an empty HOME,
-ended with SIGNOFF PASS on all six configurations in 23.5 minutes on 8
-cores:
+The whole `.ci/run`, in a fresh clone of commit 4abdc19 with an empty HOME,
+ended with SIGNOFF PASS on seven configurations and SIGNOFF OPEN on
+`ring_monitor_top`, the whole IP as one drawn block, which is not built yet
+and whose items stand in `signoff/pending`. It took 32.4 minutes on 8 cores:
 
 | Configuration | What it holds | Result |
 |---|---|---|
@@ -41,14 +42,20 @@ cores:
 | `ring_core` | the drawn core alone: kit DRC, LVS, code 0 | 232.96 MHz at ss (>= 210), planted layout fault caught by lvs |
 | `divider` | the drawn divider driven by the drawn core at code 0, own supply and temperature | 3.999996, 3.999999, 4.000000 ring periods per clk_div period at tt, ss, ff (3.98 to 4.02) |
 | `supply_filter` | the drawn filter loaded by the disabled drawn core | time constant 0.261, 0.300, 0.225 ns at tt, ss, ff (<= 1 ns) |
-| `ring_monitor_analog` | the assembled macro with ring A's switch and its straps, LEF, code 0 at 1.2 V, 27 C | 268.08, 231.55, 309.27 MHz at tt, ss, ff (>= 210), 12,462 um2, planted strap slip caught by lvs |
+| `ring_monitor_analog` | ring A's assembled macro with its switch and its straps, LEF, code 0 at 1.2 V, 27 C | 268.08, 231.55, 309.27 MHz at tt, ss, ff (>= 210), 12,658 um2, planted strap slip caught by lvs |
+| `ring_reference` | ring B's assembled macro with its switch held on, its straps and its off line, LEF, code 0 at 1.2 V, 27 C | 268.08, 231.55, 309.27 MHz at tt, ss, ff (>= 210), 12,658 um2, planted via slip on the off line caught by lvs |
 | `supply_switch` | the drawn supply switch feeding the drawn filter and core | VDD to VDD_RING 8.85, 5.91, 12.77 mV at tt, ss, ff (<= 20 mV) |
+| `ring_monitor_top` | the whole IP routed around both macros | open: not built (`top_lowest_load`, the top's layout and its planted slip in `signoff/pending`) |
 
-A second whole `.ci/run`, in a fresh clone of commit 38532f5 with an empty
-HOME, after the logic bench and the model bench shared code between their
-two samplers and two windows, ended with SIGNOFF PASS on all six
-configurations in 21.0 minutes, and gave the same table of
-`doc/datasheet_rows.rst` at every printed digit.
+Every figure of the six configurations that existed before ring B's macro
+equals that of the whole `.ci/run` of commit e747702 at every printed digit
+(`doc/datasheet_rows.rst`). The run took 32.4 minutes against 23.5 minutes
+for e747702 and the 30-minute aim. The added configuration is small (DRC,
+LVS and three runs of 110 to 119 s, `doc/cpu_time.rst`), but the unchanged
+decks of `ring_monitor` took 182.6 CPU-minutes against 133.9, each about 1.4
+times as long, and its longest single run, `counting` at ff, 975 s against
+670 s. The decks did not change, which points at the machine's speed under
+load; no second run was made to confirm it.
 
 `doc/datasheet.rst` holds every row at every corner. The main ones, all on
 the extracted layouts of the core, the divider, the switch and the filter
@@ -228,7 +235,7 @@ under about 0.3% is read only at the baseline's supply and temperature
 ## Analog macros
 
 The analog blocks form two drawn macros of 163.4 x 77.5 um (12,658 um2
-each, `CELL.area_um2` in the `.ci/run` of commit @CI@), drawn by one script (`layout/analog_macro.tcl`):
+each, `CELL.area_um2` in the `.ci/run` of commit 4abdc19), drawn by one script (`layout/analog_macro.tcl`):
 `ring_monitor_analog`, the monitor's ring A, and `ring_reference`, ring B.
 Their LEF are in `build/layout/` after `make layout`. The core sits at the
 left, the divider under it, and the supply switch and the supply filter's
