@@ -280,6 +280,8 @@ flow-figure: $(FLOW_GDS)
 # The project's PDN script over both analog macros in a floorplan like the
 # IP's top. Fails when a macro supply pin gets no cut from the grid.
 MACRO_PDN := build/macro_pdn
+MACRO_PDN_ENV = PLATFORM_DIR=$(FLOW_HOME)/platforms/ihp-sg13g2 LAYOUT_DIR=$(CURDIR)/build/layout \
+	PDN_TCL=$(CURDIR)/flow/pdn.tcl
 
 .PHONY: macro-pdn
 
@@ -288,7 +290,7 @@ macro-pdn: $(MACRO_LAYOUTS)
 	rm -rf $(MACRO_PDN)
 	mkdir -p $(MACRO_PDN)
 	git describe --always --dirty > $(MACRO_PDN)/commit
-	cd $(MACRO_PDN) && LAYOUT_DIR=$(CURDIR)/build/layout PDN_TCL=$(CURDIR)/flow/pdn.tcl \
+	cd $(MACRO_PDN) && $(MACRO_PDN_ENV) \
 		openroad -no_init -threads 1 -exit $(CURDIR)/flow/macro_pdn.tcl > macro_pdn.log 2>&1 \
 		|| { tail -20 macro_pdn.log; exit 1; }
 	sed -n '/PDN-0001/,$$p' $(MACRO_PDN)/macro_pdn.log
@@ -308,7 +310,7 @@ macro-pdn-sweep: $(MACRO_LAYOUTS)
 	for step in $$(seq 0 378); do \
 		shift=$$(awk -v step=$$step 'BEGIN { printf "%.1f", step * 0.2 }'); \
 		runs=$$((runs + 1)); \
-		MACRO_SHIFT=$$shift LAYOUT_DIR=$(CURDIR)/build/layout PDN_TCL=$(CURDIR)/flow/pdn.tcl \
+		MACRO_SHIFT=$$shift $(MACRO_PDN_ENV) \
 			openroad -no_init -threads 1 -exit $(CURDIR)/flow/macro_pdn.tcl > shift_$$shift.log 2>&1 \
 			|| { misses=$$((misses + 1)); echo "shift $$shift um: $$(grep -m 1 -o 'PDN-9.*\|Error.*' shift_$$shift.log)"; }; \
 	done; \
@@ -368,7 +370,7 @@ LIBERTY_LIBRARIES := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 define macro_liberty
 	signoff extract signoff/$(1).toml $(1)
 	/usr/bin/time -f '%U %S' -o $(LIBERTY)/$(1).cpu \
-		$(PYTHON) benches/liberty/pin_charge.py --netlist build/extracted/$(1).spice \
+		$(PYTHON) benches/liberty/pin_charge.py --netlist build/extracted/$(1).spice --limits signoff/$(1).limits.toml \
 		--folder $(LIBERTY)/$(1) --output $(LIBERTY)/$(1).csv
 	$(PYTHON) views/liberty.py --macro $(1) --schematic analog/$(1).sp --results $(LIBERTY)/$(1).csv \
 		--lef build/layout/$(1).lef --commit $(LIBERTY)/commit --target macro-liberty --output views

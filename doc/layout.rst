@@ -229,8 +229,8 @@ The kit's grid runs TopMetal1 stripes up and TopMetal2 stripes across, each
 net every 75.6 um. Its TopMetal1 stripes stop short of the macros'
 obstructions, but its TopMetal2 stripes cross the macros, and a macro
 77.465 um tall has a stripe of each net across its bars wherever it is
-placed (below). The project's ``flow/pdn.tcl`` is the platform's grid with three
-additions:
+placed (below). The project's ``flow/pdn.tcl`` sources the platform's
+script unchanged and adds three things:
 
 - global connections of the macros' lowercase ``vdd`` and ``vss`` onto VDD
   and VSS, because the platform's patterns match only ``VDD`` and ``VSS``;
@@ -287,7 +287,8 @@ folder under ``build/``. The first was run as
     mkdir -p build/macro_pdn_unconnected
     sed '/pin_pattern {^vdd\$}/d; /pin_pattern {^vss\$}/d' flow/pdn.tcl \
         > build/macro_pdn_unconnected/pdn.tcl
-    cd build/macro_pdn_unconnected && LAYOUT_DIR=$PWD/../layout PDN_TCL=pdn.tcl \
+    cd build/macro_pdn_unconnected && PLATFORM_DIR=$FLOW_HOME/platforms/ihp-sg13g2 \
+        LAYOUT_DIR=$PWD/../layout PDN_TCL=pdn.tcl \
         openroad -no_init -threads 1 -exit ../../flow/macro_pdn.tcl
 
 .. list-table::

@@ -1,4 +1,4 @@
-set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
+set platform $::env(PLATFORM_DIR)
 
 # LIBRARIES
 read_lef $platform/lef/sg13g2_tech.lef

@@ -1,16 +1,12 @@
 # GLOBAL CONNECTIONS
-# Standard cells as in the platform's pdn.tcl
-add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
-add_global_connection -net {VDD} -pin_pattern {^VDDPE$}
-add_global_connection -net {VDD} -pin_pattern {^VDDCE$}
-add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
-add_global_connection -net {VSS} -pin_pattern {^VSSE$}
-
-# Analog macros
-# Their supply pins are lowercase, which the platform's patterns miss.
+# The analog macros' supply pins are lowercase, which the platform's patterns
+# miss. The platform's script below connects them with its own.
 add_global_connection -net {VDD} -pin_pattern {^vdd$} -power
 add_global_connection -net {VSS} -pin_pattern {^vss$} -ground
-global_connect
+
+# STANDARD CELL GRID
+# The platform's global connections, voltage domain and grid, unchanged
+source $::env(PLATFORM_DIR)/pdn.tcl
 
 # MACRO SUPPLY CHECK
 # Stop when a macro supply pin is on no net. pdngen only warns (PDN-0189) and
@@ -32,23 +28,6 @@ foreach inst [[ord::get_db_block] getInsts] {
 if {[llength $floating] > 0} {
     utl::error PDN 9001 "Macro supply pins on no net: [join $floating {, }]."
 }
-
-# VOLTAGE DOMAINS
-set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
-
-# STANDARD CELL GRID
-# The platform's grid, unchanged
-define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1 TopMetal2}
-add_pdn_ring -grid {grid} -layers {TopMetal1 TopMetal2} -widths {5.0} -spacings {2.0} \
-  -core_offsets {4.5} -connect_to_pads
-add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44} -pitch {7.56} -offset {0} -followpins \
-  -extend_to_core_ring
-add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.200} -pitch {75.6} -offset {13.600} \
-  -extend_to_core_ring
-add_pdn_stripe -grid {grid} -layer {TopMetal2} -width {2.200} -pitch {75.6} -offset {13.600} \
-  -extend_to_core_ring
-add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}
-add_pdn_connect -grid {grid} -layers {TopMetal1 TopMetal2}
 
 # MACRO GRID
 # The macros' supply pins are full-height TopMetal1 bars under an open

@@ -21,6 +21,8 @@ TOY_FARADS = {"en": 5e-15, "off": 200e-15, "c0": 11e-15, "f0": 3e-15}
 RESULTS = CASES / "liberty_reference.csv"
 LEF = CASES / "liberty_reference.lef"
 REFERENCE = ROOT / "analog" / "ring_reference.sp"
+LIMITS = ROOT / "signoff" / "ring_monitor_analog.limits.toml"
+CORNERS = pin_charge.read_corners(LIMITS)
 
 
 def ramp_into_rc(level, ramp, tau):
@@ -87,10 +89,37 @@ class Schedule(unittest.TestCase):
         self.assertGreater(pin_charge.stop_time(edges), edges[3]["fall"] + edges[3]["window"]["fall"])
 
 
+class Corners(unittest.TestCase):
+    def test_sign_off_corners_with_typical_passives_where_unset(self):
+        self.assertEqual(CORNERS["tt"], {"process": "tt", "vdd": 1.2, "temp": 27.0, "res": "typ", "cap": "typ"})
+        self.assertEqual(CORNERS["ss"], {"process": "ss", "vdd": 1.08, "temp": 125.0, "res": "wcs", "cap": "wcs"})
+        self.assertEqual(CORNERS["ff"], {"process": "ff", "vdd": 1.32, "temp": -40.0, "res": "bcs", "cap": "bcs"})
+
+    def test_missing_or_garbled_limits_fail(self):
+        cases = {"no corner": 'kind = "analog"\n',
+                 "no supply": '[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 27\n',
+                 "garbled": '[[corner]\nname = "tt"\n'}
+        with tempfile.TemporaryDirectory() as folder:
+            for case, text in cases.items():
+                with self.subTest(case=case):
+                    path = pathlib.Path(folder) / "limits.toml"
+                    path.write_text(text)
+                    with self.assertRaises(ChargeError):
+                        pin_charge.read_corners(path)
+            with self.assertRaises(OSError):
+                pin_charge.read_corners(pathlib.Path(folder) / "none.toml")
+
+    def test_unknown_corner_exits_non_zero(self):
+        with tempfile.TemporaryDirectory() as folder:
+            status = pin_charge.main(["--netlist", str(TOY), "--limits", str(LIMITS), "--corners", "hot",
+                                      "--folder", folder, "--output", str(pathlib.Path(folder) / "out.csv")])
+            self.assertNotEqual(status, 0)
+
+
 class Deck(unittest.TestCase):
     def test_corner_libraries_and_one_charge_capacitor_a_pin(self):
         name, ports = pin_charge.subcircuit(TOY.read_text())
-        text = pin_charge.deck(TOY, name, ports, "ss", "/kit/models")
+        text = pin_charge.deck(TOY, name, ports, "ss", CORNERS["ss"], "/kit/models")
         self.assertIn(".lib /kit/models/cornerMOSlv.lib mos_ss\n", text)
         self.assertIn(".lib /kit/models/cornerRES.lib res_wcs\n", text)
         self.assertIn(".lib /kit/models/cornerCAP.lib cap_wcs\n", text)
@@ -153,7 +182,7 @@ class ToyRun(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.folder = tempfile.TemporaryDirectory()
-        cls.name, cls.rows = pin_charge.run(TOY, "ss", pathlib.Path(cls.folder.name) / "ss")
+        cls.name, cls.rows = pin_charge.run(TOY, "ss", CORNERS["ss"], pathlib.Path(cls.folder.name) / "ss")
 
     @classmethod
     def tearDownClass(cls):
@@ -194,11 +223,12 @@ class FailedRun(unittest.TestCase):
             netlist = pathlib.Path(folder) / "broken.spice"
             netlist.write_text(TOY.read_text().replace("Cen en vss 5f", "Xen en vss no_such_cell"))
             with self.assertRaises(ChargeError):
-                pin_charge.run(netlist, "tt", pathlib.Path(folder) / "tt")
+                pin_charge.run(netlist, "tt", CORNERS["tt"], pathlib.Path(folder) / "tt")
 
     def test_missing_netlist_exits_non_zero(self):
         with tempfile.TemporaryDirectory() as folder:
-            status = pin_charge.main(["--netlist", str(pathlib.Path(folder) / "none.spice"), "--corners", "tt",
+            status = pin_charge.main(["--netlist", str(pathlib.Path(folder) / "none.spice"),
+                                      "--limits", str(LIMITS), "--corners", "tt",
                                       "--folder", folder, "--output", str(pathlib.Path(folder) / "out.csv")])
             self.assertNotEqual(status, 0)
             self.assertFalse((pathlib.Path(folder) / "out.csv").exists())

@@ -6,17 +6,10 @@ import re
 import resource
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
-
-# CORNERS
-# The sign-off corners of the analog configurations.
-CORNERS = {
-    "tt": {"process": "tt", "vdd": 1.2, "temp": 27, "res": "typ", "cap": "typ"},
-    "ss": {"process": "ss", "vdd": 1.08, "temp": 125, "res": "wcs", "cap": "wcs"},
-    "ff": {"process": "ff", "vdd": 1.32, "temp": -40, "res": "bcs", "cap": "bcs"},
-}
 
 # DRIVE
 # Every input is driven as the logic drives it in the benches: an ideal 100 ps
@@ -67,6 +60,28 @@ FIELDS = ["macro", "corner", "vdd_v", "temp_c", "pin", "edge", "quantity", "valu
 
 class ChargeError(Exception):
     pass
+
+
+# CORNERS
+def read_corners(path):
+    """The [[corner]] entries of a limits file: process, supply, temperature
+    and the passives' corners, which are typical where a key is left out."""
+    try:
+        with open(path, "rb") as stream:
+            entries = tomllib.load(stream).get("corner", [])
+    except tomllib.TOMLDecodeError as error:
+        raise ChargeError("{}: {}".format(path, error)) from None
+    corners = {}
+    for entry in entries:
+        try:
+            corners[entry["name"]] = {"process": entry["process"], "vdd": float(entry["vdd"]),
+                                      "temp": float(entry["temp"]), "res": entry.get("res", "typ"),
+                                      "cap": entry.get("cap", "typ")}
+        except (KeyError, TypeError, ValueError):
+            raise ChargeError("{}: a corner without a name, process, vdd or temp".format(path)) from None
+    if not corners:
+        raise ChargeError("{}: no corner".format(path))
+    return corners
 
 
 # NETLIST
@@ -146,23 +161,22 @@ def measure_lines(edge, vdd):
     return lines
 
 
-def deck(netlist, name, ports, corner, models):
-    values = CORNERS[corner]
+def deck(netlist, name, ports, corner, values, models):
     vdd = values["vdd"]
     edges = schedule(inputs(ports))
     enable = next(edge for edge in edges if edge["pin"] == ENABLE)
-    lines = ["pin charge: {} at {}, {} V, {} C".format(name, corner, vdd, values["temp"]),
+    lines = ["pin charge: {} at {}, {:g} V, {:g} C".format(name, corner, vdd, values["temp"]),
              ".lib {} mos_{}".format(Path(models) / "cornerMOSlv.lib", values["process"]),
              ".lib {} res_{}".format(Path(models) / "cornerRES.lib", values["res"]),
              ".lib {} cap_{}".format(Path(models) / "cornerCAP.lib", values["cap"]),
              ".include {}".format(ROOT / "benches" / "common" / "conditioning.inc"),
              ".include {}".format(ROOT / "benches" / "common" / "solver.inc"),
              ".option method=gear reltol=1e-4",
-             ".temp {}".format(values["temp"]),
+             ".temp {:g}".format(values["temp"]),
              ".include {}".format(Path(netlist).resolve()),
              "",
              "Xdut {} {}".format(" ".join("0" if port == "vss" else port for port in ports), name),
-             "Vdd vdd 0 {}".format(vdd),
+             "Vdd vdd 0 {:g}".format(vdd),
              "Cload {} 0 {:.6e}".format(OUTPUT, LOAD_F)]
     for edge in edges:
         rise, fall = edge["rise"], edge["fall"]
@@ -235,8 +249,7 @@ def transitions(values):
     return found
 
 
-def rows(macro, corner, pins, edges_found):
-    values = CORNERS[corner]
+def rows(macro, corner, values, pins, edges_found):
     common = [macro, corner, "{:g}".format(values["vdd"]), "{:g}".format(values["temp"])]
     lines = []
     for item in pins:
@@ -260,26 +273,26 @@ def kit_folders():
     return ngspice / "models", ngspice / "osdi"
 
 
-def run(netlist, corner, folder):
+def run(netlist, corner, values, folder):
     text = Path(netlist).read_text()
     name, ports = subcircuit(text)
     models, osdi = kit_folders()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(models, osdi))
-    (folder / "pin_charge.sp").write_text(deck(netlist, name, ports, corner, models))
+    (folder / "pin_charge.sp").write_text(deck(netlist, name, ports, corner, values, models))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", "pin_charge.sp"], cwd=folder, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     (folder / "pin_charge.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise ChargeError("ngspice failed at {}, see {}".format(corner, folder / "pin_charge.log"))
-    values = printed(result.stdout)
     edges = schedule(inputs(ports))
-    pins = capacitances(values, edges, CORNERS[corner]["vdd"])
+    measured = printed(result.stdout)
+    pins = capacitances(measured, edges, values["vdd"])
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    lines = rows(name, corner, pins, transitions(values))
-    lines.append([name, corner, "{:g}".format(CORNERS[corner]["vdd"]), "{:g}".format(CORNERS[corner]["temp"]),
+    lines = rows(name, corner, values, pins, transitions(measured))
+    lines.append([name, corner, "{:g}".format(values["vdd"]), "{:g}".format(values["temp"]),
                   "", "", "cpu_s", "{:.1f}".format(cpu)])
     return name, lines
 
@@ -287,18 +300,20 @@ def run(netlist, corner, folder):
 def main(arguments=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--netlist", required=True, help="extracted netlist of the macro")
+    parser.add_argument("--limits", required=True, help="limits file whose corners the runs take")
     parser.add_argument("--corners", default="tt,ss,ff")
     parser.add_argument("--folder", required=True, help="parent of the run folders, one a corner")
     parser.add_argument("--output", required=True, help="CSV of the results")
     options = parser.parse_args(arguments)
     try:
+        known = read_corners(options.limits)
         corners = options.corners.split(",")
-        unknown = [corner for corner in corners if corner not in CORNERS]
+        unknown = [corner for corner in corners if corner not in known]
         if unknown or not corners:
             raise ChargeError("unknown corners {}".format(", ".join(unknown)))
         table = []
         for corner in corners:
-            name, lines = run(options.netlist, corner, Path(options.folder) / corner)
+            name, lines = run(options.netlist, corner, known[corner], Path(options.folder) / corner)
             table += lines
             farads = [float(line[7]) for line in lines if line[6] == "capacitance_ff"]
             cpu = next(line[7] for line in lines if line[6] == "cpu_s")
