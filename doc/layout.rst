@@ -280,7 +280,10 @@ columns.
 
 Three failing cases were run once outside CI at commit 5d52202, on the
 macros' first outline of 76.865 um, each from copies of the scripts in a
-folder under ``build/``. The first was run as
+folder under ``build/``. The first was run again on the tree of commit
+a9927ea, where ``flow/pdn.tcl`` sources the platform's script instead of a
+copy of it, and stopped with the same ``PDN-9001``; ``make macro-pdn`` there
+printed the same cuts and heights as at 94244e3. The first case is run as
 
 ::
 
