@@ -3,7 +3,7 @@ Pin charge read over a fixed window
 
 The first two versions of ``benches/liberty/pin_charge.py`` read each
 input's charge over a fixed window after its ramp (commits aa4a858 and
-12fa543). Both failed their own settling check on en, at every corner,
+12fa543). Both failed their own settling check on en,
 so no view could be written.
 
 Cause
