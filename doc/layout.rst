@@ -97,7 +97,9 @@ Each bar drops to its Metal1 net through a via field, Via1 to TopVia1 in
 one stack. The vdd field (1.0 x 41.5 um, y 6.0 to 47.5 um) lies on the VDD
 strap above the switch and holds 202 cuts on each of Via1 to Via4 and 49
 TopVia1 cuts. The vss field (3.4 x 10.9 um) lies on the band's riser under
-the filter's pins and holds 161 cuts a level and 52 TopVia1 cuts.
+the filter's pins and holds 161 cuts a level and 52 TopVia1 cuts. The cuts
+were counted with KLayout in both macros' GDS as built by ``make layout`` at
+commit 666438a, and were the same at e636df8.
 
 Ports
 ~~~~~
