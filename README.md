@@ -55,7 +55,16 @@ LVS and three runs of 110 to 119 s, `doc/cpu_time.rst`), but the unchanged
 decks of `ring_monitor` took 182.6 CPU-minutes against 133.9, each about 1.4
 times as long, and its longest single run, `counting` at ff, 975 s against
 670 s. The decks did not change, which points at the machine's speed under
-load; no second run was made to confirm it.
+load.
+
+A second whole `.ci/run`, in a fresh clone of commit 666438a beside the
+locked limits (so that `lock` was compared, and passed, in all eight
+configurations), after the pin-charge bench came to read its corners from
+the limits files and the PDN script to source the platform's grid, ended the
+same way in 34.5 minutes. Every figure in `spec/values.csv` of every
+configuration equals that of the run of 4abdc19, and `ring_monitor`'s
+benches took 195.7 CPU-minutes, so CI runs over its 30-minute aim on this
+machine as loaded today.
 
 `doc/datasheet.rst` holds every row at every corner. The main ones, all on
 the extracted layouts of the core, the divider, the switch and the filter
